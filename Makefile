@@ -1,0 +1,65 @@
+# Paildo digital LDO
+#   make sim  [BENCH=ripple] [CORNER=tt] [TEMP=27] [VIN=0.80] [ILOAD=200u]
+#   make mc   [CORNER=tt] [SAMPLES=30]
+#   make test
+
+CONFIG  := signoff/ldo.toml
+CORNERS := tt slow fast
+BENCHES := ripple regulation quiescent supply_step load_step startup offset unit_iv
+BENCH   ?= ripple
+CORNER  ?= tt
+SAMPLES ?= 30
+PYTHON  ?= python3
+
+COSIM := build/cosim/ldo_controller_cosim.so
+
+# ARGUMENTS
+number     := ^-?[0-9]+([.][0-9]+)?$$
+with_unit  := ^[0-9]+([.][0-9]+)?[munp]?$$
+check_word  = $(if $(filter $(1),$(2)),,$(error $(3)=$(1) is not accepted; use one of: $(2)))
+check_match = $(if $(1),$(if $(shell echo '$(1)' | grep -E '$(2)'),,$(error $(3)=$(1) is malformed; $(4))))
+
+AT := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VIN),--at vdd=$(VIN)) $(if $(ILOAD),--at iload=$(ILOAD))
+
+.PHONY: all sim mc test cosim arguments layout extract model-compare datasheet clean
+
+all: cosim
+
+arguments:
+	$(call check_word,$(CORNER),$(CORNERS),CORNER)
+	$(call check_word,$(BENCH),$(BENCHES),BENCH)
+	$(call check_match,$(TEMP),$(number),TEMP,give degrees Celsius as a plain number such as 27 or -10)
+	$(call check_match,$(VIN),$(number),VIN,give volts as a plain number such as 0.80)
+	$(call check_match,$(ILOAD),$(with_unit),ILOAD,give amperes as a number with an optional m u n or p such as 200u)
+	$(call check_match,$(SAMPLES),^[0-9]+$$,SAMPLES,give a whole number such as 30)
+	@true
+
+# BUILD
+cosim: $(COSIM)
+
+$(COSIM): rtl/ldo_controller.sv sim/ldo_controller_cosim.v sim/build_cosim.sh
+	bash sim/build_cosim.sh build/cosim
+
+design/array.spice: design/array.py
+	$(PYTHON) design/array.py > $@
+
+# SIMULATION
+sim: arguments $(COSIM)
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(AT)
+
+mc: arguments $(COSIM)
+	signoff sim $(CONFIG) offset --corner $(CORNER) --samples $(SAMPLES) $(AT)
+
+# TESTS
+test: $(COSIM)
+	$(PYTHON) -m pytest -q tests
+	set -e; for config in $$(ls signoff/*.toml | grep -v '[.]limits[.]toml$$'); do \
+	  signoff run $$config; \
+	done
+
+# NOT BUILT YET
+layout extract model-compare datasheet:
+	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+
+clean:
+	rm -rf build

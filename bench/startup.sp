@@ -1,0 +1,28 @@
+Paildo start-up from a discharged output
+.param iload=40u
+.include bench/board.spice
+.include design/ldo_top.spice
+.model ldo_controller_cosim d_cosim simulation="$ROOT/build/cosim/ldo_controller_cosim.so" delay=0.1n
+
+vsupply rail 0 {vdd}
+rsupply rail VIN 0.5
+xdut VIN 0 VOUT VREF CLK RST_N ldo_top
+xboard VOUT VREF CLK RST_N rail 0 board
+iload VOUT 0 {iload}
+
+* Output held discharged under reset
+.ic v(VOUT)=0 v(xboard.xoutput.plate)=0
+* The PSP devices of the latch stop the default reltol with a timestep too small
+* once in about 50 us of loop operation; 1e-4 runs through at twice the CPU time.
+.options method=gear reltol=1e-4
+.save v(VOUT)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 5n 70u uic
+let vout = v(VOUT)
+wrdata waves.txt vout
+.endc
+.end

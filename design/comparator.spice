@@ -1,0 +1,61 @@
+.subckt ldo_comparator VDD VSS INP INN CLK ABOVE
+
+* CLOCK BUFFER
+xclock_n_n clock_n CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small load on the CLK pin
+xclock_n_p clock_n CLK VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS for a mid threshold
+xclock_n clock clock_n VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives tail and four reset gates, about 15 fF
+xclock_p clock clock_n VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the NMOS for a mid threshold
+
+* STRONGARM LATCH
+xtail tail clock VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ starves the pair toward weak inversion, so it keeps headroom
+xinput_p drain_p INP tail VSS sg13_lv_nmos w=9u l=2u as=3.06p ad=3.06p ps=18.68u pd=18.68u $ 18 um2 keeps 3 sigma under 8 mV at fast, long L for a low VTN
+xinput_n drain_n INN tail VSS sg13_lv_nmos w=9u l=2u as=3.06p ad=3.06p ps=18.68u pd=18.68u $ 18 um2 keeps 3 sigma under 8 mV at fast, long L for a low VTN
+xlatch_p_n out_p out_n drain_p VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 8 um2, the input stage divides its offset by about 2
+xlatch_n_n out_n out_p drain_n VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 8 um2, the input stage divides its offset by about 2
+xlatch_p_p out_p out_n VDD VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 um2 for a smaller PMOS share
+xlatch_n_p out_n out_p VDD VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 um2 for a smaller PMOS share
+xreset_out_p out_p clock VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ precharge has 50 ns, so small
+xreset_out_n out_n clock VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ precharge has 50 ns, so small
+xreset_drain_p drain_p clock VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ precharge has 50 ns, so small
+xreset_drain_n drain_n clock VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ precharge has 50 ns, so small
+xhold_p drain_p VSS cap_cmim w=5u l=5u $ 38 fF lets the drains integrate before the latch NMOS conduct
+xhold_n drain_n VSS cap_cmim w=5u l=5u $ 38 fF lets the drains integrate before the latch NMOS conduct
+
+* DECISION GATING
+* The inverters switch low (weak PMOS) and the NANDs high (series NMOS), so a pair of
+* outputs sitting together at any level never pulls set_n and reset_n low at once.
+xsense_p_n sense_p out_p VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ strong for a low threshold
+xsense_p_p sense_p out_p VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak for a low threshold
+xsense_n_n sense_n out_n VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ strong for a low threshold
+xsense_n_p sense_n out_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak for a low threshold
+
+xset_n1 set_n out_n set_mid VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ series pair sets a high threshold
+xset_n2 set_mid sense_p VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ series pair sets a high threshold
+xset_p1 set_n out_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small logic gate
+xset_p2 set_n sense_p VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small logic gate
+xreset_n1 reset_n out_p reset_mid VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ series pair sets a high threshold
+xreset_n2 reset_mid sense_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ series pair sets a high threshold
+xreset_p1 reset_n out_p VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small logic gate
+xreset_p2 reset_n sense_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small logic gate
+
+* SR LATCH
+xq_n1 q set_n q_mid VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small logic gate
+xq_n2 q_mid q_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small logic gate
+xq_p1 q set_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small logic gate
+xq_p2 q q_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small logic gate
+xqb_n1 q_n reset_n qb_mid VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small logic gate
+xqb_n2 qb_mid q VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small logic gate
+xqb_p1 q_n reset_n VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small logic gate
+xqb_p2 q_n q VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small logic gate
+
+* OUTPUT BUFFER
+xabove_n ABOVE q_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives one sg13g2_buf_2 input, about 3 fF
+xabove_p ABOVE q_n VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS for even edges
+
+* VREF FILTER
+xfilter1 INN VSS cap_cmim w=58u l=58u $ four plates of 5.05 pF give 20.2 pF, each within the kit's 8 pF
+xfilter2 INN VSS cap_cmim w=58u l=58u $ four plates of 5.05 pF give 20.2 pF, each within the kit's 8 pF
+xfilter3 INN VSS cap_cmim w=58u l=58u $ four plates of 5.05 pF give 20.2 pF, each within the kit's 8 pF
+xfilter4 INN VSS cap_cmim w=58u l=58u $ four plates of 5.05 pF give 20.2 pF, each within the kit's 8 pF
+
+.ends ldo_comparator

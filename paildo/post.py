@@ -1,0 +1,96 @@
+"""Figures of the regulator benches, from the waveforms that each deck writes.
+
+Run as `python3 -m paildo.post BENCH` in the project root after the deck. The run folder is
+$SIGNOFF_DIR (the current folder if unset) and the deck writes waves.txt there.
+"""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from paildo import measure
+
+VREF = 0.70            # board reference, V
+BAND = 0.020           # regulation band about VREF, V
+PERIOD = 100e-9        # 10 MHz clock
+RELEASE = 0.5e-6       # reset release in every whole-circuit deck
+OUTPUT_CAPACITANCE = 10e-9 + 30e-12   # off-chip part and on-chip bank
+
+# WINDOWS
+# Each must agree with the transient of its deck.
+STEADY = (20e-6, 30e-6)
+SUPPLY_STEP = 25e-6
+SUPPLY_END = 35e-6
+LOAD_STEP = 20e-6
+LOAD_END = 40e-6
+STARTUP_END = 70e-6
+SETTLED_HOLD = 10e-6
+RECOVERED_HOLD = 5e-6
+
+
+def steady(waves):
+    time, vout = waves["time"], waves["vout"]
+    mean = measure.time_mean(time, vout, *STEADY)
+    return {
+        "vout_error_mv": 1e3 * (mean - VREF),
+        "ripple_pp_mv": 1e3 * measure.peak_to_peak(time, vout, *STEADY),
+    }
+
+
+def quiescent(waves):
+    time = waves["time"]
+    current = measure.quiescent_current(
+        time, waves["isupply"], waves["iload"], waves["vout"], OUTPUT_CAPACITANCE, *STEADY)
+    return {"iq_analog_ua": 1e6 * current}
+
+
+def supply_step(waves):
+    time, vout = waves["time"], waves["vout"]
+    before = measure.time_mean(time, vout, SUPPLY_STEP - 5e-6, SUPPLY_STEP)
+    deviation = measure.largest_deviation(time, vout, before, SUPPLY_STEP, SUPPLY_END)
+    return {"deviation_mv": 1e3 * deviation}
+
+
+def load_step(waves):
+    time, vout = waves["time"], waves["vout"]
+    before = measure.time_mean(time, vout, LOAD_STEP - 5e-6, LOAD_STEP)
+    drop = measure.undershoot(time, vout, before, LOAD_STEP, LOAD_END)
+    back = measure.settle_time(time, vout, VREF - BAND, VREF + BAND, LOAD_STEP, LOAD_END, RECOVERED_HOLD)
+    return {"undershoot_mv": 1e3 * drop, "recovery_cycles": measure.cycles(back, PERIOD)}
+
+
+def startup(waves):
+    time, vout = waves["time"], waves["vout"]
+    settle = measure.settle_time(time, vout, VREF - BAND, VREF + BAND, RELEASE, STARTUP_END, SETTLED_HOLD)
+    return {"settle_us": 1e6 * settle}
+
+
+BENCHES = {
+    "steady": (steady, ["vout"]),
+    "quiescent": (quiescent, ["vout", "isupply", "iload"]),
+    "supply_step": (supply_step, ["vout"]),
+    "load_step": (load_step, ["vout"]),
+    "startup": (startup, ["vout"]),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m paildo.post")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--waves", help="waveform file (default: waves.txt in $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    figures, columns = BENCHES[arguments.bench]
+    path = Path(arguments.waves or Path(os.environ.get("SIGNOFF_DIR", ".")) / "waves.txt")
+    try:
+        values = figures(measure.read_waves(path, columns))
+    except measure.MeasurementError as error:
+        print(f"{arguments.bench}: measurement failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,22 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def test_split_codes_heal(tmp_path):
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH")
+    image = tmp_path / "heal.vvp"
+    subprocess.run(
+        ["iverilog", "-g2012", "-o", str(image), str(ROOT / "tests/controller_heal_tb.sv"),
+         str(ROOT / "rtl/ldo_controller.sv")],
+        check=True)
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True)
+    figures = [line for line in run.stdout.splitlines() if line.startswith("heal_errors = ")]
+    assert figures, f"the testbench printed no heal_errors line:\n{run.stdout}"
+    assert figures[-1] == "heal_errors = 0", run.stdout
