@@ -111,3 +111,10 @@ is from an extracted layout or from the model, which do not exist yet.
 - Timed typical run: the ripple bench (30 us, reltol 1e-4, gear, single thread) took 6 min 34 s of
   CPU at typical (`signoff sim signoff/ldo.toml ripple --corner tt`, schematic, with six other
   runs sharing the 8 cores), about 13 CPU seconds a microsecond.
+- CI time. One clean-clone pass of .ci/run took 58 min 34 s of wall time and 211 CPU minutes, and
+  ended SIGNOFF OPEN. Six stray ngspice processes from an earlier bench experiment (decks that never
+  finished) held six of the eight cores for its first 35 minutes, so this pass does not show
+  whether the 30 minute bound holds. At 211 CPU minutes the ideal is 26 minutes on 8 cores, but the
+  sign-off run started the three start-up runs last (up to 17 CPU minutes each) and the planted
+  fault reruns the 30 us ripple bench afterwards (7 minutes). The bound stays on the pending list
+  until a clean pass is timed.
