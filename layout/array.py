@@ -1,0 +1,196 @@
+import os
+import sys
+from pathlib import Path
+
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
+sys.path += [str(KIT), str(KIT / "pycell4klayout-api" / "source" / "python")]
+
+import klayout.db as db
+import sg13g2_pycell_lib  # noqa: F401, registers the SG13_dev library
+
+OUTPUT = Path("build/gds/ldo_array.gds")
+
+# LAYERS
+GATPOLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
+
+# FLOOR PLAN
+ROWS = COLUMNS = 8
+ROW_PITCH = 13.4
+TRACK_PITCH = 0.46
+BANDS = {"VIN": (-0.65, 7.45), "VSS": (7.85, 10.2), "VOUT": (10.6, 12.45)}  # Metal3 straps of a row
+PIN_Y = -1.5
+SPINE_WIDTH = 2.0
+SPINE_SPACE = 0.6
+LEFT_SPINES = ["VIN", "VSS", "VOUT"]
+RIGHT_SPINES = ["VOUT", "VIN"]
+
+layout = db.Layout()
+layout.dbu = 0.001
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(cell, layer, x1, y1, x2, y2):
+    cell.shapes(layout.layer(*layer)).insert(db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
+
+
+def cuts(cell, layer, x1, y1, x2, y2, size=0.19, space=0.29):
+    """Fill a box, already shrunk by the metal enclosure, with as many centred cuts as fit."""
+    columns = max(1, int((x2 - x1 + space) // (size + space)))
+    rows = max(1, int((y2 - y1 + space) // (size + space)))
+    left = (x1 + x2 - columns * size - (columns - 1) * space) / 2
+    bottom = (y1 + y2 - rows * size - (rows - 1) * space) / 2
+    for column in range(columns):
+        for row in range(rows):
+            x, y = left + column * (size + space), bottom + row * (size + space)
+            rect(cell, layer, x, y, x + size, y + size)
+
+
+def stack(cell, x1, y1, x2, y2, bottom, top):
+    """Vias from metal `bottom` to metal `top` over one box, with the metals between drawn to it."""
+    for level in range(bottom, top):
+        if level > bottom:
+            rect(cell, METAL[level], x1, y1, x2, y2)
+        cuts(cell, VIA[level], x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05)
+
+
+def device(cell, name, x, y, **parameters):
+    pcell = layout.create_cell(name, "SG13_dev", parameters)
+    cell.insert(db.DCellInstArray(pcell.cell_index(), db.DTrans(snap(x), snap(y))))
+
+
+def label(cell, level, text, x1, y1, x2, y2):
+    layer = METAL[level][0]
+    rect(cell, (layer, 2), x1, y1, x2, y2)
+    cell.shapes(layout.layer(layer, 25)).insert(db.DText(text, db.DTrans(snap((x1 + x2) / 2), snap((y1 + y2) / 2))))
+
+
+def slice_cell(name, fingers, driver_width, resistor_length, tracks):
+    """One switch slice: gate driver, pMOS switch and rppd side by side, with its Metal3 straps.
+
+    Returns the cell, its width and the height of its EN bar.
+    """
+    cell = layout.create_cell(name)
+    channel = 0.14 + tracks * TRACK_PITCH
+    xs = max(channel + 0.45, 3.0)
+    switch_width = 0.56 * fingers + 0.3
+    xr = xs + switch_width + 0.9
+    width = snap(xr + 1.0)
+    yp = 6.0
+    well_top = yp + driver_width + 0.35
+    yn = well_top + 0.35
+    ytap = yn + driver_width + 0.35
+    yen = (yp + driver_width + yn) / 2
+    yr = 11.6 - resistor_length
+
+    # DEVICES
+    device(cell, "pmos", xs, 0, model="sg13_lv_pmos", w=f"{5 * fingers}u", l="0.18u", ng=fingers)
+    device(cell, "pmos", xs, yp, model="sg13_lv_pmos", w=f"{driver_width:g}u", l="0.13u", ng=1)
+    device(cell, "nmos", xs, yn, model="sg13_lv_nmos", w=f"{driver_width:g}u", l="0.13u", ng=1)
+    device(cell, "rppd", xr, yr, w="0.5u", l=f"{resistor_length:g}u")
+    device(cell, "ntap1", xs - 1.6, 1.0, w="1u", l="1u")
+    device(cell, "ptap1", xs, ytap, w="1u", l="1u")
+
+    # A well edge close to the ntap1's own nBuLay trips NBL.a and NBL.b, so the well reaches
+    # 1 um past the tap on every side.
+    rect(cell, NWELL, xs - 2.6, -0.31, xs + switch_width + 0.31, well_top)
+
+    # SWITCH GATE
+    rect(cell, GATPOLY, xs + 0.34, 5.18, xs + 0.56 * fingers - 0.04, 5.55)
+    rect(cell, CONT, xs + 0.58, 5.285, xs + 0.74, 5.445)
+
+    # DRIVER
+    rect(cell, GATPOLY, xs + 0.34, yp + driver_width, xs + 0.47, yn)
+    rect(cell, GATPOLY, xs - 0.6, yen - 0.15, xs + 0.47, yen + 0.15)
+    rect(cell, CONT, xs - 0.53, yen - 0.08, xs - 0.37, yen + 0.08)
+    rect(cell, METAL[1], xs + 0.58, 5.235, xs + 0.74, yn + driver_width)
+    rect(cell, METAL[1], 0, yen - 0.145, xs - 0.32, yen + 0.145)
+
+    # VIN
+    sources = [xs + 0.07 + 1.12 * k for k in range(fingers // 2 + 1)]
+    for x in sources:
+        rect(cell, METAL[1], x, -0.52, x + 0.16, 0.1)
+    rect(cell, METAL[1], xs + 0.07, -0.52, xs + 0.23, yp + 0.1)
+    rect(cell, METAL[1], xs + 0.07, -0.52, sources[-1] + 0.16, -0.22)
+    stack(cell, xs + 0.07, -0.54, sources[-1] + 0.16, -0.2, 1, 3)
+    rect(cell, METAL[1], xs - 0.68, 1.3, xs + 0.23, 1.7)
+
+    # DRAIN TO RESISTOR
+    for k in range(fingers // 2):
+        x = xs + 0.63 + 1.12 * k
+        rect(cell, METAL[1], x - 0.05, 0.4, x + 0.21, 4.6)
+        rect(cell, METAL[2], x - 0.05, 0.4, x + 0.21, 4.6)
+        cuts(cell, VIA[1], x - 0.02, 0.45, x + 0.18, 4.55)
+    rect(cell, METAL[2], xs + 0.58, 2.3, xr + 0.5, 2.66)
+    rect(cell, METAL[2], xr, min(yr - 0.5, 2.3), xr + 0.5, max(yr, 2.66))
+    stack(cell, xr + 0.02, yr - 0.43, xr + 0.48, yr - 0.13, 1, 2)
+
+    # VSS
+    rect(cell, METAL[1], xs + 0.07, yn, xs + 0.23, ytap + 0.1)
+    stack(cell, xs + 0.08, ytap + 0.08, xs + 0.92, ytap + 0.92, 1, 3)
+
+    # VOUT
+    stack(cell, xr + 0.02, yr + resistor_length + 0.13, xr + 0.48, yr + resistor_length + 0.43, 1, 3)
+    rect(cell, METAL[2], xr, yr + resistor_length + 0.03, xr + 0.5, yr + resistor_length + 0.53)
+
+    # STRAPS
+    for low, high in BANDS.values():
+        rect(cell, METAL[3], 0, low, width, high)
+    return cell, width, yen
+
+
+def array():
+    unit, unit_width, unit_en = slice_cell("ldo_unit", 4, 0.5, 11.6, ROWS)
+    pcell, _, pcell_en = slice_cell("ldo_pcell", 8, 1.0, 6.4, 1)
+    top = layout.create_cell("ldo_array")
+    grid = COLUMNS * unit_width
+    left = -len(LEFT_SPINES) * (SPINE_WIDTH + SPINE_SPACE)
+    right = grid + len(RIGHT_SPINES) * (SPINE_WIDTH + SPINE_SPACE) + SPINE_SPACE
+
+    # UNITS AND EN TRACKS
+    # Unit k sits in column k // 8 and row k % 8, so the tracks reach the bottom edge in thermometer order.
+    for k in range(ROWS * COLUMNS):
+        column, row = divmod(k, ROWS)
+        x, y = column * unit_width, row * ROW_PITCH
+        top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(snap(x), snap(y))))
+        track = x + 0.14 + row * TRACK_PITCH
+        rect(top, METAL[2], track, PIN_Y, track + 0.22, y + unit_en + 0.145)
+        rect(top, VIA[1], track + 0.015, y + unit_en - 0.095, track + 0.205, y + unit_en + 0.095)
+        label(top, 2, f"EN{k}", track, PIN_Y, track + 0.22, PIN_Y + 0.4)
+
+    # PROPORTIONAL CELL
+    top.insert(db.DCellInstArray(pcell.cell_index(), db.DTrans(snap(right), 0)))
+    track = right + 0.14
+    rect(top, METAL[2], track, PIN_Y, track + 0.22, pcell_en + 0.145)
+    rect(top, VIA[1], track + 0.015, pcell_en - 0.095, track + 0.205, pcell_en + 0.095)
+    label(top, 2, "PEN", track, PIN_Y, track + 0.22, PIN_Y + 0.4)
+
+    # SPINES
+    # Metal4 spines at both sides of the grid feed each row's Metal3 straps from both ends.
+    bottom, height = BANDS["VIN"][0], (ROWS - 1) * ROW_PITCH + BANDS["VOUT"][1]
+    spines = [(net, left + SPINE_SPACE / 2 + n * (SPINE_WIDTH + SPINE_SPACE)) for n, net in enumerate(LEFT_SPINES)]
+    spines += [(net, grid + SPINE_SPACE + n * (SPINE_WIDTH + SPINE_SPACE)) for n, net in enumerate(RIGHT_SPINES)]
+    for row in range(ROWS):
+        for net, (low, high) in BANDS.items():
+            y = row * ROW_PITCH
+            rect(top, METAL[3], left, y + low, 0, y + high)
+            rect(top, METAL[3], grid, y + low, right, y + high)
+            for name, x in spines:
+                if name == net:
+                    cuts(top, VIA[3], x + 0.05, y + low + 0.05, x + SPINE_WIDTH - 0.05, y + high - 0.05)
+    for net, x in spines:
+        rect(top, METAL[4], x, bottom, x + SPINE_WIDTH, height)
+    for net, x in spines[:len(LEFT_SPINES)]:
+        label(top, 4, net, x, height - 1.0, x + SPINE_WIDTH, height)
+    return top
+
+
+if __name__ == "__main__":
+    top = array()
+    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(OUTPUT))
+    print(f"wrote {OUTPUT}: {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um")
