@@ -1,0 +1,211 @@
+#!/usr/bin/env python3
+import argparse
+import math
+import os
+import sys
+
+import klayout.db as db
+
+# KIT LAYERS
+ACTIV = (1, 0)
+NSD_BLOCK = (7, 21)
+PSD = (14, 0)
+NWELL = (31, 0)
+PWELL_BLOCK = (46, 21)
+DIGISUB = (60, 0)
+IND = (27, 0)
+METALS = {
+    "Metal1": (8, 0),
+    "Metal2": (10, 0),
+    "Metal3": (30, 0),
+    "Metal4": (50, 0),
+    "Metal5": (67, 0),
+    "TopMetal2": (134, 0),
+}
+
+# RULE VALUES (um)
+LU_B_REACH = 20.0
+WIDE_RULES = [  # rule, metal, wider than, run above, space
+    ("M1.e", "Metal1", 0.3, 1.0, 0.22),
+    ("M1.f", "Metal1", 10.0, 10.0, 0.6),
+    *[(f"M{n}.e", f"Metal{n}", 0.39, 1.0, 0.24) for n in range(2, 6)],
+    *[(f"M{n}.f", f"Metal{n}", 10.0, 10.0, 0.6) for n in range(2, 6)],
+    ("TM2.bR", "TopMetal2", 5.0, 50.0, 5.0),
+]
+
+# The disk is inscribed, so a grown tie reaches at most 1 nm short of the true
+# distance off the axes and diagonals. A part that close to 20 um is flagged.
+DISK_SIDES = 360
+
+
+class LayoutError(Exception):
+    pass
+
+
+def load(path, top_name):
+    if not os.path.isfile(path):
+        raise LayoutError(f"{path}: no such file")
+    if os.path.getsize(path) == 0:
+        raise LayoutError(f"{path}: file is empty")
+
+    layout = db.Layout()
+    try:
+        layout.read(path)
+    except RuntimeError as error:
+        raise LayoutError(f"{path}: not a readable layout ({error})") from None
+
+    cell = layout.cell(top_name)
+    if cell is None:
+        names = ", ".join(sorted(top.name for top in layout.top_cells())) or "none"
+        raise LayoutError(f"{path}: no cell {top_name} (top cells: {names})")
+    return layout, cell
+
+
+def flat(layout, cell, layer):
+    index = layout.find_layer(*layer)
+    if index is None:
+        return db.Region()
+    return db.Region(cell.begin_shapes_rec(index))
+
+
+def grown(region, radius):
+    step = 2 * math.pi / DISK_SIDES
+    disk = db.Polygon([
+        db.Point(round(radius * math.cos(k * step)), round(radius * math.sin(k * step)))
+        for k in range(DISK_SIDES)
+    ])
+
+    # Sweep the disk along each edge. Region.minkowski_sum gives the same shapes ten times slower.
+    swept = db.Region([disk.minkowski_sum(edge, False) for edge in region.edges().each()])
+    return swept + region
+
+
+def place(box, dbu):
+    box = box.to_dtype(dbu)
+    return f"box ({box.left:.3f}, {box.bottom:.3f}; {box.right:.3f}, {box.top:.3f}) um"
+
+
+def layer_name(name, layer):
+    return f"{name} {layer[0]}/{layer[1]}"
+
+
+# LU.B
+def measure_lu_b(layout, cell):
+    dbu = layout.dbu
+    activ = flat(layout, cell, ACTIV)
+    psd = flat(layout, cell, PSD)
+    digisub = flat(layout, cell, DIGISUB)
+
+    # The kit cuts pwell along a 1 nm border inside DigiSub.
+    digisub_border = digisub - digisub.sized(-max(1, round(0.001 / dbu)))
+    pwell = (db.Region(cell.bbox()) - flat(layout, cell, NWELL)
+             - flat(layout, cell, PWELL_BLOCK) - digisub_border)
+    nplus = (activ - (psd + flat(layout, cell, NSD_BLOCK))) & pwell
+    ties = activ & psd & pwell
+    if nplus.is_empty():
+        raise LayoutError(f"{cell.name}: no N+ Activ outside NWell, so LU.b has nothing to measure")
+
+    figures = {
+        "lu_b_nplus_um2": f"{nplus.area() * dbu * dbu:.3f}",
+        "lu_b_ties": str(ties.count()),
+    }
+
+    # Farthest reach
+    if ties.is_empty():
+        out_of_reach = nplus.merged()
+    else:
+        out_of_reach = nplus - grown(ties, round(LU_B_REACH / dbu))
+        def reached(radius):
+            return (nplus - grown(ties, radius)).is_empty()
+
+        low, high = 0, round(1.0 / dbu)
+        while not reached(high):
+            low, high = high, 2 * high
+        while high - low > 1:
+            middle = (low + high) // 2
+            if reached(middle):
+                high = middle
+            else:
+                low = middle
+        figures["lu_b_farthest_um"] = f"{high * dbu:.3f}"
+
+    places = [f"LU.b {layer_name('Activ', ACTIV)} N+ {place(polygon.bbox(), dbu)}"
+              for polygon in out_of_reach.each()]
+    figures["lu_b_violations"] = str(len(places))
+    return figures, places
+
+
+# WIDE-LINE SPACING
+def measure_wide_spacing(layout, cell):
+    dbu = layout.dbu
+    metals = {name: flat(layout, cell, layer) for name, layer in METALS.items()}
+    if all(region.is_empty() for region in metals.values()):
+        raise LayoutError(f"{cell.name}: no metal on {', '.join(METALS)}, "
+                          "so the wide-line spacing has nothing to measure")
+    inductor = flat(layout, cell, IND)
+
+    figures = {}
+    places = []
+    for rule, metal_name, width, run, space in WIDE_RULES:
+        metal = metals[metal_name]
+        source = metal - inductor if metal_name == "TopMetal2" else metal
+        half = round(width / 2 / dbu)
+        wide = source.sized(-half).sized(half)
+        if wide.is_empty():
+            continue
+
+        slug = rule.lower().replace(".", "_")
+        figures[f"{slug}_wide_lines"] = str(wide.count())
+
+        # Pairs out to 1 um past the rule give the nearest space as a figure.
+        limit = round(space / dbu)
+        pairs = metal.separation_check(wide, limit + round(1.0 / dbu), False, db.Metrics.Euclidian,
+                                       None, round((run + 0.001) / dbu), None)
+        if pairs.is_empty():
+            continue
+        distances = [pair.distance() for pair in pairs.each()]
+        figures[f"{slug}_space_um"] = f"{min(distances) * dbu:.3f}"
+
+        close = [pair for pair in pairs.each() if pair.distance() < limit]
+        markers = db.Region([pair.polygon(0) for pair in close]).merged()
+        for marker in markers.each():
+            nearest = min(pair.distance() for pair in close if pair.bbox().touches(marker.bbox()))
+            places.append(f"{rule} {layer_name(metal_name, METALS[metal_name])} "
+                          f"space {nearest * dbu:.3f} um {place(marker.bbox(), dbu)}")
+
+    figures["wide_spacing_violations"] = str(len(places))
+    return figures, places
+
+
+def main():
+    parser = argparse.ArgumentParser(
+        description="Measure LU.b and the wide-line spacing rules of IHP SG13G2 on a GDS.")
+    parser.add_argument("gds")
+    parser.add_argument("--top", default="ldo_array")
+    parser.add_argument("--rule", choices=["lu_b", "wide_spacing"],
+                        help="measure one rule only (both by default)")
+    args = parser.parse_args()
+
+    measures = {"lu_b": measure_lu_b, "wide_spacing": measure_wide_spacing}
+    if args.rule:
+        measures = {args.rule: measures[args.rule]}
+
+    # Measure everything before printing, so a failure prints no figure
+    try:
+        layout, cell = load(args.gds, args.top)
+        results = [measure(layout, cell) for measure in measures.values()]
+    except LayoutError as error:
+        print(f"rules.py: {error}", file=sys.stderr)
+        return 2
+
+    for figures, _ in results:
+        for name, value in figures.items():
+            print(f"{name} = {value}")
+    places = [line for _, lines in results for line in lines]
+    for line in places:
+        print(line)
+    return 1 if places else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
