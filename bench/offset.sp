@@ -58,29 +58,32 @@ let t_up = -1
 let t_down = -1
 meas tran t_up when v(above)=$&vdd_half rise=1 from=0.5u to=10u
 meas tran t_down when v(above)=$&vdd_half fall=1 from=10.5u to=20u
+* TRIP POINTS
+* Both inputs are read 1 ns before the rising clock edge that decided, so the kick of that
+* decision does not enter its own trip point.
 if t_up > 0
-  let edge_up = 50.5n + 100n*floor((t_up - 50.5n)/100n)
+  let edge_up = 49.5n + 100n*floor((t_up - 50.5n)/100n)
   let inp_up = -1
   let inn_up = -1
   meas tran inp_up find v(inp) at=$&edge_up
   meas tran inn_up find v(inn) at=$&edge_up
-  if inp_up > 0
+  if inp_up > 0 & inn_up > 0
     let trip_up_mv = 1000*(inp_up - inn_up)
     echo trip_up_mv = $&trip_up_mv
   end
 end
 if t_down > 0
-  let edge_down = 50.5n + 100n*floor((t_down - 50.5n)/100n)
+  let edge_down = 49.5n + 100n*floor((t_down - 50.5n)/100n)
   let inp_down = -1
   let inn_down = -1
   meas tran inp_down find v(inp) at=$&edge_down
   meas tran inn_down find v(inn) at=$&edge_down
-  if inp_down > 0
+  if inp_down > 0 & inn_down > 0
     let trip_down_mv = 1000*(inp_down - inn_down)
     echo trip_down_mv = $&trip_down_mv
   end
 end
-if t_up > 0 & t_down > 0 & inp_up > 0 & inp_down > 0
+if t_up > 0 & t_down > 0 & inp_up > 0 & inp_down > 0 & inn_up > 0 & inn_down > 0
   let offset_mv = (trip_up_mv + trip_down_mv)/2
   echo offset_mv = $&offset_mv
 end

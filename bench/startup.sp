@@ -2,6 +2,7 @@ Paildo start-up from a discharged output
 .param iload=40u
 .include bench/board.spice
 .include design/ldo_top.spice
+.include sim/ldo_controller_io.spice
 .model ldo_controller_cosim d_cosim simulation="$ROOT/build/cosim/ldo_controller_cosim.so" delay=0.1n
 
 vsupply rail 0 {vdd}
@@ -15,7 +16,7 @@ iload VOUT 0 {iload}
 * The PSP devices of the latch stop the default reltol with a timestep too small
 * once in about 50 us of loop operation; 1e-4 runs through at twice the CPU time.
 .options method=gear reltol=1e-4
-.save v(VOUT)
+.save v(VOUT) v(rail) v(RST_N)
 
 .control
 set num_threads=1
@@ -23,6 +24,8 @@ set wr_singlescale
 set wr_vecnames
 tran 5n 70u uic
 let vout = v(VOUT)
-wrdata waves.txt vout
+let rail = v(rail)
+let rst_n = v(RST_N)
+wrdata waves.txt vout rail rst_n
 .endc
 .end

@@ -2,6 +2,7 @@ Paildo steady state at one load
 .param iload=200u
 .include bench/board.spice
 .include design/ldo_top.spice
+.include sim/ldo_controller_io.spice
 .model ldo_controller_cosim d_cosim simulation="$ROOT/build/cosim/ldo_controller_cosim.so" delay=0.1n
 
 vsupply rail 0 {vdd}
@@ -16,7 +17,7 @@ iload load 0 {iload}
 * The PSP devices of the latch stop the default reltol with a timestep too small
 * once in about 50 us of loop operation; 1e-4 runs through at twice the CPU time.
 .options method=gear reltol=1e-4
-.save v(VOUT) i(vsupply) i(vload)
+.save v(VOUT) i(vsupply) i(vload) v(rail) v(RST_N)
 
 .control
 set num_threads=1
@@ -26,6 +27,8 @@ tran 5n 30u uic
 let vout = v(VOUT)
 let isupply = -i(vsupply)
 let iload = i(vload)
-wrdata waves.txt vout isupply iload
+let rail = v(rail)
+let rst_n = v(RST_N)
+wrdata waves.txt vout isupply iload rail rst_n
 .endc
 .end

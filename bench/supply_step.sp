@@ -1,6 +1,7 @@
 Paildo supply step of 50 mV down at 200 uA
 .include bench/board.spice
 .include design/ldo_top.spice
+.include sim/ldo_controller_io.spice
 .model ldo_controller_cosim d_cosim simulation="$ROOT/build/cosim/ldo_controller_cosim.so" delay=0.1n
 
 vsupply rail 0 PWL(0 {vdd} 25u {vdd} 25.001u {vdd-0.05})
@@ -13,7 +14,7 @@ iload VOUT 0 200u
 * The PSP devices of the latch stop the default reltol with a timestep too small
 * once in about 50 us of loop operation; 1e-4 runs through at twice the CPU time.
 .options method=gear reltol=1e-4
-.save v(VOUT)
+.save v(VOUT) v(rail)
 
 .control
 set num_threads=1
@@ -21,6 +22,7 @@ set wr_singlescale
 set wr_vecnames
 tran 5n 35u uic
 let vout = v(VOUT)
-wrdata waves.txt vout
+let rail = v(rail)
+wrdata waves.txt vout rail
 .endc
 .end

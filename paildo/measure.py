@@ -117,6 +117,37 @@ def settle_time(time, value, low, high, start, stop, hold):
     return float(entry - start)
 
 
+def step_time(time, value, before, after, near, window):
+    """Time at which a stimulus crosses halfway from before to after, searched within window of near.
+
+    The levels on either side must be those expected, so a step of the wrong size or sign fails too.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    span = after - before
+    if span == 0:
+        raise MeasurementError("a step needs two different levels")
+    tolerance = 0.02 * abs(span)
+    if not time[0] < near < time[-1]:
+        raise MeasurementError(f"no stimulus recorded around {near:g} s")
+    start, stop = max(near - window, time[0]), min(near + window, time[-1])
+    level_before = float(np.interp(start, time, value))
+    level_after = float(np.interp(stop, time, value))
+    if abs(level_before - before) > tolerance or abs(level_after - after) > tolerance:
+        raise MeasurementError(
+            f"stimulus goes from {level_before:g} to {level_after:g} around {near:g} s, "
+            f"expected {before:g} to {after:g}")
+    # normalise so that the step always rises from 0 to 1
+    share = (value - before) / span
+    inside = np.flatnonzero((time >= start) & (time <= stop))
+    crossing = inside[np.flatnonzero(share[inside] >= 0.5)]
+    if not crossing.size or crossing[0] == 0:
+        raise MeasurementError(f"the stimulus does not cross halfway within {window:g} s of {near:g} s")
+    k = int(crossing[0])
+    t0, t1, s0, s1 = time[k - 1], time[k], share[k - 1], share[k]
+    return float(t0 + (0.5 - s0) * (t1 - t0) / (s1 - s0)) if s1 != s0 else float(t1)
+
+
 def cycles(duration, period):
     """Whole clock cycles needed to cover a duration."""
     if period <= 0:

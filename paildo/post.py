@@ -9,6 +9,8 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from paildo import measure
 
 VREF = 0.70            # board reference, V
@@ -28,8 +30,30 @@ STARTUP_END = 70e-6
 SETTLED_HOLD = 10e-6
 RECOVERED_HOLD = 5e-6
 
+# STIMULUS
+# Every deck writes its stimulus beside VOUT, and each edge must sit where the windows expect it.
+EDGE_TOLERANCE = 1e-9
+STIMULUS_WINDOW = 2e-6
+LOAD_LEVELS = (100e-6, 300e-6)
+SUPPLY_DROP = 0.05
+
+
+def check_edge(name, time, value, before, after, expected):
+    edge = measure.step_time(time, value, before, after, expected, STIMULUS_WINDOW)
+    if abs(edge - expected) > EDGE_TOLERANCE:
+        raise measure.MeasurementError(
+            f"{name} steps at {edge:.9g} s, expected {expected:g} s within {EDGE_TOLERANCE:g} s")
+    return edge
+
+
+def check_release(waves):
+    """Reset rises from 0 to the supply rail at RELEASE."""
+    rail = float(waves["rail"][0])
+    return check_edge("reset", waves["time"], waves["rst_n"], 0.0, rail, RELEASE)
+
 
 def steady(waves):
+    check_release(waves)
     time, vout = waves["time"], waves["vout"]
     mean = measure.time_mean(time, vout, *STEADY)
     return {
@@ -39,6 +63,7 @@ def steady(waves):
 
 
 def quiescent(waves):
+    check_release(waves)
     time = waves["time"]
     current = measure.quiescent_current(
         time, waves["isupply"], waves["iload"], waves["vout"], OUTPUT_CAPACITANCE, *STEADY)
@@ -47,6 +72,8 @@ def quiescent(waves):
 
 def supply_step(waves):
     time, vout = waves["time"], waves["vout"]
+    before_step = float(np.interp(SUPPLY_STEP - STIMULUS_WINDOW, time, waves["rail"]))
+    check_edge("supply", time, waves["rail"], before_step, before_step - SUPPLY_DROP, SUPPLY_STEP)
     before = measure.time_mean(time, vout, SUPPLY_STEP - 5e-6, SUPPLY_STEP)
     deviation = measure.largest_deviation(time, vout, before, SUPPLY_STEP, SUPPLY_END)
     return {"deviation_mv": 1e3 * deviation}
@@ -54,6 +81,7 @@ def supply_step(waves):
 
 def load_step(waves):
     time, vout = waves["time"], waves["vout"]
+    check_edge("load", time, waves["iload"], *LOAD_LEVELS, LOAD_STEP)
     before = measure.time_mean(time, vout, LOAD_STEP - 5e-6, LOAD_STEP)
     drop = measure.undershoot(time, vout, before, LOAD_STEP, LOAD_END)
     back = measure.settle_time(time, vout, VREF - BAND, VREF + BAND, LOAD_STEP, LOAD_END, RECOVERED_HOLD)
@@ -61,17 +89,23 @@ def load_step(waves):
 
 
 def startup(waves):
+    check_release(waves)
     time, vout = waves["time"], waves["vout"]
+    # A run that starts inside the band would report settling it never did.
+    at_release = float(np.interp(RELEASE, time, vout))
+    if at_release >= VREF - BAND:
+        raise measure.MeasurementError(
+            f"VOUT is {at_release:.4g} V at reset release, not below the band; the output was not discharged")
     settle = measure.settle_time(time, vout, VREF - BAND, VREF + BAND, RELEASE, STARTUP_END, SETTLED_HOLD)
     return {"settle_us": 1e6 * settle}
 
 
 BENCHES = {
-    "steady": (steady, ["vout"]),
-    "quiescent": (quiescent, ["vout", "isupply", "iload"]),
-    "supply_step": (supply_step, ["vout"]),
-    "load_step": (load_step, ["vout"]),
-    "startup": (startup, ["vout"]),
+    "steady": (steady, ["vout", "rail", "rst_n"]),
+    "quiescent": (quiescent, ["vout", "isupply", "iload", "rail", "rst_n"]),
+    "supply_step": (supply_step, ["vout", "rail"]),
+    "load_step": (load_step, ["vout", "iload"]),
+    "startup": (startup, ["vout", "rail", "rst_n"]),
 }
 
 

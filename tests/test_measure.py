@@ -1,23 +1,8 @@
 import numpy as np
 import pytest
 
-from paildo import measure, post
-
-
-def uneven_time(stop, points=4001, seed=7):
-    # ngspice steps are uneven, so every case runs on a jittered grid
-    generator = np.random.default_rng(seed)
-    steps = generator.uniform(0.2, 1.8, points - 1)
-    time = np.concatenate(([0.0], np.cumsum(steps) * stop / steps.sum()))
-    time[-1] = stop
-    return time
-
-
-def write_waves(path, columns):
-    names = list(columns)
-    rows = np.column_stack([columns[name] for name in names])
-    text = " ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows)
-    path.write_text(text + "\n")
+from paildo import measure
+from waveforms import edge, uneven_time, with_edge_points, write_waves
 
 
 # READING
@@ -164,34 +149,45 @@ def test_quiescent_current_removes_stored_charge():
     assert current == pytest.approx(5e-6, rel=1e-6)
 
 
-# POST
-
-def steady_waves(tmp_path, mean=0.7032, amplitude=0.001):
-    time = uneven_time(30e-6, 30001)
-    vout = mean + amplitude * np.sin(2 * np.pi * 1e6 * time)
-    write_waves(tmp_path / "waves.txt", {"time": time, "vout": vout})
-
-
-def test_post_steady_prints_figures(tmp_path, capsys, monkeypatch):
-    steady_waves(tmp_path)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["steady"]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["vout_error_mv"]) == pytest.approx(3.2, abs=0.01)
-    assert float(printed["ripple_pp_mv"]) == pytest.approx(2.0, rel=1e-3)
+def test_quiescent_current_window_inside_run():
+    # the stored charge must come from the window's ends, not the run's: here they give 4 and 10 uA
+    time = uneven_time(10e-6, 20001)
+    load = np.full_like(time, 40e-6)
+    vout = 0.69 + 0.004 * (time / 10e-6) ** 2
+    supply = load + 5e-6 + 10e-9 * 0.008 * time / 10e-6 ** 2
+    current = measure.quiescent_current(time, supply, load, vout, 10e-9, 3e-6, 7e-6)
+    assert current == pytest.approx(5e-6, rel=1e-3)
 
 
-def test_post_missing_waves_fails(tmp_path, capsys, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["steady"]) == 1
-    captured = capsys.readouterr()
-    assert captured.out == ""
-    assert "measurement failed: no waveform file" in captured.err
+@pytest.mark.parametrize("up, down", [(0.005, 0.001), (0.001, 0.005)])
+def test_peak_to_peak_asymmetric(up, down):
+    # a narrow spike one way and a shallow dip the other: only max - min gives 6 mV in both orders
+    time = uneven_time(10e-6, 20001)
+    phase = (time % 1e-6) / 1e-6
+    vout = np.full_like(time, 0.70)
+    vout[phase < 0.05] += up
+    vout[(phase > 0.3) & (phase < 0.9)] -= down
+    assert measure.peak_to_peak(time, vout, 1e-6, 9e-6) == pytest.approx(0.006, abs=1e-9)
 
 
-def test_post_short_run_fails(tmp_path, capsys, monkeypatch):
-    time = np.linspace(0, 10e-6, 101)
-    write_waves(tmp_path / "waves.txt", {"time": time, "vout": 0.7 + 0 * time})
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert post.main(["steady"]) == 1
-    assert "outside the run" in capsys.readouterr().err
+# STIMULUS EDGES
+
+@pytest.mark.parametrize("before, after", [(100e-6, 300e-6), (0.85, 0.80)])
+def test_step_time_either_direction(before, after):
+    time = with_edge_points(uneven_time(40e-6), 20e-6)
+    value = edge(time, 20e-6, before, after)
+    assert measure.step_time(time, value, before, after, 20e-6, 2e-6) == pytest.approx(20.0005e-6, abs=2e-11)
+
+
+def test_step_time_wrong_levels_fail():
+    time = with_edge_points(uneven_time(40e-6), 20e-6)
+    value = edge(time, 20e-6, 100e-6, 200e-6)
+    with pytest.raises(measure.MeasurementError, match="expected"):
+        measure.step_time(time, value, 100e-6, 300e-6, 20e-6, 2e-6)
+
+
+def test_step_time_no_step_near_fails():
+    time = with_edge_points(uneven_time(50e-6), 45e-6)
+    value = edge(time, 45e-6, 100e-6, 300e-6)
+    with pytest.raises(measure.MeasurementError, match="expected"):
+        measure.step_time(time, value, 100e-6, 300e-6, 20e-6, 2e-6)
