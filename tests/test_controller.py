@@ -15,8 +15,8 @@ def test_split_codes_heal(tmp_path):
     subprocess.run(
         ["iverilog", "-g2012", "-o", str(image), str(ROOT / "tests/controller_heal_tb.sv"),
          str(ROOT / "rtl/ldo_controller.sv")],
-        check=True)
-    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True)
+        check=True, timeout=120)
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True, timeout=120)
     figures = [line for line in run.stdout.splitlines() if line.startswith("heal_errors = ")]
     assert figures, f"the testbench printed no heal_errors line:\n{run.stdout}"
     assert figures[-1] == "heal_errors = 0", run.stdout

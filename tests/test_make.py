@@ -1,0 +1,41 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def dry_run(*arguments):
+    if shutil.which("make") is None:
+        pytest.fail("make is not on PATH")
+    return subprocess.run(["make", "-n", *arguments], cwd=ROOT, capture_output=True, text=True, timeout=60)
+
+
+@pytest.mark.parametrize("bench", ["load_step", "supply_step", "offset", "unit_iv"])
+def test_bench_without_load_refuses_iload(bench):
+    run = dry_run("sim", f"BENCH={bench}", "ILOAD=300u")
+    assert run.returncode != 0
+    assert f"BENCH={bench} takes no ILOAD" in run.stderr
+    assert "ripple regulation quiescent startup" in run.stderr
+
+
+def test_mc_refuses_iload():
+    run = dry_run("mc", "ILOAD=300u")
+    assert run.returncode != 0
+    assert "BENCH=offset takes no ILOAD" in run.stderr
+
+
+@pytest.mark.parametrize("bench", ["ripple", "regulation", "quiescent", "startup"])
+def test_bench_with_load_passes_iload(bench):
+    run = dry_run("sim", f"BENCH={bench}", "ILOAD=300u")
+    assert run.returncode == 0, run.stderr
+    assert f"signoff sim signoff/ldo.toml {bench} --corner tt" in run.stdout
+    assert "--at iload=300u" in run.stdout
+
+
+def test_unknown_bench_refused():
+    run = dry_run("sim", "BENCH=transient")
+    assert run.returncode != 0
+    assert "BENCH=transient is not accepted" in run.stderr
