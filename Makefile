@@ -6,12 +6,14 @@
 CONFIG  := signoff/ldo.toml
 CORNERS := tt slow fast
 BENCHES := ripple regulation quiescent supply_step load_step startup offset unit_iv
+TAKES_ILOAD := ripple regulation quiescent startup
 BENCH   ?= ripple
 CORNER  ?= tt
 SAMPLES ?= 30
 PYTHON  ?= python3
 
 COSIM := build/cosim/ldo_controller_cosim.so
+GDS   := build/gds/ldo_array.gds
 
 # ARGUMENTS
 number     := ^-?[0-9]+([.][0-9]+)?$$
@@ -21,9 +23,9 @@ check_match = $(if $(1),$(if $(shell echo '$(1)' | grep -E '$(2)'),,$(error $(3)
 
 AT := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VIN),--at vdd=$(VIN)) $(if $(ILOAD),--at iload=$(ILOAD))
 
-.PHONY: all sim mc test cosim arguments layout extract model-compare datasheet clean
+.PHONY: all sim mc test cosim arguments layout extract layout-png rules crossings model-compare datasheet clean
 
-all: cosim
+all: cosim layout
 
 arguments:
 	$(call check_word,$(CORNER),$(CORNERS),CORNER)
@@ -31,6 +33,7 @@ arguments:
 	$(call check_match,$(TEMP),$(number),TEMP,give degrees Celsius as a plain number such as 27 or -10)
 	$(call check_match,$(VIN),$(number),VIN,give volts as a plain number such as 0.80)
 	$(call check_match,$(ILOAD),$(with_unit),ILOAD,give amperes as a number with an optional m u n or p such as 200u)
+	$(if $(ILOAD),$(if $(filter $(BENCH),$(TAKES_ILOAD)),,$(error BENCH=$(BENCH) takes no ILOAD; the benches that do are: $(TAKES_ILOAD))))
 	$(call check_match,$(SAMPLES),^[0-9]+$$,SAMPLES,give a whole number such as 30)
 	@true
 
@@ -43,22 +46,39 @@ $(COSIM): rtl/ldo_controller.sv sim/ldo_controller_cosim.v sim/build_cosim.sh
 design/array.spice: design/array.py
 	$(PYTHON) design/array.py > $@
 
+# LAYOUT
+layout: $(GDS)
+
+$(GDS): layout/array.py
+	$(PYTHON) layout/array.py
+
+extract: $(GDS)
+	signoff extract signoff/ldo_array.toml
+
+layout-png: $(GDS)
+	$(PYTHON) layout/plot.py doc/ldo_array.png
+
+rules: $(GDS)
+	$(PYTHON) layout/rules.py $(GDS) --top ldo_array
+
 # SIMULATION
 sim: arguments $(COSIM)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(AT)
 
+mc: BENCH = offset
 mc: arguments $(COSIM)
 	signoff sim $(CONFIG) offset --corner $(CORNER) --samples $(SAMPLES) $(AT)
 
 # TESTS
-test: $(COSIM)
+test: $(COSIM) $(GDS)
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) layout/rules.py $(GDS) --top ldo_array
 	set -e; for config in $$(ls signoff/*.toml | grep -v '[.]limits[.]toml$$'); do \
 	  signoff run $$config; \
 	done
 
 # NOT BUILT YET
-layout extract model-compare datasheet:
+model-compare datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:
