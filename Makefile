@@ -5,7 +5,7 @@
 
 CONFIG  := signoff/ldo.toml
 CORNERS := tt slow fast
-BENCHES := ripple regulation quiescent supply_step load_step startup offset unit_iv
+BENCHES := ripple regulation quiescent supply_step load_step startup offset unit_iv comparator_noise
 TAKES_ILOAD := ripple regulation quiescent startup
 BENCH   ?= ripple
 CORNER  ?= tt
@@ -13,7 +13,9 @@ SAMPLES ?= 30
 PYTHON  ?= python3
 
 COSIM := build/cosim/ldo_controller_cosim.so
+PACKAGES := build/packages.stamp
 GDS   := build/gds/ldo_array.gds
+MERGED := build/extracted/ldo_array_merged.spice
 
 # ARGUMENTS
 number     := ^-?[0-9]+([.][0-9]+)?$$
@@ -25,7 +27,7 @@ AT := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VIN),--at vdd=$(VIN)) $(if $(ILOAD)
 
 .PHONY: all sim mc test cosim arguments layout extract layout-png rules crossings model-compare datasheet clean
 
-all: cosim layout
+all: cosim extract
 
 arguments:
 	$(call check_word,$(CORNER),$(CORNERS),CORNER)
@@ -38,6 +40,11 @@ arguments:
 	@true
 
 # BUILD
+# The Python packages that the measurements and tests import (requirements.txt).
+$(PACKAGES): requirements.txt
+	$(PYTHON) -m pip install -q --root-user-action=ignore -r requirements.txt
+	mkdir -p $(@D) && touch $@
+
 cosim: $(COSIM)
 
 $(COSIM): rtl/ldo_controller.sv sim/ldo_controller_cosim.v sim/build_cosim.sh
@@ -52,8 +59,13 @@ layout: $(GDS)
 $(GDS): layout/array.py
 	$(PYTHON) layout/array.py
 
-extract: $(GDS)
+# Magic's extraction, and the copy with each multi-finger transistor as one device that the
+# whole-circuit benches simulate (signoff/ldo.toml).
+extract: $(MERGED)
+
+$(MERGED): $(GDS) layout/merge_fingers.py
 	signoff extract signoff/ldo_array.toml
+	$(PYTHON) layout/merge_fingers.py build/extracted/ldo_array.spice $@
 
 layout-png: $(GDS)
 	$(PYTHON) layout/plot.py doc/ldo_array.png
@@ -61,16 +73,21 @@ layout-png: $(GDS)
 rules: $(GDS)
 	$(PYTHON) layout/rules.py $(GDS) --top ldo_array
 
+# CROSSINGS
+# Once, outside CI: writes doc/crossings.md.
+crossings: $(PACKAGES) $(COSIM) $(MERGED)
+	$(PYTHON) bench/crossings.py
+
 # SIMULATION
-sim: arguments $(COSIM)
+sim: arguments $(PACKAGES) $(COSIM) $(MERGED)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(AT)
 
 mc: BENCH = offset
-mc: arguments $(COSIM)
+mc: arguments $(PACKAGES) $(COSIM) $(MERGED)
 	signoff sim $(CONFIG) offset --corner $(CORNER) --samples $(SAMPLES) $(AT)
 
 # TESTS
-test: $(COSIM) $(GDS)
+test: $(PACKAGES) $(COSIM) $(MERGED)
 	$(PYTHON) -m pytest -q tests
 	$(PYTHON) layout/rules.py $(GDS) --top ldo_array
 	set -e; for config in $$(ls signoff/*.toml | grep -v '[.]limits[.]toml$$'); do \

@@ -1,3 +1,11 @@
+"""Draws ldo_array on IHP SG13G2 with klayout.db and writes build/gds/ldo_array.gds (make layout).
+
+One switch slice is drawn from the kit's PCells (gate driver, pMOS switch, rppd) and placed 64
+times as an 8 by 8 grid, unit k at column k // 8 and row k % 8, with the proportional cell beside
+them. Metal3 straps carry VIN, VSS and VOUT across every row and Metal4 spines join the rows, so
+each unit sees the same drop. EN0 to EN63 and then PEN are labelled on metal along the bottom edge.
+The GDS is generated and not committed.
+"""
 import os
 import sys
 from pathlib import Path

@@ -1,3 +1,4 @@
+"""Draws the PNG of build/gds/ldo_array.gds for doc/ (make layout-png), with the kit's layer colours."""
 import os
 import sys
 from pathlib import Path

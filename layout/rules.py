@@ -1,4 +1,9 @@
 #!/usr/bin/env python3
+"""Measures two of the kit's rules on a GDS: LU.b (every part of an N+ area outside a well within
+20 um of a substrate tie) and the wide-line spacing rules of Metal1 to TopMetal2 (make rules).
+
+Exit 0 when both hold, 1 on a violation, 2 when the GDS is missing or unreadable.
+"""
 import argparse
 import math
 import os
