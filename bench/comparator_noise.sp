@@ -95,7 +95,7 @@ echo density_nv_rthz = $&density_nv
 setplot noise2
 if inoise_total > 0
   let noise_uv_rms = 1e6*inoise_total
-  echo noise_uv_rms = $&noise_uv_rms
+  echo noise_estimate_uv_rms = $&noise_uv_rms
 end
 .endc
 

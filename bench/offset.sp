@@ -23,11 +23,18 @@ rclock clock_source clk 100
 * REFERENCE
 xreference inn 0 board_vref
 
-* INPUT STAIRCASE
-* 0.2 mV a clock from VREF-10 mV to VREF+10 mV and back, stepping at CLK falling.
+* INPUT STAIRCASES
+* Both step at CLK falling. A coarse staircase climbs 1 mV a clock from VREF-10 mV and finds the
+* trip point within 1 mV. A fine one starts 3.5 mV below that input, climbs 0.2 mV a clock for
+* 30 clocks and comes back, so each crossing has at least 12 clocks of lead-in.
 * With hold at 1 the source sits at VREF+10 uV for the decision run.
+vstart start 0 0.69
+vrate rate 0 1m
+vturn turn 0 1
 vhold hold 0 0
-bstair stair_source 0 v = v(hold) > 0.5 ? 0.70001 : (time < 10u ? 0.69 + 0.2m*floor(time/100n) : 0.71 - 0.2m*floor((time-10u)/100n))
+bstair stair_source 0 v = v(hold) > 0.5 ? 0.70001 :
++ (time < v(turn) ? v(start) + v(rate)*floor(time/100n)
++ : v(start) + v(rate)*(floor(v(turn)/100n + 0.5) - floor((time - v(turn))/100n)))
 rstair stair_source inp 10
 
 * BOARD OUTPUT NETWORK
@@ -46,18 +53,40 @@ bdecided decided 0 v = (v(xcmp.set_n) < {vdd/2} || v(xcmp.reset_n) < {vdd/2}) ? 
 .control
 set num_threads=1
 
-* STAIRCASE RUN
+* COARSE STAIRCASE
 * A 1 ns step limit: at the slow corner the latch regenerates 15 to 25 ns after the edge,
 * past the flat clock points, and 5 ns steps into it stopped some samples with 'timestep too small'.
-tran 1n 20u
+tran 1n 2.2u
 let run_end = time[length(time) - 1]
-if run_end < 19.9u
+if run_end < 2.19u
+  quit 1
+end
+let t_coarse = -1
+meas tran t_coarse when v(above)=$&vdd_half rise=1 from=0.15u to=2.2u
+if t_coarse < 0
+  quit 1
+end
+let edge_coarse = 49.5n + 100n*floor((t_coarse - 50.5n)/100n)
+let inp_coarse = -1
+meas tran inp_coarse find v(inp) at=$&edge_coarse
+if inp_coarse < 0
+  quit 1
+end
+
+* FINE STAIRCASE
+let fine_start = inp_coarse - 3.5m
+alter vstart dc = $&fine_start
+alter vrate dc = 0.2m
+alter vturn dc = 3u
+tran 1n 6u
+let run_end = time[length(time) - 1]
+if run_end < 5.99u
   quit 1
 end
 let t_up = -1
 let t_down = -1
-meas tran t_up when v(above)=$&vdd_half rise=1 from=0.5u to=10u
-meas tran t_down when v(above)=$&vdd_half fall=1 from=10.5u to=20u
+meas tran t_up when v(above)=$&vdd_half rise=1 from=1.2u to=3u
+meas tran t_down when v(above)=$&vdd_half fall=1 from=4.2u to=6u
 * TRIP POINTS
 * Both inputs are read 1 ns before the rising clock edge that decided, so the kick of that
 * decision does not enter its own trip point.
@@ -89,7 +118,7 @@ if t_up > 0 & t_down > 0 & inp_up > 0 & inp_down > 0 & inn_up > 0 & inn_down > 0
 end
 
 let supply_avg = 1
-meas tran supply_avg avg i(vsupply) from=1u to=19u
+meas tran supply_avg avg i(vsupply) from=1u to=5.9u
 if supply_avg < 0
   let supply_ua = -1e6*supply_avg
   echo supply_ua = $&supply_ua
@@ -97,8 +126,8 @@ end
 
 let inn_mean = -1
 let inn_lowest = -1
-meas tran inn_mean avg v(inn) from=5u to=15u
-meas tran inn_lowest min v(inn) from=5u to=15u
+meas tran inn_mean avg v(inn) from=1.5u to=5.5u
+meas tran inn_lowest min v(inn) from=1.5u to=5.5u
 if inn_mean > 0 & inn_lowest > 0
   let kick_mv = 1000*(inn_mean - inn_lowest)
   echo kick_mv = $&kick_mv
