@@ -24,8 +24,8 @@ built yet.
      - A proportional cell of 1.5 to 2 units follows the latched decision on the rising edge. Every
        unit carries an rppd resistor that sets most of its resistance, which narrows the spread of
        unit current over corners.
-     - ripple bench (ripple_pp_mv) at typical in CI. The slow and fast corners run in the same
-       sign-off pass and stay on the pending list until met.
+     - ripple bench (ripple_pp_mv) at typical, slow and fast in CI, with the extracted array; the
+       ripple bench at five crossings of supply, temperature and passives (doc/crossings.md)
    * - DR-2
      - Mean output at every corner. Each input device needs about 8 um2 of gate for the offset
        budget and gives up about 18 fC at evaluation. Behind the bare 10 kOhm, VREF dips by
@@ -33,8 +33,9 @@ built yet.
      - serious
      - 20 pF of cap_cmim on INN inside ldo_comparator. The offset bench drives INN through the
        board's 10 kOhm, so the systematic part of the offset is measured.
-     - offset bench (offset_mv, kick_mv); function_typical row in CI; the planted fault that moves
-       the filter to the wrong input
+     - offset bench (offset_mv, kick_mv) with 30 mismatch samples at typical, slow and fast in CI;
+       function and function_typical rows in CI; the planted fault that moves the filter to the
+       wrong input
    * - DR-3
      - Quiescent current at typical, 0.80 V and 40 uA. OpenSTA charges every clock pin twice a
        period when no activity is annotated, and 64 ungated flops alone exceed the 20 uA limit.
@@ -53,7 +54,8 @@ built yet.
        160, which forces tiny time steps and adds 2 to 3 mV of ripple.
      - serious
      - ldo_decap puts about 8 ohm of rppd in series with the cap_cmim bank, for a Q near 1.
-     - CPU time of the typical ripple run, recorded in the design notes; CI wall time
+     - CPU time of the typical ripple run with the extracted array and the timed CI pass, both
+       recorded in the design notes
    * - DR-6
      - Start-up at the fast corner from a discharged output. The count overshoots to 25 to 34
        before VOUT first crosses VREF, and 40 uA needs over 60 us to discharge the overshoot.
@@ -67,7 +69,8 @@ built yet.
      - minor
      - Decision budget of 35 ns for 10 uV at slow, printed by the offset bench. The register's next
        state heals a split code (DR-8).
-     - offset bench (decision_ns); the controller bench case from a split code is not built yet
+     - offset bench (decision_ns) at typical, slow and fast in CI and at the crossings
+       (doc/crossings.md); the controller bench case from a split code is not built yet
    * - DR-8
      - Slow corner, VOUT within a fraction of a microvolt of VREF. A late decision splits the code,
        for example into 10111. Gating that clocks a group only where the bit below is 1 and the

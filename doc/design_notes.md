@@ -1,8 +1,9 @@
 # Design notes
 
 Each design failure met while building the regulator, with its cause and fix. Figures name the run
-that made them. All come from schematic simulations in ngspice 45 with the kit's PSP models; none
-is from an extracted layout or from the model, which do not exist yet.
+that made them, and say whether the switch array in it was the schematic or the extracted layout
+(parasitic capacitance only, "c"). All come from ngspice 45 with the kit's PSP models; none is
+from the model, which does not exist yet.
 
 ## Controller and co-simulation
 
@@ -63,8 +64,40 @@ is from an extracted layout or from the model, which do not exist yet.
   latch regenerates past the flat clock points, where the solver took steps of up to 5 ns. With a
   1 ns step limit (10% more CPU time) all 30 samples ran at every corner. The bench keeps the
   other changes, which cost nothing.
-- For CI time the staircase now climbs 0.2 mV a clock, so one pass takes 20 us. The averaged trip
+- For CI time the staircase then climbed 0.2 mV a clock, so one pass took 20 us. The averaged trip
   point is resolved to 0.1 mV.
+- The 90 offset samples of a CI pass still took 73 CPU minutes (49 s a sample at typical). The
+  bench now runs two staircases in one sample: a coarse one climbs 1 mV a clock from VREF-10 mV
+  and finds the trip point within 1 mV in 2.2 us, and a fine one starts 3.5 mV below that input,
+  climbs 0.2 mV a clock for 3 us and comes back, so each crossing keeps at least 12 clocks of
+  lead-in and the same 0.1 mV resolution. On the same 30 samples at fast, 0.76 V, 70 C the two
+  benches differ by 0.018 mV on average and 0.14 mV at most, within their resolution, and the
+  two-stage bench took 9.5 CPU minutes against 23.6 (`signoff sim ... offset --corner fast --at
+  vdd=0.76 --samples 30`, schematic). At slow its 30 samples all ran, with mean -0.30 mV and
+  sigma 1.82 mV, so mean -+ 3 sigma of -5.76 / +5.17 mV against -5.87 / +5.25 mV from an
+  earlier 30-sample run of the staircase bench at slow, at 21 s a sample.
+
+- Noise. ngspice's devices are silent in transient and it has no periodic noise analysis, so
+  bench/comparator_noise.sp estimates the input-referred noise with .noise at a frozen point: the
+  comparator with its clock high, its drains and outputs held by sources at their transient values
+  halfway through the integration window (from the inner clock's edge until the pair's
+  drain-source voltage falls to 0.1 V), and the input-referred density integrated from 1 kHz to
+  1/(2 T_int). It is an estimate and prints noise_estimate_uv_rms
+  (`signoff sim signoff/ldo.toml comparator_noise --corner C`, schematic):
+
+  | corner | window | density at the top | estimate |
+  |---|---|---|---|
+  | tt | 2.46 ns | 10.9 nV/rtHz | 159 uV rms |
+  | slow | 4.11 ns | 12.8 nV/rtHz | 139 uV rms |
+  | fast | 1.85 ns | 9.9 nV/rtHz | 161 uV rms |
+
+  Share of the offset margin: noise adds to the mismatch spread in quadrature. With sigma of
+  1.81 mV at fast (30 samples) and 161 uV of noise, the spread grows to 1.817 mV, so 3 sigma moves
+  by 0.02 mV against the 8 mV limit. The offset row is judged on mismatch alone, and this is the
+  part it leaves out. Share of the ripple margin: within about 3 sigma (0.5 mV) of the trip point
+  a decision can flip, which holds the wrong slope for one more clock. That adds the charge of the
+  proportional cell and one unit for 100 ns to the 10 nF: about 0.27 mV at typical (9.5 and 17 uA)
+  and 1.5 mV at fast at 1.0 V (53 and 95 uA), against the ripple row's 6 mV.
 
 ## Switch array
 
@@ -89,6 +122,57 @@ is from an extracted layout or from the model, which do not exist yet.
 - The first unit bench printed no leakage figure, because `op` results are gone once `dc` has run.
   The bench now prints the leakage straight after `op`.
 
+## Layout of the switch array
+
+- layout/array.py draws ldo_array with klayout.db from the kit's PCells (`make layout`): one switch
+  slice (driver, pMOS switch, rppd, taps) placed 64 times as an 8 by 8 grid with the proportional
+  cell beside it, 92.96 x 107.75 um (10,016 um2). Metal3 row straps are 8.1 um wide for VIN,
+  2.35 um for VSS and 1.85 um for VOUT, and Metal4 spines join the rows on both sides. doc/ldo_array.png
+  comes from layout/plot.py (`make layout-png`).
+- The 0.5 um drivers' source and drain strips from the PCell are 0.08 um2 of Metal1 against the
+  kit's 0.09 um2 (M1.d, in the maximal deck). The Metal1 line from the switch-gate contact now
+  runs over both driver drains, and the source strips are widened into the VIN and VSS lines.
+- An ntap1's own nBuLay met the one that the deck derives from the NWell (NBL.a, NBL.b). The
+  NWell now reaches 1 um past the tap on every side.
+- Swapping two EN labels still passes LVS, because the 64 units are identical devices on
+  interchangeable nets. The layout fault is therefore an open via stack on the VOUT end of every
+  resistor (tests/faults/resistor_off_vout_strap.patch), which LVS reports as a VOUT port that lacks
+  its 65 rppd ends.
+- `signoff run signoff/ldo_array.toml` (DRC, LVS, extraction with "c", array bench on the extracted
+  netlist) gives full_on_ua of 1038.26 uA at typical, 563.73 uA at slow and 3478.23 uA at fast
+  against at least 400 uA. The kit deck checks metal density only with density=true and has no
+  antenna rule here, and the extraction holds capacitance alone, so ldo_top keeps its two strap
+  resistors (0.15 ohm each) and the array's extracted EN and PEN tracks (3 to 29 fF with their
+  coupling) replace all but 6 fF of each EN estimate.
+- layout/rules.py measures LU.b and the wide-line spacing on the GDS (`make rules`; CI runs it).
+  On the array: 65 substrate ties, every N+ area within 1.35 um of one (LU.b asks 20 um); no wide
+  line violates its spacing, and the nearest space beside a wide Metal2 line is 0.64 um. The kit
+  deck's LU.b did not flag a test layout with an N+ area 20.1 um from its tie, which is why this
+  measure is the project's own.
+
+## Crossings
+
+`make crossings` ran each block's shortest bench (unit_iv, the offset bench with 5 samples, the
+array bench) and the ripple bench at the five crossings that the three sign-off corners leave
+out; doc/crossings.md holds every command, figure and verdict. The ripple and array runs use the
+extracted array. Every bench ran to its end and printed its figures at every crossing. Two misses:
+
+- Offset at ff, 0.76 V, 70 C. With 5 samples mean - 3 sigma was -9.43 mV, and with the row's 30
+  samples -8.04 mV against 8 mV (sigma 2.36 mV, mean -0.96 mV). signoff reports such a figure as
+  'not measured', because it meets the lone maximum only by its sign; in size it misses by
+  0.04 mV. The staircase bench gave -7.996 mV on the same 30 samples, so this crossing sits on
+  the limit within the bench's 0.1 mV resolution. At 0.76 V the fast pair has the least
+  overdrive and the largest kick (3.1 mV), and the mean comes mostly from that kick. It is not
+  mended: the three attempts recorded under Comparator set the input pair for the fast corner at
+  1.0 V, and a larger pair raises the kick that sets this mean. It is listed in signoff/pending.
+- Unit current at 0.3 V of headroom at ff, 1.0 V, 0 C: 53.83 uA against the plan's 50 uA budget,
+  the same limit of the rppd spread as at the fast corner (Switch array). The ripple bench at that
+  crossing gives 4.07 mV against 6 mV, the largest ripple of all the runs; it stays listed with
+  unit_fast_current in signoff/pending.
+
+The unit at 60 mV at ss, 0.76 V, 70 C gives 8.516 uA against the 8.5 uA budget, the narrowest
+pass of the runs; the array there delivers 557.7 uA fully on against 400 uA.
+
 ## Whole circuit
 
 - The operating point of the whole circuit did not converge. After 13 CPU minutes ngspice was still
@@ -111,6 +195,30 @@ is from an extracted layout or from the model, which do not exist yet.
 - Timed typical run: the ripple bench (30 us, reltol 1e-4, gear, single thread) took 6 min 34 s of
   CPU at typical (`signoff sim signoff/ldo.toml ripple --corner tt`, schematic, with six other
   runs sharing the 8 cores), about 13 CPU seconds a microsecond.
+- `.options xtrtol=7` keeps ngspice's default truncation tolerance with XSPICE devices in the
+  deck, and cut the ripple bench at typical from 576 to 360 CPU seconds with figures within
+  0.003 mV. On a second bench at another corner it failed: the load step at slow stopped with
+  'timestep too small' at 11.27 us after 132 CPU seconds, where the default ran to its end in
+  961 CPU seconds with an undershoot of 15.31 mV and 0 recovery cycles (`signoff sim
+  signoff/ldo.toml load_step --corner slow`, schematic, with and without the option). The decks
+  keep the default.
+- The extracted array first made every whole-circuit run about 2.4 times slower. Magic writes each
+  finger of a PCell transistor as a device of its own, so the array held 394 PSP instances against
+  195 in its schematic, and 1,965 capacitors (1,703 of them between two signal nets). The ripple
+  bench at typical took 24 CPU minutes against 10 on the schematic, and the load step at slow did
+  not finish within signoff's 30 minutes. layout/merge_fingers.py writes a copy of Magic's
+  netlist with parallel fingers as one device of the kit's model (widths, junction areas and
+  perimeters summed in the first finger's orientation, ng the finger count), every net and
+  capacitor kept, and signoff/ldo.toml simulates that copy. Runs of `signoff sim` on both netlists:
+
+  | bench, corner | Magic's netlist | merged fingers |
+  |---|---|---|
+  | ripple, tt: mean error / ripple | 1.3282 / 0.8056 mV, about 24 CPU min | 1.3271 / 0.7855 mV, 13.4 CPU min |
+  | load_step, slow: undershoot / recovery | not finished in 30 min | 15.291 mV / 0 cycles, 18.6 CPU min |
+  | array_iv, tt / slow / fast: full_on_ua | 1038.26 / 563.73 / 3478.23 uA | 1038.26 / 563.73 / 3478.23 uA |
+
+  The schematic run of the load step at slow gave 15.31 mV. The remaining 35% over the schematic's
+  time at typical is the extracted capacitance and its coupling.
 - CI time. One clean-clone pass of .ci/run took 58 min 34 s of wall time and 211 CPU minutes, and
   ended SIGNOFF OPEN. Six stray ngspice processes from an earlier bench experiment (decks that never
   finished) held six of the eight cores for its first 35 minutes, so this pass does not show
@@ -118,3 +226,49 @@ is from an extracted layout or from the model, which do not exist yet.
   sign-off run started the three start-up runs last (up to 17 CPU minutes each) and the planted
   fault reruns the 30 us ripple bench afterwards (7 minutes). The bound stays on the pending list
   until a clean pass is timed.
+
+## Measurements and benches
+
+Slips found when the measurements and benches were read against the decks, each with the test or
+run that now covers it.
+
+- The load step, supply step, start-up and quiescent measurements had no test, so measuring the
+  undershoot from VREF instead of the mean before the step, or printing start-up in seconds,
+  passed. tests/test_post.py now runs each post-processing mode on written waveforms with a known
+  answer (test_steady_figures, test_supply_step_deviation_from_mean, test_load_step_figures,
+  test_startup_in_microseconds, test_quiescent_window_not_run_ends).
+- The step times in paildo/post.py were not tied to the decks: a load step at 45 us instead of
+  20 us gave 0.40 mV and 0 cycles, a clean pass with no step in the window. Each deck now writes
+  its stimulus (load current, rail, reset) beside VOUT, and the measurement fails unless each
+  edge lies within 1 ns of its expected time and level (test_load_step_wrong_stimulus_fails,
+  test_supply_step_wrong_stimulus_fails, test_steady_release_elsewhere_fails).
+- The ripple tests used a pure sine, on which 2(max - mean), 2(mean - min) and the true peak to
+  peak agree. test_peak_to_peak_asymmetric and test_steady_ripple_asymmetric use a waveform with
+  unequal excursions, in both orders.
+- The quiescent test's window was the whole run, so taking the stored charge at the run's ends
+  instead of the window's gave the same answer; on the real 20 to 30 us window that slip turns
+  4.34 uA into 3.04 uA. test_quiescent_current_window_inside_run and
+  test_quiescent_window_not_run_ends use a window whose end voltages differ from the run's.
+- The start-up measurement gave 0 us when VOUT was already in band at release. It now fails
+  unless VOUT lies below the band then (test_startup_in_band_at_release_fails).
+- The offset bench used its trip-point measures without checking that they succeeded, and read
+  INN at 50.5 ns, in the clock edge, where part of the kick entered the trip point. It now reads
+  INP and INN 1 ns before the deciding edge and prints an offset only when all four reads
+  succeeded (bench/offset.sp; a sample without it fails the row).
+- `make sim BENCH=load_step ILOAD=300u` was accepted and changed nothing. The Makefile refuses
+  ILOAD for a bench without a load and names those that take it (tests/test_make.py).
+- The co-simulation check deck had its own copy of the d_cosim wiring, with other bridge edges
+  than ldo_top's. Both now include sim/ldo_controller_io.spice, so tests/test_cosim.py checks
+  the wiring that every bench uses.
+- tests/test_controller.py ran iverilog and vvp with no time-out. Each now has 120 s, and a
+  time-out fails the test.
+- The bridges' levels are fixed at the corner's supply at the start of a run (sim/ldo_controller_io.spice).
+  In the supply step VIN falls from 0.85 to 0.80 V while EN, PEN and the input thresholds keep
+  their 0.85 V levels. This stays an approximation, and its size is small: every EN and PEN drives
+  an inverter inside the array from VIN, whose output is 0 V or VIN either way, so the switch
+  gates see the true rail. Only the drivers' edges change, by 50 mV more gate drive on the NMOS
+  that turns a unit on (an edge of about 1 ns against the 100 ns clock), and the input bridge
+  reads ABOVE with its threshold 35 mV higher than a 0.80 V rail would set, a delay of a few ps
+  on a sub-ns edge. The difference has not been simulated; from these sizes we expect it to lie
+  far below the step's figures of 0.6 to 2.3 mV (supply_step bench, schematic), which the row
+  holds to 25 mV.
