@@ -24,22 +24,25 @@ proportional cell follows the latched decision directly and damps the loop.
 
 ## Results
 
-Every figure below is from the schematic (transistor level, with junction areas and estimated
-wire loads), made by `signoff sim signoff/ldo.toml BENCH --corner CORNER` in ngspice 45 with the
-controller co-simulated through d_cosim. The offset row is the mean plus and minus 3 sigma of the
-30 locked mismatch samples (`--samples 30`). Nothing here comes from an extracted layout or from
-the model, which do not exist yet.
+Every figure below comes from one clean-clone pass of .ci/run (`signoff run signoff/ldo.toml`,
+ngspice 45, the controller co-simulated through d_cosim). In the whole-circuit benches the switch
+array is the extracted layout (Magic's extraction with parasitic capacitance, its multi-finger
+transistors merged by layout/merge_fingers.py), while the comparator, the decoupling bank and the
+buffer stay schematics with junction areas and estimated wire loads; signoff therefore marks the
+rows "met on the schematic". The offset row uses the comparator alone (schematic) and gives mean
+minus and plus 3 sigma over the 30 locked mismatch samples at each corner. Nothing here comes from
+the model, which does not exist yet.
 
 | row | bench | limit | tt (0.80 V, 27 C) | slow (0.76 V, 0 C) | fast (1.0 V, 70 C) |
 |---|---|---|---|---|---|
-| mean output error at 200 uA | ripple | within 20 mV | 1.33 mV | 1.00 mV | 1.51 mV |
-| mean output error at 40 / 400 uA | regulation | within 20 mV | 1.29 / 1.29 mV | 1.02 / 0.99 mV | 1.68 / 1.39 mV |
-| comparator offset, 3 sigma | offset | 8 mV | -6.24 / +5.04 mV | -5.87 / +5.25 mV | -6.93 / +4.00 mV |
-| ripple at 200 uA | ripple | 6 mV | 0.83 mV | 0.71 mV | 3.43 mV |
-| supply step 0.85 to 0.80 V | supply_step | 25 mV | 1.70 mV | 0.59 mV | 2.32 mV |
-| load step undershoot | load_step | 60 mV | 5.84 mV | 15.31 mV | 3.84 mV |
+| mean output error at 200 uA | ripple | within 20 mV | 1.33 mV | 1.00 mV | 1.47 mV |
+| mean output error at 40 / 400 uA | regulation | within 20 mV | 1.29 / 1.31 mV | 1.02 / 0.99 mV | 1.68 / 1.39 mV |
+| comparator offset, mean -+ 3 sigma | offset | 8 mV | -6.34 / +5.11 mV | -5.76 / +5.17 mV | -6.89 / +3.93 mV |
+| ripple at 200 uA | ripple | 6 mV | 0.79 mV | 0.71 mV | 3.94 mV |
+| supply step 0.85 to 0.80 V | supply_step | 25 mV | 1.74 mV | 0.57 mV | 0.94 mV |
+| load step undershoot | load_step | 60 mV | 8.35 mV | 15.29 mV | 3.92 mV |
 | load step recovery | load_step | 80 cycles | 0 | 0 | 0 |
-| quiescent current at 40 uA | quiescent | 20 uA | 4.34 uA analog only | | |
+| quiescent current at 40 uA | quiescent | 20 uA | 4.27 uA analog only | | |
 | start-up settling (stretch) | startup | 50 us | 24.3 us | 17.9 us | 52.2 us, missed |
 
 The load step never takes the output out of the 20 mV band, so its recovery count is zero. The
@@ -47,10 +50,29 @@ quiescent row stays open until the controller's power comes from OpenSTA. The su
 is taken at 0.85 V as the row requires, not at the corner's 0.76 V. Open rows and parts not built
 yet are listed in signoff/pending.
 
-The comparator decides a 10 uV input in at most 13.2 ns at typical and 24.3 ns at slow, draws
-3.8 uA at typical and kicks INN by 2.4 mV through the 10 kOhm reference source (offset bench,
-30 samples). One unit carries 9.5 uA at 60 mV of headroom at typical and 8.6 uA at slow, and
-53.2 uA at 0.3 V at fast, over the 50 uA budget (unit_iv bench, and the design notes).
+In the same pass the comparator decided a 10 uV input in 8.4 to 13.2 ns at typical, 16.1 to
+24.3 ns at slow and 3.7 to 5.2 ns at fast, drew 3.8, 3.4 and 5.4 uA, and kicked INN by 2.4, 1.9
+and 3.2 mV through the 10 kOhm reference source (offset bench, 30 samples at each corner). Its
+input-referred noise is estimated at 139 to 161 uV rms over the three corners from a .noise run
+(comparator_noise bench, schematic; an estimate, since ngspice has no periodic noise analysis).
+One unit carries 9.5 uA at 60 mV of headroom at typical and 8.6 uA at slow, and 53.2 uA at 0.3 V
+at fast, over the 50 uA budget (unit_iv bench, schematic, and the design notes).
+
+The crossings of the specification's ranges outside the three corners (ss at 0.76 V and 70 C,
+ff at 0.76 V and 70 C, ff at 1.0 V and 0 C, and passives against transistors) are recorded in
+doc/crossings.md, with two misses listed in signoff/pending.
+
+## Layout
+
+![switch array](doc/ldo_array.png)
+
+The switch array (64 units in an 8 by 8 grid and the proportional cell, with Metal3 straps for VIN,
+VSS and VOUT across every row) is drawn by layout/array.py with klayout.db from the kit's PCells:
+92.96 x 107.75 um, 10,016 um2. `signoff run signoff/ldo_array.toml` finds zero DRC errors and an
+LVS match, and on the extracted netlist the array delivers 1038 uA at typical, 564 uA at slow and
+3478 uA at fast into VOUT held at 0.70 V with every unit on, against at least 400 uA (same CI
+pass). layout/rules.py measures LU.b (every N+ area within 1.35 um of one of 65 substrate ties)
+and the wide-line spacing (no violation) on the same GDS.
 
 ## Ports
 
@@ -125,6 +147,9 @@ message.
 
 The project needs `signoff`, the sign-off tool of this machine image, and does not ship it.
 `signoff run signoff/ldo.toml` simulates every row of the specification at the typical, slow and
-fast corners and compares the limits with the locked copy. Its last line is the verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in
-signoff/pending with its reason, which CI prints.
+fast corners and compares the limits with the locked copy; `signoff run signoff/ldo_array.toml`
+checks the drawn array alone (DRC, LVS, extraction and its full-on current). Its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
+in signoff/pending with its reason, which CI prints. The last CI pass ended SIGNOFF OPEN for the
+regulator, with only pending rows open, and SIGNOFF PASS for the array; it took 61 min 53 s of
+wall time on 8 cores (design notes, Whole circuit).

@@ -219,13 +219,29 @@ pass of the runs; the array there delivers 557.7 uA fully on against 400 uA.
 
   The schematic run of the load step at slow gave 15.31 mV. The remaining 35% over the schematic's
   time at typical is the extracted capacitance and its coupling.
-- CI time. One clean-clone pass of .ci/run took 58 min 34 s of wall time and 211 CPU minutes, and
-  ended SIGNOFF OPEN. Six stray ngspice processes from an earlier bench experiment (decks that never
-  finished) held six of the eight cores for its first 35 minutes, so this pass does not show
-  whether the 30 minute bound holds. At 211 CPU minutes the ideal is 26 minutes on 8 cores, but the
-  sign-off run started the three start-up runs last (up to 17 CPU minutes each) and the planted
-  fault reruns the 30 us ripple bench afterwards (7 minutes). The bound stays on the pending list
-  until a clean pass is timed.
+- CI time. An earlier clean-clone pass of .ci/run took 58 min 34 s of wall time and 211 CPU
+  minutes with six stray ngspice processes loading six cores. The pass with the extracted array,
+  the offset row at three corners and nothing else running (`.ci/run` on a clean clone, 8 cores)
+  took 61 min 53 s of wall time and 359 CPU minutes, and ended SIGNOFF OPEN for the regulator and
+  SIGNOFF PASS for the array. Its timeline, in minutes from the first simulation, read from the
+  run folders:
+
+  | runs | start | end | each |
+  |---|---|---|---|
+  | pip, build, extraction, 116 tests, rule measures | before 0 | 0 | about 1 min in all |
+  | ripple x3 | 0 | 13.9 | 12.0 to 13.9 |
+  | start-up x3 | 0 | 30.4 | 26.5 to 30.4 |
+  | regulation x6 | 0 to 13.6 | 27.6 | 11.9 to 14.1 |
+  | offset, 90 samples | 13.9 to 28.8 | 29.1 | 0.2 to 0.5 |
+  | supply_step x3, load_step x3, quiescent | 28.9 to 29.1 | 48.4 | 13.8 to 19.4 |
+  | planted fault (ripple at tt) | 48.5 | 60.7 | 12.3 |
+  | signoff/ldo_array.toml, whole | 60.7 | 61.0 | |
+
+  At 359 CPU minutes the ideal is 45 minutes on 8 cores. The start-up at slow took 30.4 minutes,
+  past signoff's 30 minute default, which the start-up and load step benches now raise to 45. The
+  supply and load steps start only after the 90 offset samples (the rows run in the locked order),
+  and the planted fault reruns the 12 minute ripple bench after the whole spec group. The 30
+  minute aim stays on the pending list with this timeline.
 
 ## Measurements and benches
 
