@@ -89,7 +89,7 @@ mc: arguments $(PACKAGES) $(COSIM) $(MERGED)
 # TESTS
 test: $(PACKAGES) $(COSIM) $(MERGED)
 	$(PYTHON) -m pytest -q tests
-	$(PYTHON) layout/rules.py $(GDS) --top ldo_array
+	$(MAKE) --no-print-directory rules
 	set -e; for config in $$(ls signoff/*.toml | grep -v '[.]limits[.]toml$$'); do \
 	  signoff run $$config; \
 	done

@@ -19,6 +19,7 @@ from pathlib import Path
 
 MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
 SUMMED = ("w", "ad", "as", "pd", "ps")
+WRITTEN_UNIT = {"w": "u", "pd": "u", "ps": "u", "ad": "p", "as": "p"}
 SCALE = {"": 1.0, "p": 1e-12, "u": 1e-6, "n": 1e-9, "m": 1e-3}
 NUMBER = re.compile(r"^(-?[0-9.]+(?:e[-+]?[0-9]+)?)([pumn]?)$", re.I)
 
@@ -72,9 +73,8 @@ def merge(lines):
             sums["as"] += value(parameters["as" if same else "ad"])
             sums["pd"] += value(parameters["pd" if same else "ps"])
             sums["ps"] += value(parameters["ps" if same else "pd"])
-        units = {"w": "u", "pd": "u", "ps": "u", "ad": "p", "as": "p"}
         words = [name, drain, gate, source, bulk, model]
-        words += [f"{field}={write_value(sums[field], units[field])}" for field in SUMMED]
+        words += [f"{field}={write_value(sums[field], WRITTEN_UNIT[field])}" for field in SUMMED]
         words += [f"l={length}", f"ng={len(fingers)}"]
         if "pre_layout" in first:
             words.append(f"pre_layout={first['pre_layout']}")
