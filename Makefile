@@ -47,7 +47,7 @@ $(PACKAGES): requirements.txt
 
 cosim: $(COSIM)
 
-$(COSIM): rtl/ldo_controller.sv sim/ldo_controller_cosim.v sim/build_cosim.sh
+$(COSIM): rtl/ldo_controller.sv sim/ldo_controller_cosim.v sim/sg13g2_lgcp_1.v sim/build_cosim.sh
 	bash sim/build_cosim.sh build/cosim
 
 design/array.spice: design/array.py

@@ -2,14 +2,15 @@ Paildo controller co-simulation count check
 
 * STIMULUS
 * Falling clock edges sit at 50 ns + k * 100 ns. The synchronised reset goes high on
-* the second falling edge after release (250 ns), and the register steps from 350 ns on.
+* the second falling edge after release (250 ns). One decision above at 350 ns spends the
+* first-crossing clear, and the register steps up from 450 ns on.
 * ABOVE moves 5 ns after a rising edge, as the comparator latch would.
 vsupply supply 0 {vdd}
 vclock clock_source 0 PULSE(0 {vdd} 0 1n 1n 49n 100n)
 rclock clock_source CLK 100
-vreset reset_source 0 PWL(0 0 120n 0 121n {vdd} 7405n {vdd} 7406n 0)
+vreset reset_source 0 PWL(0 0 120n 0 121n {vdd} 7605n {vdd} 7606n 0)
 rreset reset_source RST_N 100
-vabove above_source 0 PWL(0 0 6905n 0 6906n {vdd} 7305n {vdd} 7306n 0)
+vabove above_source 0 PWL(0 0 305n 0 306n {vdd} 405n {vdd} 406n 0 7005n 0 7006n {vdd} 7505n {vdd} 7506n 0)
 rabove above_source ABOVE 100
 cclk CLK 0 5f
 crst RST_N 0 5f
@@ -104,7 +105,7 @@ cpen PEN 0 5f
 
 .control
 set num_threads=1
-tran 1n 7.5u 0 2n
+tran 1n 7.7u 0 2n
 let half = v(supply)[0] / 2
 
 * HIGH UNITS
@@ -119,7 +120,7 @@ end
 * Each sample is taken 20 ns before the falling edge that follows the step.
 let count_errors = 0
 foreach steps 0 1 31 32 33 63 64 66
-  let at = 330e-9 + $steps * 100e-9
+  let at = 430e-9 + $steps * 100e-9
   let expected = $steps
   if expected > 64
     let expected = 64
@@ -141,7 +142,7 @@ echo count_errors = $&count_errors
 * DOWN STEPS
 let down_errors = 0
 foreach steps 1 2 3 4
-  let at = 6930e-9 + $steps * 100e-9
+  let at = 7030e-9 + $steps * 100e-9
   let sample = -1
   meas tran sample find units at=$&at
   if sample >= 0
@@ -161,9 +162,9 @@ echo down_errors = $&down_errors
 let pen_errors = 0
 let pen_times = vector(4)
 let pen_times[0] = 200e-9
-let pen_times[1] = 330e-9
-let pen_times[2] = 7030e-9
-let pen_times[3] = 7420e-9
+let pen_times[1] = 430e-9
+let pen_times[2] = 7130e-9
+let pen_times[3] = 7620e-9
 let pen_expected = vector(4)
 let pen_expected[0] = 0
 let pen_expected[1] = 1
@@ -187,7 +188,7 @@ end
 echo pen_errors = $&pen_errors
 
 let sample = -1
-meas tran sample find units at=7420e-9
+meas tran sample find units at=7620e-9
 if sample >= 0
   let count = floor(sample + 0.5)
   echo count_in_reset = $&count

@@ -8,16 +8,38 @@ module ldo_controller (
     output logic        pen
 );
 
+  localparam int Groups   = 16;  // four units each
+  localparam int Quarters = 4;   // four groups each
+
+  // CLOCKS
+  // The register shifts on CLK fall, so every flop below runs on the inverted clock.
+  logic clk_n;
+
+  assign clk_n = ~clk;
+
   // RESET SYNCHRONISER
   logic [1:0] reset_sync;
   logic       run;  // synchronised reset, high when running
 
-  always_ff @(negedge clk or negedge rst_n) begin
+  always_ff @(posedge clk_n or negedge rst_n) begin
     if (!rst_n) reset_sync <= 2'b00;
     else        reset_sync <= {reset_sync[0], 1'b1};
   end
 
   assign run = reset_sync[1];
+
+  // FIRST-CROSSING CLEAR
+  // The flag is set on CLK rise, half a period after the fall that cleared the register, from the
+  // same latched decision. It therefore never races the gated register clock, at any skew.
+  logic crossed;  // first decision of VOUT above VREF seen since release
+  logic clear;
+
+  always_ff @(posedge clk or negedge run) begin
+    if (!run)       crossed <= 1'b0;
+    else if (above) crossed <= 1'b1;
+  end
+
+  assign clear = above & ~crossed;
 
   // NEXT STATE
   // Each bit looks at its own neighbour only, so a split code fills or drains
@@ -28,12 +50,57 @@ module ldo_controller (
 
   assign fill    = en | {en[62:0], 1'b1};
   assign drain   = en & {1'b0, en[63:1]};
-  assign en_next = above ? drain : fill;
+  assign en_next = clear ? '0 : (above ? drain : fill);
+
+  // GATING ENABLES
+  // A group is clocked when any pair of adjacent bits that touches it differs, with a 1 below bit 0
+  // and a 0 above bit 63. That holds the boundary, both ends of every gap in a split code, and both
+  // groups at a group edge. The enables do not depend on the decision, which only reaches the data.
+  // Until the first crossing every group is clocked, so the clear reaches every flop.
+  logic [64:0] differs;  // differs[i]: bit i-1 and bit i differ
+  logic [Groups-1:0]   group_enable;
+  logic [Quarters-1:0] quarter_enable;
+
+  assign differs = {1'b0, en} ^ {en, 1'b1};
+
+  always_comb begin
+    for (int group = 0; group < Groups; group++)
+      group_enable[group] = ~crossed | (|differs[4*group +: 5]);
+    for (int quarter = 0; quarter < Quarters; quarter++)
+      quarter_enable[quarter] = |group_enable[4*quarter +: 4];
+  end
+
+  // CLOCK GATES
+  // The kit's latch gates are instantiated by name, because the flow platform marks them don't-use.
+  logic [Quarters-1:0] quarter_clock;
+  logic [Groups-1:0]   group_clock;
+
+  for (genvar quarter = 0; quarter < Quarters; quarter++) begin : g_quarter
+    sg13g2_lgcp_1 gate (
+        .CLK (clk_n),
+        .GATE(quarter_enable[quarter]),
+        .GCLK(quarter_clock[quarter])
+    );
+  end
+
+  for (genvar group = 0; group < Groups; group++) begin : g_group
+    sg13g2_lgcp_1 gate (
+        .CLK (quarter_clock[group/4]),
+        .GATE(group_enable[group]),
+        .GCLK(group_clock[group])
+    );
+  end
 
   // SHIFT REGISTER
-  always_ff @(negedge clk or negedge run) begin
-    if (!run) en <= '0;
-    else      en <= en_next;
+  for (genvar group = 0; group < Groups; group++) begin : g_register
+    logic [3:0] bits;
+
+    always_ff @(posedge group_clock[group] or negedge run) begin
+      if (!run) bits <= '0;
+      else      bits <= en_next[4*group +: 4];
+    end
+
+    assign en[4*group +: 4] = bits;
   end
 
   // PROPORTIONAL CELL

@@ -33,7 +33,8 @@ mkdir -p "$work"
 (
     cd "$work"
     ngspice vlnggen -- -Wall --top-module ldo_controller_cosim \
-        "$root/sim/ldo_controller_cosim.v" "$root/rtl/ldo_controller.sv"
+        "$root/sim/ldo_controller_cosim.v" "$root/rtl/ldo_controller.sv" \
+        "$root/sim/sg13g2_lgcp_1.v"
 ) >"$work/build.log" 2>&1 || true
 
 if [ ! -f "$work/$library" ]; then

@@ -18,11 +18,31 @@ module controller_heal_tb;
     return ((code + 64'd1) & code) == 64'd0;
   endfunction
 
+  // The register is held in one 4-bit variable a group.
+  task automatic load(input logic [63:0] code);
+    dut.g_register[0].bits = code[3:0];
+    dut.g_register[1].bits = code[7:4];
+    dut.g_register[2].bits = code[11:8];
+    dut.g_register[3].bits = code[15:12];
+    dut.g_register[4].bits = code[19:16];
+    dut.g_register[5].bits = code[23:20];
+    dut.g_register[6].bits = code[27:24];
+    dut.g_register[7].bits = code[31:28];
+    dut.g_register[8].bits = code[35:32];
+    dut.g_register[9].bits = code[39:36];
+    dut.g_register[10].bits = code[43:40];
+    dut.g_register[11].bits = code[47:44];
+    dut.g_register[12].bits = code[51:48];
+    dut.g_register[13].bits = code[55:52];
+    dut.g_register[14].bits = code[59:56];
+    dut.g_register[15].bits = code[63:60];
+  endtask
+
   // Load a code between edges, then clock it in one direction.
   task automatic from_split(input logic [63:0] code, input logic direction, input integer edges,
                             input logic [63:0] expected);
     @(posedge clk);
-    dut.en = code;
+    load(code);
     above = direction;
     repeat (edges) @(negedge clk);
     #1;
@@ -38,6 +58,10 @@ module controller_heal_tb;
     repeat (3) @(negedge clk);
     rst_n = 1'b1;
     repeat (4) @(negedge clk);
+
+    // spend the first-crossing clear
+    above = 1'b1;
+    repeat (2) @(negedge clk);
 
     // a bubble below the boundary
     from_split(64'b10111, 1'b0, 1, 64'b111111);

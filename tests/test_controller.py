@@ -14,7 +14,7 @@ def test_split_codes_heal(tmp_path):
     image = tmp_path / "heal.vvp"
     subprocess.run(
         ["iverilog", "-g2012", "-o", str(image), str(ROOT / "tests/controller_heal_tb.sv"),
-         str(ROOT / "rtl/ldo_controller.sv")],
+         str(ROOT / "rtl/ldo_controller.sv"), str(ROOT / "sim/sg13g2_lgcp_1.v")],
         check=True, timeout=120)
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, check=True, timeout=120)
     figures = [line for line in run.stdout.splitlines() if line.startswith("heal_errors = ")]

@@ -11,6 +11,7 @@ LIBRARY = BUILD / "ldo_controller_cosim.so"
 SOURCES = [
     ROOT / "rtl" / "ldo_controller.sv",
     ROOT / "sim" / "ldo_controller_cosim.v",
+    ROOT / "sim" / "sg13g2_lgcp_1.v",
     ROOT / "sim" / "build_cosim.sh",
 ]
 DECK = ROOT / "bench" / "cosim_count.sp"
