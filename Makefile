@@ -94,8 +94,16 @@ test: $(PACKAGES) $(COSIM) $(MERGED)
 	  signoff run $$config; \
 	done
 
+# DATASHEET
+# From the folders of a finished sign-off run (make test, or .ci/run); simulates nothing.
+RUN       ?= build/signoff/ldo
+ARRAY_RUN ?= build/signoff/ldo_array
+
+datasheet: $(PACKAGES)
+	$(PYTHON) -m paildo.datasheet --run $(RUN) --array-run $(ARRAY_RUN) --out doc/datasheet.md --plots doc/plots
+
 # NOT BUILT YET
-model-compare datasheet:
+model-compare:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

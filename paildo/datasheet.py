@@ -1,0 +1,428 @@
+"""Writes doc/datasheet.md and its plots from the folders of one sign-off run.
+
+Run as `python3 -m paildo.datasheet --run build/signoff/ldo --array-run build/signoff/ldo_array`
+(make datasheet). Every figure is read from that run; nothing is simulated here.
+"""
+import argparse
+import csv
+import datetime
+import json
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from paildo import measure
+from paildo.measure import MeasurementError
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "ldo.limits.toml"
+CORNERS = ("tt", "slow", "fast")
+FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
+
+# Where each row's figure comes from, in the project's terms.
+SOURCE = {
+    "function_typical": "transistors, extracted array",
+    "function": "transistors, extracted array",
+    "startup": "transistors, extracted array",
+    "regulation": "transistors, extracted array",
+    "offset": "schematic comparator, 30 mismatch samples",
+    "ripple": "transistors, extracted array",
+    "supply_step": "transistors, extracted array",
+    "load_undershoot": "transistors, extracted array",
+    "load_recovery": "transistors, extracted array",
+    "quiescent": "transistors, extracted array, and OpenSTA on the routed controller",
+    "model_agreement": "model against transistors, extracted array",
+    "controller_bench": "RTL in the model's loop (Icarus)",
+    "controller_reset": "RTL and synthesised netlist (Icarus)",
+    "flow_setup_slack": "routed controller (OpenROAD)",
+    "flow_hold_slack": "routed controller (OpenROAD)",
+    "flow_violations": "routed controller (OpenROAD)",
+    "path_slack": "kit cell netlists with routed wire loads (ngspice)",
+}
+
+PORTS = [
+    ("VIN", "supply", "0.76 to 1.0 V", "input rail; also supplies the comparator, drivers and controller"),
+    ("VSS", "ground", "0 V", "one ground, tied to the substrate"),
+    ("VOUT", "output", "0.70 V", "regulated output; the off-chip 10 nF and the load connect here"),
+    ("VREF", "input", "0.70 V", "reference, filtered on chip by 20 pF"),
+    ("CLK", "input", "VIN", "10 MHz, 50% duty"),
+    ("RST_N", "input", "VIN", "static asynchronous reset, active low; every unit is off while it is low"),
+]
+
+
+class DatasheetError(RuntimeError):
+    """A run folder lacks what the datasheet needs."""
+
+
+# READING
+
+def read_values(run):
+    """Rows of spec/values.csv as {row: [(where, value, unit)]}."""
+    path = Path(run) / "spec" / "values.csv"
+    if not path.is_file():
+        raise DatasheetError(f"no {path}; give the folder of a finished signoff run")
+    values = {}
+    with path.open(newline="") as handle:
+        for record in csv.DictReader(handle):
+            try:
+                value = float(record["value"])
+            except (KeyError, TypeError, ValueError):
+                raise DatasheetError(f"{path}: unreadable record {record}") from None
+            values.setdefault(record["row"], []).append((record["where"], value, record["unit"]))
+    return values
+
+
+def read_figures(log):
+    """The `name = number` lines of one run's log."""
+    path = Path(log)
+    if not path.is_file():
+        return {}
+    figures = {}
+    for name, text in FIGURE_LINE.findall(path.read_text(errors="replace")):
+        try:
+            figures[name] = float(text)
+        except ValueError:
+            continue
+    return figures
+
+
+def corner_of(where):
+    word = where.split(",")[0].split()[0]
+    if word not in CORNERS:
+        raise DatasheetError(f"unknown corner in '{where}'")
+    return word
+
+
+def margin(value, row):
+    """Distance to the nearer limit, positive when met.
+
+    A 3-sigma row bounds both tails, so it is judged by the size of mean minus and plus 3 sigma.
+    """
+    if row.get("statistic") == "3sigma":
+        value = abs(value)
+    distances = []
+    if "max" in row:
+        distances.append(row["max"] - value)
+    if "min" in row:
+        distances.append(value - row["min"])
+    return min(distances)
+
+
+def worst_by_corner(entries, row):
+    """For each corner, the value with the least margin."""
+    worst = {}
+    for where, value, _unit in entries:
+        corner = corner_of(where)
+        if corner not in worst or margin(value, row) < margin(worst[corner], row):
+            worst[corner] = value
+    return worst
+
+
+def limit_text(row):
+    parts = []
+    if "min" in row:
+        parts.append(f">= {row['min']:g}")
+    if "max" in row:
+        parts.append(f"<= {row['max']:g}")
+    return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
+
+
+def run_label(run):
+    """The commit and date of the checkout that holds the run."""
+    run = Path(run).resolve()
+    report = run / "report.json"
+    if not report.is_file():
+        raise DatasheetError(f"no {report}")
+    date = datetime.datetime.fromtimestamp(report.stat().st_mtime, datetime.timezone.utc)
+    commit = subprocess.run(["git", "-C", str(run), "rev-parse", "--short", "HEAD"],
+                            capture_output=True, text=True)
+    if commit.returncode != 0:
+        raise DatasheetError(f"{run} is not inside a git checkout, so its commit is unknown")
+    dirty = subprocess.run(["git", "-C", str(run), "status", "--porcelain", "--untracked-files=no"],
+                           capture_output=True, text=True).stdout.strip()
+    return f"commit {commit.stdout.strip()}{' with local changes' if dirty else ''}, {date:%Y-%m-%d %H:%M} UTC"
+
+
+# PLOTS
+
+def _pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as pyplot
+    return pyplot
+
+
+def plot_waves(run, bench, folders, window, path, title):
+    """VOUT against time at the three corners."""
+    pyplot = _pyplot()
+    figure, axes = pyplot.subplots(figsize=(6.4, 3.4), dpi=100)
+    for corner in CORNERS:
+        folder = Path(run) / "spec" / bench / folders[corner]
+        waves = measure.read_waves(folder / "waves.txt", ["vout"])
+        time, vout = waves["time"], waves["vout"]
+        keep = (time >= window[0]) & (time <= window[1])
+        axes.plot(time[keep] * 1e6, vout[keep], linewidth=0.8, label=corner)
+    axes.axhspan(0.68, 0.72, color="0.9", zorder=0)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("VOUT (V)")
+    axes.set_title(title, fontsize=10)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+def plot_ripple(run, path):
+    pyplot = _pyplot()
+    waves = measure.read_waves(Path(run) / "spec" / "ripple" / "tt" / "waves.txt", ["vout"])
+    time, vout = waves["time"], waves["vout"]
+    keep = (time >= 25e-6) & (time <= 27e-6)
+    figure, axes = pyplot.subplots(figsize=(6.4, 3.0), dpi=100)
+    axes.plot(time[keep] * 1e6, (vout[keep] - 0.70) * 1e3, linewidth=0.8)
+    axes.set_xlabel("time (us)")
+    axes.set_ylabel("VOUT - VREF (mV)")
+    axes.set_title("steady state at 200 uA, tt", fontsize=10)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+def offset_samples(run):
+    """Offsets of every mismatch sample, by corner."""
+    samples = {}
+    for corner in CORNERS:
+        logs = sorted((Path(run) / "spec" / "offset").glob(f"{corner}_sample_*/run.log"))
+        values = [read_figures(log).get("offset_mv") for log in logs]
+        samples[corner] = [value for value in values if value is not None]
+        if not samples[corner]:
+            raise DatasheetError(f"no offset samples at {corner} in {run}")
+    return samples
+
+
+def plot_offsets(samples, path):
+    pyplot = _pyplot()
+    figure, axes = pyplot.subplots(figsize=(6.4, 3.0), dpi=100)
+    bins = np.arange(-9, 9.5, 0.5)
+    for corner in CORNERS:
+        axes.hist(samples[corner], bins=bins, histtype="step", label=f"{corner} ({len(samples[corner])})")
+    axes.axvline(-8, color="0.5", linestyle=":")
+    axes.axvline(8, color="0.5", linestyle=":")
+    axes.set_xlabel("offset (mV)")
+    axes.set_ylabel("samples")
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+def unit_curves(run):
+    """Unit and proportional-cell current against headroom from the model bench's fit data."""
+    curves = {}
+    for corner in CORNERS:
+        path = Path(run) / "spec" / "model" / corner / "unit_iv.csv"
+        if not path.is_file():
+            raise DatasheetError(f"no {path} from the model bench")
+        data = np.genfromtxt(path, delimiter=",", names=True)
+        for name in ("headroom_v", "unit_a", "pcell_a"):
+            if name not in data.dtype.names:
+                raise DatasheetError(f"{path} has no column {name}")
+        curves[corner] = data
+    return curves
+
+
+def plot_unit(curves, path):
+    pyplot = _pyplot()
+    figure, axes = pyplot.subplots(figsize=(6.4, 3.2), dpi=100)
+    for corner in CORNERS:
+        data = curves[corner]
+        line, = axes.plot(data["headroom_v"] * 1e3, data["unit_a"] * 1e6, label=f"unit, {corner}")
+        axes.plot(data["headroom_v"] * 1e3, data["pcell_a"] * 1e6, linestyle="--", color=line.get_color(),
+                  label=f"proportional cell, {corner}")
+    axes.set_xlabel("headroom VIN - VOUT (mV)")
+    axes.set_ylabel("current (uA)")
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
+# DOCUMENT
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def number(value):
+    return "" if value is None else f"{value:.4g}"
+
+
+def build(run, array_run, out, plots):
+    run, array_run, out, plots = Path(run), Path(array_run), Path(out), Path(plots)
+    limits = tomllib.loads(LIMITS.read_text())
+    rows = limits["spec"]
+    values = read_values(run)
+    label = run_label(run)
+    array_report = array_run / "report.json"
+    if not array_report.is_file():
+        raise DatasheetError(f"no {array_report}")
+    array_figures = json.loads(array_report.read_text())["figures"]
+    array_values = read_values(array_run)
+
+    # RESULTS
+    result_rows = []
+    unmet = []
+    for row in rows:
+        entries = values.get(row["name"], [])
+        worst = worst_by_corner(entries, row) if entries else {}
+        margins = [margin(value, row) for value in worst.values()]
+        least = min(margins) if margins else None
+        status = "not measured" if least is None else ("met" if least >= 0 else "missed")
+        if row.get("stretch") and status == "missed":
+            status = "missed (stretch)"
+        if status != "met":
+            unmet.append(row["name"])
+        result_rows.append([row["about"], limit_text(row)] + [number(worst.get(corner)) for corner in CORNERS]
+                           + [number(least), status, SOURCE.get(row["name"], "")])
+
+    # MODEL AND CURRENT
+    model = {corner: read_figures(run / "spec" / "model" / corner / "run.log") for corner in CORNERS}
+    quiescent_logs = sorted((run / "spec" / "quiescent").glob("tt*/post.log"))
+    quiescent = read_figures(quiescent_logs[0]) if quiescent_logs else {}
+
+    # PLOTS
+    plots.mkdir(parents=True, exist_ok=True)
+    made = []
+    attempts = [
+        ("load_step.png", "load step 100 to 300 uA at 20 us",
+         lambda path: plot_waves(run, "load_step", {c: c for c in CORNERS}, (18e-6, 30e-6), path,
+                                 "load step 100 to 300 uA")),
+        ("startup.png", "start-up from reset release at 40 uA",
+         lambda path: plot_waves(run, "startup", {c: f"{c}_iload_40u" for c in CORNERS}, (0, 70e-6), path,
+                                 "start-up at 40 uA")),
+        ("ripple.png", "steady-state ripple at 200 uA, typical", lambda path: plot_ripple(run, path)),
+        ("offset.png", "comparator offset of the mismatch samples",
+         lambda path: plot_offsets(offset_samples(run), path)),
+        ("unit_iv.png", "unit and proportional-cell current against headroom, extracted array",
+         lambda path: plot_unit(unit_curves(run), path)),
+    ]
+    missing = []
+    for name, caption, draw in attempts:
+        try:
+            draw(plots / name)
+            made.append((name, caption))
+        except (DatasheetError, MeasurementError) as error:
+            missing.append(f"{name}: {error}")
+
+    relative = Path("plots") if plots.resolve().parent == out.resolve().parent else plots
+
+    # TEXT
+    text = [
+        "# Paildo datasheet",
+        "",
+        "Paildo is a digital low-dropout regulator hard macro on IHP SG13G2. It holds VOUT at VREF "
+        "(0.70 V) within 20 mV for a near-threshold logic load of 40 to 400 uA, from a 0.76 to 1.0 V "
+        "rail at 0 to 70 C. A clocked StrongARM comparator decides once a clock whether VOUT is above "
+        "VREF, a bidirectional shift register turns one of 64 unit pMOS switches on or off at each "
+        "falling clock edge, and a proportional cell follows the latched decision to damp the loop.",
+        "",
+        f"Every figure here comes from one sign-off run (`signoff run signoff/ldo.toml` and "
+        f"`signoff run signoff/ldo_array.toml`, {label}), written out by `make datasheet`. In the "
+        "whole-circuit benches the switch array is the extracted layout and the other analog blocks are "
+        "schematics with junction areas and estimated wire loads; the controller is the RTL in "
+        "d_cosim.",
+        "",
+        "## Ports",
+        "",
+        table(["port", "direction", "level", "description"], PORTS),
+        "",
+        "## Operating conditions",
+        "",
+        table(["corner", "process", "VIN", "temperature", "passives"],
+              [[c["name"], c["process"], f"{c['vdd']:.2f} V", f"{c['temp']} C", c.get("res", "typical")]
+               for c in limits["corner"]]),
+        "",
+        "VREF is 0.70 V behind 10 kOhm and the clock is 10 MHz. The output needs an off-chip 10 nF; the "
+        "benches model it with 50 mOhm of ESR and 2 nH of part and lead inductance.",
+        "",
+        "## Results",
+        "",
+        "Each corner's entry is the value closest to the limit at that corner; the margin is the least "
+        "distance to the limit over the corners.",
+        "",
+        table(["row", "limit", "tt", "slow", "fast", "margin", "status", "from"], result_rows),
+        "",
+    ]
+    if unmet:
+        text += [f"Rows not met in this run: {', '.join(unmet)}. They are listed in signoff/pending.", ""]
+
+    text += ["## Model agreement", ""]
+    model_rows = []
+    for corner in CORNERS:
+        figures = model[corner]
+        model_rows.append([corner] + [number(figures.get(key)) for key in (
+            "error_mv", "model_mean_mv", "transistor_mean_mv", "model_ripple_pp_mv", "transistor_ripple_pp_mv",
+            "model_undershoot_mv", "model_recovery_cycles")])
+    text += [
+        "The real-number model is fitted at each corner from block simulations of that corner (unit and "
+        "proportional-cell current on the extracted array, the comparator's offset and decision delay) "
+        "and run beside the transistors at 200 uA (model bench). Means are VOUT minus VREF.",
+        "",
+        table(["corner", "model minus transistors (mV)", "model mean (mV)", "transistor mean (mV)",
+               "model ripple (mV)", "transistor ripple (mV)", "model undershoot (mV)", "model recovery (cycles)"],
+              model_rows),
+        "",
+        "## Current budget",
+        "",
+        table(["part", "current at 0.80 V, 40 uA, tt", "budget"], [
+            ["analog (comparator, drivers, leakage; ngspice)", number(quiescent.get("iq_analog_ua")) + " uA", "3 uA"],
+            ["controller (OpenSTA power over 0.80 V)", number(quiescent.get("iq_controller_ua")) + " uA", "10 uA"],
+            ["total", number(quiescent.get("iq_ua")) + " uA", "20 uA (specification)"],
+        ]),
+        "",
+        "## Layout",
+        "",
+        f"The switch array is {array_figures.get('ldo_array.area_um2', float('nan')):.0f} um2 "
+        "(92.96 x 107.75 um, `signoff run signoff/ldo_array.toml`). With every unit on and VOUT held "
+        "60 mV below VIN it delivers "
+        + ", ".join(f"{value:.0f} uA at {where}" for where, value, _unit in array_values.get("full_on_current", []))
+        + " on the extracted netlist.",
+        "",
+        "![switch array](ldo_array.png)",
+        "",
+        "## Plots",
+        "",
+    ]
+    for name, caption in made:
+        text += [f"![{caption}]({relative / name})", "", f"{caption.capitalize()} (same run).", ""]
+    if missing:
+        text += ["Plots not drawn, because the run lacks their data:", ""]
+        text += [f"- {item}" for item in missing] + [""]
+
+    out.write_text("\n".join(text))
+    return unmet, missing
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--run", default="build/signoff/ldo")
+    parser.add_argument("--array-run", default="build/signoff/ldo_array")
+    parser.add_argument("--out", default="doc/datasheet.md")
+    parser.add_argument("--plots", default="doc/plots")
+    arguments = parser.parse_args(argv)
+    try:
+        unmet, missing = build(arguments.run, arguments.array_run, arguments.out, arguments.plots)
+    except (DatasheetError, MeasurementError, OSError) as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {arguments.out}; rows not met: {len(unmet)}; plots missing: {len(missing)}")
+    return 1 if missing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,49 @@
+import pytest
+
+from paildo import datasheet
+
+ROW = {"name": "ripple", "max": 6.0, "unit": "mV"}
+BAND = {"name": "function", "min": -20.0, "max": 20.0, "unit": "mV"}
+TAILS = {"name": "offset", "max": 8.0, "statistic": "3sigma", "unit": "mV"}
+
+
+def test_margin_to_the_nearer_limit():
+    assert datasheet.margin(4.0, ROW) == pytest.approx(2.0)
+    assert datasheet.margin(7.0, ROW) == pytest.approx(-1.0)
+    assert datasheet.margin(-15.0, BAND) == pytest.approx(5.0)
+    assert datasheet.margin(12.0, BAND) == pytest.approx(8.0)
+
+
+def test_margin_of_both_tails():
+    assert datasheet.margin(-6.5, TAILS) == pytest.approx(1.5)
+    assert datasheet.margin(5.0, TAILS) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_by_corner_in_either_order(order):
+    entries = [("tt iload=40u", 1.0, "mV"), ("tt iload=400u", -3.0, "mV"), ("slow iload=40u", 2.0, "mV")][::order]
+    worst = datasheet.worst_by_corner(entries, BAND)
+    assert worst == {"tt": -3.0, "slow": 2.0}
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.corner_of("nokit 0.8 V")
+
+
+def test_missing_run_fails(tmp_path):
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(tmp_path)
+
+
+def test_garbled_value_fails(tmp_path):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nripple,tt,abc,mV,schematic\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(tmp_path)
+
+
+def test_figures_of_a_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("noise\nerror_mv = -1.25\nripple_pp_mv = 0.5\nword = text\n")
+    assert datasheet.read_figures(log) == {"error_mv": -1.25, "ripple_pp_mv": 0.5}
