@@ -274,6 +274,11 @@ module controller_tb;
       load_split(ones(edge_units) & ~(64'd1 << (edge_units - 1)) | (64'd1 << edge_units), 4,
                  "gap at the top of a group");
       load_split(ones(units) & ~(64'd3 << (units - 3)), 4, "two-bit gap below the boundary");
+`ifdef FAR_ISLAND
+      // Eight units 20 above the boundary. Fill and drain move the island's top with the base's,
+      // so its gap heals only as fast as the island shrinks.
+      load_split(ones(units) | (64'hff << (units + 20)), 300, "eight-unit island far above the boundary");
+`endif
     end
 
     // SPLIT CODES UNDER A HELD DECISION

@@ -42,14 +42,15 @@ def parse(output):
     return failures
 
 
-def loop_failures(folder):
+def loop_failures(folder, defines=()):
     require("iverilog")
     require("vvp")
     for source in [TESTBENCH, *MODEL, *RTL]:
         if not source.is_file():
             raise BenchError(f"missing source {source}")
     image = Path(folder) / "controller_tb.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(TESTBENCH)]
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image)]
+                           + [f"-D{name}" for name in defines] + [str(TESTBENCH)]
                            + [str(source) for source in MODEL + RTL],
                            capture_output=True, text=True, timeout=TIMEOUT)
     if build.returncode != 0:

@@ -20,3 +20,14 @@ def test_split_codes_heal(tmp_path):
     figures = [line for line in run.stdout.splitlines() if line.startswith("heal_errors = ")]
     assert figures, f"the testbench printed no heal_errors line:\n{run.stdout}"
     assert figures[-1] == "heal_errors = 0", run.stdout
+
+
+@pytest.mark.xfail(reason="an eight-unit island 20 units above the boundary is still split after 300 clocks "
+                          "of closed-loop operation (listed in signoff/pending as controller_far_island)",
+                   strict=False)
+def test_far_island_heals_in_the_loop(tmp_path):
+    from paildo import controller_bench
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH")
+    assert controller_bench.loop_failures(tmp_path, defines=["FAR_ISLAND"]) == 0

@@ -15,6 +15,29 @@ from the model, which does not exist yet.
   to 63 (the check deck reported 7 wrong counts out of 7). The wrapper now has eight 8-bit outputs
   and pen, and the build script stops if the generated port order changes.
 
+- The first-crossing clear (DR-6) brought the start-up at fast (1.0 V, ff, 70 C, 40 uA) from
+  52.2 us to 3.61 us (`signoff sim signoff/ldo.toml startup --corner fast`, extracted array). In
+  the waveform VOUT first crosses VREF 3.7 us after release, the register clears, and VOUT peaks
+  at 0.7191 V 0.2 us later, 0.9 mV inside the band; it then stays between 0.6999 and 0.7190 V
+  to the end of the run.
+- The flag that ends the clear runs on CLK rise and the register on the gated CLK fall, so the
+  flag changes half a period after the edge that cleared the register and no skew between the
+  free and gated clocks can split the clear (DR-9). The gating enables do not depend on the
+  decision, and every group is clocked until the first crossing, so the clear reaches every flop.
+- With a 64-bit register written in one always block per group, Verilator reported the
+  register's output as driven by 16 blocks with different clocks (MULTIDRIVEN) and stopped the
+  co-simulation build. Each group now holds its own 4-bit variable, and the output is assigned
+  from the 16 of them.
+- An island of units far above the boundary heals slowly while the loop regulates. Fill and drain
+  move the island's top together with the base's, so the gap closes only as the island shrinks.
+  In runs of bench/controller_tb.sv with the model at typical (hand-typed parameters) and one
+  extra in-loop case, islands of 1, 2 and 4 units 20 above the boundary healed within 300 clocks
+  (one unit within 4), while an island of 8 units was still split after 300 clocks, down to 6.
+  The splits that a late decision can leave sit at the boundary and heal within 4 clocks in the
+  loop, and a far island heals one bit a clock under a held decision; the controller bench shows
+  both. Nothing in the design makes a far island, so we keep the neighbour rule, and the 8-unit
+  case stays as an expected failure in tests/test_controller.py, listed in signoff/pending.
+
 ## Comparator
 
 - The first sizing gave sample offsets up to 11 mV. At 0.8 V the input pair leaves saturation once
