@@ -2,6 +2,8 @@
 #   make sim  [BENCH=ripple] [CORNER=tt] [TEMP=27] [VIN=0.80] [ILOAD=200u]
 #   make mc   [CORNER=tt] [SAMPLES=30]
 #   make test
+#   make model-compare [CORNER=tt]
+#   make model-load-sweep | model-spectrum | model-load-steps [CORNER=tt]
 
 CONFIG  := signoff/ldo.toml
 CORNERS := tt slow fast
@@ -25,7 +27,8 @@ check_match = $(if $(1),$(if $(shell echo '$(1)' | grep -E '$(2)'),,$(error $(3)
 
 AT := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VIN),--at vdd=$(VIN)) $(if $(ILOAD),--at iload=$(ILOAD))
 
-.PHONY: all sim mc test cosim arguments layout extract layout-png rules crossings model-compare datasheet clean
+.PHONY: all sim mc test cosim arguments layout extract layout-png rules crossings model-compare model-fit \
+        model-load-sweep model-spectrum model-load-steps datasheet clean
 
 all: cosim extract
 
@@ -94,8 +97,31 @@ test: $(PACKAGES) $(COSIM) $(MERGED)
 	  signoff run $$config; \
 	done
 
+# MODEL
+# The model bench at one corner, against the transistors (about 15 minutes at tt).
+MODEL_OUT = build/model/$(CORNER)
+MODEL_RUN = $(MODEL_OUT)/fit/spec/model/$(CORNER)
+
+model-compare: arguments $(PACKAGES) $(MERGED)
+	signoff sim $(CONFIG) model --corner $(CORNER) --out $(MODEL_OUT)/compare
+	$(PYTHON) -m paildo.model_compare $(MODEL_OUT)/compare/spec/model/$(CORNER)/command.log --corner $(CORNER)
+
+# Records too long for CI, from the model fitted at CORNER by the same bench without its
+# whole-circuit run. Each prints a Markdown table for doc/model_records.md.
+model-fit: arguments $(PACKAGES) $(MERGED)
+	PAILDO_MODEL_ONLY=1 signoff sim $(CONFIG) model --corner $(CORNER) --out $(MODEL_OUT)/fit
+
+model-load-sweep: model-fit
+	$(PYTHON) -m paildo.model_records load-sweep $(MODEL_RUN)
+
+model-spectrum: model-fit
+	$(PYTHON) -m paildo.model_records spectrum $(MODEL_RUN)
+
+model-load-steps: model-fit
+	$(PYTHON) -m paildo.model_records load-steps $(MODEL_RUN)
+
 # NOT BUILT YET
-model-compare datasheet:
+datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:

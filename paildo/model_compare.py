@@ -1,0 +1,48 @@
+"""Model and transistor figures side by side, from the output of the model bench at one corner."""
+
+import argparse
+import sys
+from pathlib import Path
+
+from paildo import fit, measure
+
+ROWS = (
+    ("Mean output minus VREF at 200 uA (mV)", "model_vout_error_mv", "transistor_vout_error_mv"),
+    ("Ripple at 200 uA (mV pp)", "ripple_pp_mv", "transistor_ripple_pp_mv"),
+    ("Undershoot, 100 to 300 uA (mV)", "undershoot_mv", None),
+    ("Recovery, 100 to 300 uA (cycles)", "recovery_cycles", None),
+)
+FIT = ("fit_offset_mv", "fit_trip_inn_mv", "fit_delay_1mv_ns", "fit_tau_ns", "fit_unit_ua_60mv", "fit_pcell_ratio_60mv")
+
+
+def table(figures, corner):
+    lines = [f"Model bench at {corner}", "",
+             "| Figure | Model | Transistors |", "|---|---|---|"]
+    for label, model, transistors in ROWS:
+        other = f"{figures[transistors]:.3f}" if transistors else "not run"
+        lines.append(f"| {label} | {figures[model]:.3f} | {other} |")
+    lines.append(f"| Model minus transistors, mean (mV) | {figures['error_mv']:.3f} | |")
+    lines += ["", "| Fitted parameter | Value |", "|---|---|"]
+    lines += [f"| {name} | {figures[name]:.4g} |" for name in FIT]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m paildo.model_compare")
+    parser.add_argument("log", type=Path, help="command.log of the model bench")
+    parser.add_argument("--corner", default="tt")
+    arguments = parser.parse_args(argv)
+    names = [name for row in ROWS for name in row[1:] if name] + ["error_mv"] + list(FIT)
+    try:
+        if not arguments.log.is_file():
+            raise measure.MeasurementError(f"no bench log {arguments.log}")
+        figures = fit.read_echoes(arguments.log.read_text(errors="replace"), names)
+    except measure.MeasurementError as error:
+        print(f"model compare: {error}", file=sys.stderr)
+        return 1
+    print(table(figures, arguments.corner))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,85 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from paildo import fit, measure, model_bench, post
+from paildo.model_compare import table
+from paildo.model_records import tones
+
+pytestmark = pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs iverilog")
+
+
+@pytest.fixture(scope="module")
+def binary(tmp_path_factory):
+    return model_bench.build_model(tmp_path_factory.mktemp("model"))
+
+
+def parameters(path, offset_mv):
+    headroom = 0.005 * np.arange(model_bench.TABLE_POINTS)
+    fit.write_parameters(path, {"offset_mv": offset_mv, "delay_ns": 10.0, "tau_ns": 0.7},
+                         {"unit_a": headroom / 6.31e3, "pcell_a": 1.787 * headroom / 6.31e3})
+    return path
+
+
+def test_model_regulates_at_its_trip_point(binary, tmp_path):
+    # The loop holds VOUT within a fraction of a unit's ripple of VREF plus the trip offset,
+    # so moving the offset by 3 mV moves the mean by as much.
+    low = model_bench.model_steady(binary, tmp_path, parameters(tmp_path / "low.txt", -1.5), 0.80, 200e-6,
+                                   name="low.txt")
+    high = model_bench.model_steady(binary, tmp_path, parameters(tmp_path / "high.txt", 1.5), 0.80, 200e-6,
+                                    name="high.txt")
+    assert low["vout_error_mv"] == pytest.approx(-1.5, abs=0.5)
+    assert high["vout_error_mv"] - low["vout_error_mv"] == pytest.approx(3.0, abs=0.3)
+    assert 0.1 < high["ripple_pp_mv"] < 3.0
+
+
+def test_model_load_step_undershoots(binary, tmp_path):
+    small = model_bench.model_load_step(binary, tmp_path, parameters(tmp_path / "p.txt", 0.0), 0.80, 100e-6, 150e-6,
+                                        name="small.txt")
+    large = model_bench.model_load_step(binary, tmp_path, parameters(tmp_path / "p.txt", 0.0), 0.80, 100e-6, 300e-6,
+                                        name="large.txt")
+    assert 0 < small["undershoot_mv"] < large["undershoot_mv"]
+
+
+def test_model_refuses_an_unknown_parameter(binary, tmp_path):
+    (tmp_path / "bad.txt").write_text("offset_nokit 0 1.0\n")
+    with pytest.raises(model_bench.BenchError):
+        model_bench.run_model(binary, tmp_path, "bad_waves.txt", tmp_path / "bad.txt", 0.80, 200e-6, 1.0)
+    with pytest.raises(model_bench.BenchError):
+        model_bench.run_model(binary, tmp_path, "none_waves.txt", tmp_path / "none.txt", 0.80, 200e-6, 1.0)
+
+
+# SPECTRUM
+
+def test_tones_find_the_strongest_line_first():
+    time = np.arange(0, 40e-6, 1e-9)
+    vout = 0.7 + 1e-3 * np.sin(2 * np.pi * 2.5e6 * time) + 0.3e-3 * np.sin(2 * np.pi * 0.625e6 * time)
+    lines = tones(time, vout, 0.0, 40e-6)
+    assert lines[0][0] == pytest.approx(2.5e6, rel=0.01)
+    assert lines[0][1] == pytest.approx(1e-3, rel=0.05)
+    assert lines[1][0] == pytest.approx(0.625e6, rel=0.01)
+    assert lines[1][1] == pytest.approx(0.3e-3, rel=0.05)
+
+
+def test_tones_fail_on_short_or_uneven_window():
+    time = np.arange(0, 1e-6, 1e-9)
+    with pytest.raises(measure.MeasurementError):
+        tones(time, np.zeros_like(time), 0.0, 20e-9)
+    uneven = np.sort(np.random.default_rng(1).uniform(0, 1e-6, 1000))
+    with pytest.raises(measure.MeasurementError):
+        tones(uneven, np.zeros_like(uneven), 0.0, 1e-6)
+
+
+# COMPARISON TABLE
+
+def test_compare_table_puts_model_before_transistors():
+    figures = {"model_vout_error_mv": 1.1, "transistor_vout_error_mv": 1.3, "ripple_pp_mv": 0.9,
+               "transistor_ripple_pp_mv": 0.8, "undershoot_mv": 11.0, "recovery_cycles": 0, "error_mv": -0.2,
+               "fit_offset_mv": 1.1, "fit_trip_inn_mv": -0.6, "fit_delay_1mv_ns": 10.4, "fit_tau_ns": 0.7,
+               "fit_unit_ua_60mv": 9.5, "fit_pcell_ratio_60mv": 1.79}
+    text = table(figures, "tt")
+    assert "| Mean output minus VREF at 200 uA (mV) | 1.100 | 1.300 |" in text
+    assert "| Model minus transistors, mean (mV) | -0.200 | |" in text
