@@ -97,7 +97,7 @@ def fit_comparator(log):
 # MODEL RUNS
 
 def build_model(folder):
-    binary = folder / "ldo_loop_model.vvp"
+    binary = Path(folder).resolve() / "ldo_loop_model.vvp"
     command = ["iverilog", "-g2012", "-o", str(binary)] + [str(ROOT / source) for source in MODEL_SOURCES]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:

@@ -7,10 +7,10 @@ from pathlib import Path
 from paildo import fit, measure
 
 ROWS = (
-    ("Mean output minus VREF at 200 uA (mV)", "model_vout_error_mv", "transistor_vout_error_mv"),
-    ("Ripple at 200 uA (mV pp)", "ripple_pp_mv", "transistor_ripple_pp_mv"),
-    ("Undershoot, 100 to 300 uA (mV)", "undershoot_mv", None),
-    ("Recovery, 100 to 300 uA (cycles)", "recovery_cycles", None),
+    ("Mean output minus VREF at 200 uA (mV)", "model_vout_error_mv", "transistor_vout_error_mv", ".3f"),
+    ("Ripple at 200 uA (mV pp)", "ripple_pp_mv", "transistor_ripple_pp_mv", ".3f"),
+    ("Undershoot, 100 to 300 uA (mV)", "undershoot_mv", None, ".3f"),
+    ("Recovery, 100 to 300 uA (cycles)", "recovery_cycles", None, ".0f"),
 )
 FIT = ("fit_offset_mv", "fit_trip_inn_mv", "fit_delay_1mv_ns", "fit_tau_ns", "fit_unit_ua_60mv", "fit_pcell_ratio_60mv")
 
@@ -18,9 +18,9 @@ FIT = ("fit_offset_mv", "fit_trip_inn_mv", "fit_delay_1mv_ns", "fit_tau_ns", "fi
 def table(figures, corner):
     lines = [f"Model bench at {corner}", "",
              "| Figure | Model | Transistors |", "|---|---|---|"]
-    for label, model, transistors in ROWS:
-        other = f"{figures[transistors]:.3f}" if transistors else "not run"
-        lines.append(f"| {label} | {figures[model]:.3f} | {other} |")
+    for label, model, transistors, style in ROWS:
+        other = format(figures[transistors], style) if transistors else "not run"
+        lines.append(f"| {label} | {format(figures[model], style)} | {other} |")
     lines.append(f"| Model minus transistors, mean (mV) | {figures['error_mv']:.3f} | |")
     lines += ["", "| Fitted parameter | Value |", "|---|---|"]
     lines += [f"| {name} | {figures[name]:.4g} |" for name in FIT]
@@ -32,7 +32,7 @@ def main(argv=None):
     parser.add_argument("log", type=Path, help="command.log of the model bench")
     parser.add_argument("--corner", default="tt")
     arguments = parser.parse_args(argv)
-    names = [name for row in ROWS for name in row[1:] if name] + ["error_mv"] + list(FIT)
+    names = [name for row in ROWS for name in row[1:3] if name] + ["error_mv"] + list(FIT)
     try:
         if not arguments.log.is_file():
             raise measure.MeasurementError(f"no bench log {arguments.log}")

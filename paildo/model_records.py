@@ -92,7 +92,7 @@ def main(argv=None):
     parser.add_argument("record", choices=sorted(RECORDS))
     parser.add_argument("folder", type=Path, help="run folder of the model bench at one corner")
     arguments = parser.parse_args(argv)
-    folder = arguments.folder
+    folder = arguments.folder.resolve()
     parameters = folder / "model_parameters.txt"
     try:
         if not parameters.is_file():

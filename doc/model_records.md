@@ -1,0 +1,105 @@
+# Loop model records
+
+The real-number model in model/ runs the controller RTL (rtl/ldo_controller.sv with
+sim/sg13g2_lgcp_1.v) between a comparator, an array and an output network written in real
+numbers. The comparator trips at VREF plus a fitted offset and decides after a delay that grows
+with the log of the overdrive. The array carries one unit current and one proportional-cell current
+against headroom as tables. The output network holds the on-chip bank, the straps, the 10 nF part
+with its ESR and lead, and VIN behind 0.5 ohm, integrated by backward Euler in 0.1 ns steps.
+
+The model bench (`model` in signoff/ldo.toml, paildo/model_bench.py) fits it at each corner from
+its own block runs. These are the extracted array swept over headroom with 16 units on and with
+the cell alone on (bench/model_array.sp), and one nominal sample of the comparator on the
+staircases of bench/offset.sp with a shorter fine search and three decision runs
+(bench/model_comparator.sp). The bank is not fitted and keeps its typical values (30.2 pF behind
+8.25 ohm).
+
+Every figure below is a model figure unless it says transistors. All come from ngspice 45 with the
+kit's PSP models for the block runs, Icarus Verilog 13.0 for the model, and the extracted array.
+
+## Agreement at typical
+
+Run: `signoff sim signoff/ldo.toml model --corner tt --out /work/runs/model/bench_tt` (the
+transistors' run is bench/steady_state.sp on the extracted array, same window).
+
+| Figure at 200 uA | Model | Transistors |
+|---|---|---|
+| Mean output minus VREF (mV) | 1.144 | 1.327 |
+| Ripple (mV pp) | 0.893 | 0.786 |
+
+The model reads 0.183 mV low (model.error_mv = -0.183 mV against 5 mV). The transistors' figures
+repeat the last CI pass (1.327 mV and 0.79 mV). The whole bench took 11.5 minutes of wall time,
+nearly all of it in the transistors' run.
+
+The fit at typical gave these values.
+
+| Parameter | Value |
+|---|---|
+| Trip point against the 0.70 V source | +1.140 mV |
+| Trip point against INN | -0.632 mV |
+| Decision delay at 1 mV of overdrive | 10.37 ns |
+| Delay growth per factor e less overdrive | 0.726 ns |
+| Unit current at 60 mV of headroom | 9.520 uA |
+| Proportional cell at 60 mV, in units | 1.787 |
+
+Note that the trip point seen from the source sits 1.77 mV above the one seen from INN. The kick of
+each decision lifts INN on its 20 pF behind 10 kOhm, and the loop regulates to that lifted level,
+so the model takes its offset against the source.
+
+## Load sweep
+
+Run: `make model-load-sweep CORNER=tt`. Each load runs 30 us and is measured over 20 to 30 us,
+as the ripple bench is.
+
+| Load (uA) | Mean error (mV) | Ripple (mV pp) |
+|---|---|---|
+| 40 | 1.144 | 0.673 |
+| 100 | 1.176 | 0.197 |
+| 200 | 1.144 | 0.893 |
+| 300 | 1.212 | 0.671 |
+| 400 | 1.116 | 0.684 |
+
+The mean stays within 0.1 mV of the trip point at every load. The ripple depends on how the load
+falls between unit steps rather than on the load itself. At 100 uA the loop settles into a short
+cycle of small amplitude.
+
+## Limit cycle spectrum
+
+Run: `make model-spectrum CORNER=tt`. Each load runs 420 us, and the spectrum of VOUT is taken over
+20 to 420 us with a Hann window (2.5 kHz bins). The three strongest lines are given with the
+amplitude of the equivalent sine.
+
+| Load (uA) | Line 1 (MHz, mV) | Line 2 (MHz, mV) | Line 3 (MHz, mV) |
+|---|---|---|---|
+| 40 | 1.5625, 0.167 | 1.8750, 0.081 | 0.7800, 0.072 |
+| 200 | 0.9525, 0.129 | 1.1900, 0.119 | 1.4275, 0.094 |
+| 400 | 1.8175, 0.161 | 0.9100, 0.128 | 1.3625, 0.080 |
+
+At 200 uA the lines are spaced by 0.2375 MHz,
+so the cycle repeats only every 4.2 us as the code walks over several units.
+
+## Load steps
+
+Run: `make model-load-steps CORNER=tt`. The step comes at 20 us with a 1 ns edge, and each run
+ends at 40 us as the load-step bench does. Recovery counts clocks from the edge until VOUT is
+within VREF +-20 mV for good, so 0 means that it never left the band.
+
+| Step (uA) | Undershoot (mV) | Recovery (cycles) |
+|---|---|---|
+| 100 to 150 | 0.922 | 0 |
+| 100 to 200 | 3.166 | 0 |
+| 100 to 300 | 11.066 | 0 |
+| 100 to 400 | 22.098 | 18 |
+| 40 to 400 | 29.353 | 27 |
+
+The undershoot grows faster than the step, because one unit a clock adds 15.8 uA each 100 ns while
+the deficit discharges 10 nF. The limits (60 mV and 80 cycles) hold for every step here.
+
+## Running
+
+- Verilator 5 builds the same model with
+  `verilator --binary --timing -Wno-fatal --top-module ldo_loop_run model/*.sv rtl/ldo_controller.sv sim/sg13g2_lgcp_1.v`.
+  Its 30 us run at hand-typed parameters gave the same figures as Icarus to every printed digit,
+  in 0.2 s against 3.7 s.
+- The record targets fit through signoff with the whole-circuit run left out, so signoff reports
+  the model row as unmeasured there. Each target then checks the bench's own last figure.
