@@ -98,11 +98,11 @@ test: $(PACKAGES) $(COSIM) $(MERGED)
 	done
 
 # MODEL
-# The model bench at one corner, against the transistors (about 15 minutes at tt).
+# The model bench at one corner, against the transistors (12 minutes at tt).
 MODEL_OUT = build/model/$(CORNER)
 MODEL_RUN = $(MODEL_OUT)/fit/spec/model/$(CORNER)
 
-model-compare: arguments $(PACKAGES) $(MERGED)
+model-compare: arguments $(PACKAGES) $(COSIM) $(MERGED)
 	signoff sim $(CONFIG) model --corner $(CORNER) --out $(MODEL_OUT)/compare
 	$(PYTHON) -m paildo.model_compare $(MODEL_OUT)/compare/spec/model/$(CORNER)/command.log --corner $(CORNER)
 
