@@ -31,6 +31,10 @@ The model reads 0.183 mV low (model.error_mv = -0.183 mV against 5 mV). The tran
 repeat the last CI pass (1.327 mV and 0.79 mV). The whole bench took 11.5 minutes of wall time,
 nearly all of it in the transistors' run.
 
+At the slow corner (`make model-compare CORNER=slow`, build/model/slow/compare) the model gave
+0.961 mV and 0.552 mV pp against the transistors' 1.004 mV and 0.712 mV pp, so model.error_mv is
+-0.043 mV. The fast corner has not been run through the model bench yet.
+
 The fit at typical gave these values.
 
 | Parameter | Value |
