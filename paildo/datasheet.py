@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from paildo import measure
+from paildo import fit, measure
 from paildo.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -220,17 +220,13 @@ def plot_offsets(samples, path):
 
 
 def unit_curves(run):
-    """Unit and proportional-cell current against headroom from the model bench's fit data."""
+    """Unit and proportional-cell current against headroom from the model bench's array sweep."""
     curves = {}
     for corner in CORNERS:
-        path = Path(run) / "spec" / "model" / corner / "unit_iv.csv"
-        if not path.is_file():
-            raise DatasheetError(f"no {path} from the model bench")
-        data = np.genfromtxt(path, delimiter=",", names=True)
-        for name in ("headroom_v", "unit_a", "pcell_a"):
-            if name not in data.dtype.names:
-                raise DatasheetError(f"{path} has no column {name}")
-        curves[corner] = data
+        path = Path(run) / "spec" / "model" / corner / "array_iv.txt"
+        sweep = fit.read_sweep(path, ["headroom", "units", "pcell", "off"])
+        tables = fit.array_tables(sweep["headroom"], sweep["units"], sweep["pcell"], sweep["off"])
+        curves[corner] = {"headroom_v": sweep["headroom"], "unit_a": tables["unit_a"], "pcell_a": tables["pcell_a"]}
     return curves
 
 
@@ -291,7 +287,7 @@ def build(run, array_run, out, plots):
                            + [number(least), status, SOURCE.get(row["name"], "")])
 
     # MODEL AND CURRENT
-    model = {corner: read_figures(run / "spec" / "model" / corner / "run.log") for corner in CORNERS}
+    model = {corner: read_figures(run / "spec" / "model" / corner / "command.log") for corner in CORNERS}
     quiescent_logs = sorted((run / "spec" / "quiescent").glob("tt*/post.log"))
     quiescent = read_figures(quiescent_logs[0]) if quiescent_logs else {}
 
@@ -366,8 +362,8 @@ def build(run, array_run, out, plots):
     for corner in CORNERS:
         figures = model[corner]
         model_rows.append([corner] + [number(figures.get(key)) for key in (
-            "error_mv", "model_mean_mv", "transistor_mean_mv", "model_ripple_pp_mv", "transistor_ripple_pp_mv",
-            "model_undershoot_mv", "model_recovery_cycles")])
+            "error_mv", "model_vout_error_mv", "transistor_vout_error_mv", "ripple_pp_mv", "transistor_ripple_pp_mv",
+            "undershoot_mv", "recovery_cycles")])
     text += [
         "The real-number model is fitted at each corner from block simulations of that corner (unit and "
         "proportional-cell current on the extracted array, the comparator's offset and decision delay) "
