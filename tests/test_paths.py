@@ -1,0 +1,151 @@
+import numpy as np
+import pytest
+
+from paildo import paths
+from paildo.paths import PathError
+
+
+def ramp(start, stop, low=0.0, high=0.8):
+    time = np.linspace(0.0, 10.0, 1001)
+    voltage = np.interp(time, [start, stop], [low, high])
+    return time, voltage
+
+
+# CROSSINGS
+def test_crossing_of_a_known_ramp():
+    time, voltage = ramp(2.0, 4.0)
+    assert paths.crossing(time, voltage, 0.4, rising=True) == pytest.approx(3.0, abs=1e-9)
+    assert paths.crossing(time, voltage, 0.2, rising=True) == pytest.approx(2.5, abs=1e-9)
+
+
+def test_crossing_takes_the_edge_asked_for():
+    time, voltage = ramp(2.0, 4.0, low=0.8, high=0.0)
+    assert paths.crossing(time, voltage, 0.4, rising=False) == pytest.approx(3.0, abs=1e-9)
+    with pytest.raises(PathError):
+        paths.crossing(time, voltage, 0.4, rising=True)
+
+
+def test_crossing_after_a_time():
+    time = np.linspace(0.0, 10.0, 1001)
+    voltage = np.where((time % 4.0) < 2.0, 0.0, 0.8)
+    assert paths.crossing(time, voltage, 0.4, True) == pytest.approx(2.0, abs=0.01)
+    assert paths.crossing(time, voltage, 0.4, True, after=3.0) == pytest.approx(6.0, abs=0.01)
+
+
+def test_crossing_rejects_missing_or_garbled_waves():
+    with pytest.raises(PathError):
+        paths.crossing([], [], 0.4, True)
+    with pytest.raises(PathError):
+        paths.crossing([0.0, 1.0, 2.0], [0.0, 1.0], 0.4, True)
+    time, voltage = ramp(2.0, 4.0)
+    with pytest.raises(PathError):
+        paths.crossing(time, voltage, 0.4, True, after=5.0)
+
+
+# SLACK
+def test_setup_slack_arithmetic():
+    # Data at 30 ns, capture clock at 2 ns of latency half a period later, 0.3 ns setup
+    assert paths.setup_slack(30.0, 2.0, 0.3, 50.0) == pytest.approx(21.7)
+    assert paths.setup_slack(2.0, 30.0, 0.3, 50.0) == pytest.approx(77.7)
+
+
+def test_hold_slack_arithmetic():
+    assert paths.hold_slack(1.5, 1.0, 0.2, 0.0) == pytest.approx(0.3)
+    assert paths.hold_slack(1.0, 1.5, 0.2, 0.0) == pytest.approx(-0.7)
+    assert paths.hold_slack(1.5, 1.0, -0.2, 0.0) == pytest.approx(0.7)
+
+
+# FLOP BANK
+def test_constraint_is_the_last_passing_offset():
+    offsets = np.arange(0.0, 1.01, 0.1)
+    delays = np.where(offsets >= 0.35, 0.5, np.nan)
+    assert paths.constraint_from_bank(offsets, delays) == pytest.approx(0.4)
+    assert paths.constraint_from_bank(offsets[::-1], delays[::-1]) == pytest.approx(0.4)
+
+
+def test_constraint_counts_push_out_as_a_failure():
+    offsets = np.arange(0.0, 1.01, 0.1)
+    delays = np.full(offsets.size, 0.5)
+    delays[offsets < 0.55] = 0.6          # 20 % late
+    delays[offsets < 0.25] = np.nan
+    assert paths.constraint_from_bank(offsets, delays) == pytest.approx(0.6)
+
+
+def test_constraint_needs_the_limit_inside_the_range():
+    offsets = np.arange(0.0, 1.01, 0.1)
+    with pytest.raises(PathError):
+        paths.constraint_from_bank(offsets, np.full(offsets.size, 0.5))
+    with pytest.raises(PathError):
+        paths.constraint_from_bank(offsets, np.full(offsets.size, np.nan))
+    with pytest.raises(PathError):
+        paths.constraint_from_bank(offsets[:5], np.full(4, 0.5))
+
+
+# LIBERTY FUNCTIONS
+def test_functions_and_side_inputs():
+    assert paths.evaluate("!((A1*A2)+B1)", {"A1": 1, "A2": 1, "B1": 0}) == 0
+    assert paths.evaluate("!A*B", {"A": 0, "B": 1}) == 1
+    assert paths.evaluate("(A B)", {"A": 1, "B": 0}) == 0
+    assert paths.evaluate("(A^B)", {"A": 1, "B": 1}) == 0
+    sides = paths.sensitise("!((A1+A2)*B1)", ["A1", "A2", "B1"], "A1", True, False)
+    assert sides == {"A2": 0, "B1": 1}
+    with pytest.raises(PathError):
+        paths.sensitise("(A*B)", ["A", "B"], "A", True, False)
+    with pytest.raises(PathError):
+        paths.evaluate("(A*C)", {"A": 1})
+    with pytest.raises(PathError):
+        paths.evaluate("((A*B)", {"A": 1, "B": 1})
+
+
+# REPORTS
+REPORT = """Startpoint: a (rising edge-triggered flip-flop clocked by clk')
+Endpoint: b (rising edge-triggered flip-flop clocked by clk')
+Path Group: clk
+Path Type: min
+
+    Delay      Time   Description
+-------------------------------------------------------------
+  50.0000   50.0000   clock clk' (rise edge)
+   0.0000   50.0000   clock source latency
+   0.0000   50.0000 v clk (in)
+   0.0010   50.0010 v inv/A (sg13g2_inv_1)
+   0.0500   50.0510 ^ inv/Y (sg13g2_inv_1)
+   0.0010   50.0520 ^ a/CLK (sg13g2_dfrbpq_1)
+   0.4000   50.4520 v a/Q (sg13g2_dfrbpq_1)
+   0.0010   50.4530 v b/D (sg13g2_dfrbpq_1)
+            50.4530   data arrival time
+
+  50.0000   50.0000   clock clk' (rise edge)
+   0.0000   50.0000   clock source latency
+   0.0000   50.0000 v clk (in)
+   0.0010   50.0010 v inv/A (sg13g2_inv_1)
+   0.0500   50.0510 ^ inv/Y (sg13g2_inv_1)
+   0.0010   50.0520 ^ b/CLK (sg13g2_dfrbpq_1)
+   0.0500   50.1020   library hold time
+            50.1020   data required time
+-------------------------------------------------------------
+            50.1020   data required time
+           -50.4530   data arrival time
+-------------------------------------------------------------
+             0.3510   slack (MET)
+"""
+
+
+def test_report_parse():
+    (path,) = paths.parse_report(REPORT)
+    assert path.check == "hold"
+    assert path.slack_ns == pytest.approx(0.351)
+    assert path.launch_inverted and path.capture_inverted
+    assert path.endpoint == "b/D"
+    assert [p.name for p in path.capture][-1] == "b/CLK"
+    assert not path.launch[-1].rising and path.launch[3].rising
+
+
+def test_report_without_points_fails():
+    broken = REPORT.replace("   0.0010   50.0520 ^ b/CLK (sg13g2_dfrbpq_1)\n", "")
+    broken = "\n".join(line for line in broken.splitlines() if "(sg13g2_" not in line or "a/" in line)
+    cut = broken.split("data arrival time")
+    garbled = cut[0] + "data arrival time" + "\n  50.0000   50.0000   clock clk' (rise edge)\n" + \
+        "   0.0500   50.1020   library hold time\n   0.3510   slack (MET)\n"
+    with pytest.raises(PathError):
+        paths.parse_report(garbled)
