@@ -149,3 +149,42 @@ def test_report_without_points_fails():
         "   0.0500   50.1020   library hold time\n   0.3510   slack (MET)\n"
     with pytest.raises(PathError):
         paths.parse_report(garbled)
+
+
+# INPUTS
+def test_missing_flow_results_fail(tmp_path, monkeypatch):
+    monkeypatch.setattr(paths, "FLOW", tmp_path / "nokit")
+    with pytest.raises(PathError):
+        paths.run_sta(tmp_path)
+
+
+def test_spef_without_nets_fails(tmp_path):
+    spef = tmp_path / "empty.spef"
+    spef.write_text('*SPEF "ieee 1481-1999"\n*C_UNIT 1 PF\n*R_UNIT 1 OHM\n')
+    with pytest.raises(PathError):
+        paths.read_spef(spef)
+
+
+def test_spef_grounds_coupling_at_its_own_node(tmp_path):
+    spef = tmp_path / "two.spef"
+    spef.write_text("""*C_UNIT 1 FF
+*R_UNIT 1 OHM
+*NAME_MAP
+*1 a
+*2 b
+*D_NET *1 3
+*CONN
+*I u1:Y O
+*I u2:A I
+*CAP
+1 u1:Y 1
+2 *2:4 *1:3 2
+*RES
+1 u1:Y *1:3 10
+2 *1:3 u2:A 10
+*END
+""")
+    net = paths.read_spef(spef)["a"]
+    assert ("a:3", pytest.approx(2e-15)) in net.capacitors
+    assert ("b:4", pytest.approx(2e-15)) not in net.capacitors
+    assert net.resistors[0] == ("u1:Y", "a:3", 10.0)
