@@ -25,7 +25,7 @@ check_match = $(if $(1),$(if $(shell echo '$(1)' | grep -E '$(2)'),,$(error $(3)
 
 AT := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VIN),--at vdd=$(VIN)) $(if $(ILOAD),--at iload=$(ILOAD))
 
-.PHONY: all sim mc test cosim arguments layout extract layout-png rules crossings model-compare datasheet clean
+.PHONY: all sim mc test cosim flow arguments layout extract layout-png rules crossings model-compare datasheet clean
 
 all: cosim extract
 
@@ -49,6 +49,10 @@ cosim: $(COSIM)
 
 $(COSIM): rtl/ldo_controller.sv sim/ldo_controller_cosim.v sim/sg13g2_lgcp_1.v sim/build_cosim.sh
 	bash sim/build_cosim.sh build/cosim
+
+# The controller through the stock OpenROAD flow, with its netlists, SPEF and reports in build/flow/final.
+flow:
+	NUM_CORES=2 bash flow/run.sh build/flow
 
 design/array.spice: design/array.py
 	$(PYTHON) design/array.py > $@

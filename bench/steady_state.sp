@@ -18,6 +18,8 @@ iload load 0 {iload}
 * once in about 50 us of loop operation; 1e-4 runs through at twice the CPU time.
 .options method=gear reltol=1e-4
 .save v(VOUT) i(vsupply) i(vload) v(rail) v(RST_N)
+* The controller's own clock and decision, which the quiescent bench replays for its power
+.save v(xdut.clk_core) v(xdut.above_buffered)
 
 .control
 set num_threads=1
@@ -29,6 +31,8 @@ let isupply = -i(vsupply)
 let iload = i(vload)
 let rail = v(rail)
 let rst_n = v(RST_N)
-wrdata waves.txt vout isupply iload rail rst_n
+let clk = v(xdut.clk_core)
+let above = v(xdut.above_buffered)
+wrdata waves.txt vout isupply iload rail rst_n clk above
 .endc
 .end

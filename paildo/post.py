@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from paildo import measure
+from paildo import measure, power
 
 VREF = 0.70            # board reference, V
 BAND = 0.020           # regulation band about VREF, V
@@ -65,9 +65,22 @@ def steady(waves):
 def quiescent(waves):
     check_release(waves)
     time = waves["time"]
-    current = measure.quiescent_current(
+    analog = measure.quiescent_current(
         time, waves["isupply"], waves["iload"], waves["vout"], OUTPUT_CAPACITANCE, *STEADY)
-    return {"iq_analog_ua": 1e6 * current}
+
+    # The typical Liberty is at 1.2 V, and its power is charged to the rail at the run's supply.
+    rail = float(waves["rail"][0])
+    signals = {name: waves[name] for name in power.SIGNALS}
+    work = Path(os.environ.get("SIGNOFF_DIR", ".")) / "power"
+    try:
+        controller = power.controller_power(time, signals, rail / 2, *STEADY, work) / rail
+    except power.PowerError as error:
+        raise measure.MeasurementError(f"controller power: {error}") from None
+    return {
+        "iq_ua": 1e6 * (analog + controller),
+        "iq_analog_ua": 1e6 * analog,
+        "iq_controller_ua": 1e6 * controller,
+    }
 
 
 def supply_step(waves):
@@ -102,7 +115,7 @@ def startup(waves):
 
 BENCHES = {
     "steady": (steady, ["vout", "rail", "rst_n"]),
-    "quiescent": (quiescent, ["vout", "isupply", "iload", "rail", "rst_n"]),
+    "quiescent": (quiescent, ["vout", "isupply", "iload", "rail", "rst_n", "clk", "above"]),
     "supply_step": (supply_step, ["vout", "rail"]),
     "load_step": (load_step, ["vout", "iload"]),
     "startup": (startup, ["vout", "rail", "rst_n"]),

@@ -1,0 +1,32 @@
+export DESIGN_NAME     = ldo_controller
+export DESIGN_NICKNAME = ldo_controller
+export PLATFORM        = ihp-sg13g2
+
+export VERILOG_FILES      = $(PAILDO_ROOT)/rtl/ldo_controller.sv
+export SDC_FILE           = $(PAILDO_ROOT)/flow/ldo_controller.sdc
+export PAILDO_SDC         = $(SDC_FILE)
+export SYNTH_HDL_FRONTEND = slang
+
+# CORNERS
+export CORNERS           = slow fast
+export HOLD_SLACK_MARGIN = 0.1
+export TNS_END_PERCENT   = 100
+
+# FLOORPLAN
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY    = 0.65
+
+# The platform's tracks miss the cells' grid.
+export MAKE_TRACKS   = $(PAILDO_ROOT)/flow/tracks.tcl
+export FASTROUTE_TCL = $(PAILDO_ROOT)/flow/fastroute.tcl
+
+# CLOCK TREE
+# The kit's Liberty limits fanout to 8, on clock nets too.
+export CTS_CLUSTER_SIZE       = 8
+export CTS_BUF_DISTANCE       = 100
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(PAILDO_ROOT)/flow/post_cts.tcl
+
+# FILL
+# Plain fillers only, without the platform's decap cells
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
