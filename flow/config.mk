@@ -13,7 +13,7 @@ export HOLD_SLACK_MARGIN = 0.1
 export TNS_END_PERCENT   = 100
 
 # FLOORPLAN
-export CORE_UTILIZATION = 45
+export CORE_UTILIZATION = 60
 export PLACE_DENSITY    = 0.65
 
 # The platform's tracks miss the cells' grid.
@@ -24,6 +24,8 @@ export FASTROUTE_TCL = $(PAILDO_ROOT)/flow/fastroute.tcl
 # The kit's Liberty limits fanout to 8, on clock nets too.
 export CTS_CLUSTER_SIZE       = 8
 export CTS_BUF_DISTANCE       = 100
+export CTS_ARGS               = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
+                                -distance_between_buffers 100 -delay_buffer_derate 0 -no_insertion_delay
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL           = $(PAILDO_ROOT)/flow/post_cts.tcl
 

@@ -15,6 +15,7 @@ SCRIPT = ROOT / "flow/power.tcl"
 SCOPE = "controller_power_tb/dut"
 SIGNALS = ("clk", "rst_n", "above")  # in the order of the testbench's signal numbers
 TIME_LIMIT = 600  # seconds for each tool
+START_TOLERANCE = 1e-9
 
 
 class PowerError(RuntimeError):
@@ -66,8 +67,9 @@ def edges(time, level, threshold):
 
 def activity_events(time, signals, threshold):
     """Lines of `ns signal level`, sorted by time, with every signal's level at time zero."""
-    if time[0] != 0:
-        raise PowerError("the waves do not start at time zero")
+    # ngspice's first point after uic lies a step past zero; its levels are taken as those at zero.
+    if time[0] > START_TOLERANCE:
+        raise PowerError(f"the waves start at {time[0]:g} s, not at zero")
     events = []
     for number, name in enumerate(SIGNALS):
         start, times, levels = edges(time, signals[name], threshold)

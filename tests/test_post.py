@@ -71,6 +71,11 @@ def test_steady_short_run_fails(tmp_path, monkeypatch, capsys):
 
 # QUIESCENT
 
+def quiescent_columns(time):
+    # clock and decision only reach the controller's power, which each test replaces
+    return {"clk": np.where((time % 100e-9) >= 50e-9, RAIL, 0.0), "above": np.zeros_like(time)}
+
+
 def test_quiescent_window_not_run_ends(tmp_path, monkeypatch, capsys):
     # The run goes on 2 us past the window with VOUT still rising, so charge taken at the
     # run's ends instead of the window's would give another figure.
@@ -80,10 +85,36 @@ def test_quiescent_window_not_run_ends(tmp_path, monkeypatch, capsys):
     vout = 0.70 + np.cumsum(np.concatenate(([0.0], slope[:-1] * np.diff(time))))
     stored = post.OUTPUT_CAPACITANCE * slope
     supply = load + 4.34e-6 + stored
-    columns = {"time": time, "vout": vout, "isupply": supply, "iload": load, **reset_columns(time)}
+    columns = {"time": time, "vout": vout, "isupply": supply, "iload": load, **reset_columns(time),
+               **quiescent_columns(time)}
+    windows = []
+
+    def controller_power(time, signals, threshold, start, stop, work):
+        windows.append((start, stop, threshold, sorted(signals)))
+        return 4.0e-6
+
+    monkeypatch.setattr(post.power, "controller_power", controller_power)
     status, figures, _ = run_post(tmp_path, monkeypatch, capsys, "quiescent", columns)
     assert status == 0
+    assert windows == [(*post.STEADY, RAIL / 2, ["above", "clk", "rst_n"])]
     assert figures["iq_analog_ua"] == pytest.approx(4.34, abs=0.01)
+    assert figures["iq_controller_ua"] == pytest.approx(5.0)  # 4 uW at 0.80 V
+    assert figures["iq_ua"] == pytest.approx(9.34, abs=0.01)
+
+
+def test_quiescent_fails_without_controller_power(tmp_path, monkeypatch, capsys):
+    time = with_edge_points(uneven_time(32e-6, 16001), post.RELEASE)
+    load = np.full_like(time, 40e-6)
+    columns = {"time": time, "vout": np.full_like(time, 0.70), "isupply": load + 4e-6, "iload": load,
+               **reset_columns(time), **quiescent_columns(time)}
+
+    def controller_power(*arguments):
+        raise post.power.PowerError("the VCD leaves 3 clock pins unannotated")
+
+    monkeypatch.setattr(post.power, "controller_power", controller_power)
+    status, figures, error = run_post(tmp_path, monkeypatch, capsys, "quiescent", columns)
+    assert status == 1 and not figures
+    assert "unannotated" in error
 
 
 # SUPPLY STEP
