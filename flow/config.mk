@@ -22,7 +22,7 @@ export FASTROUTE_TCL = $(PAILDO_ROOT)/flow/fastroute.tcl
 
 # CLOCK TREE
 # The kit's Liberty limits fanout to 8, on clock nets too, so leaf clusters hold 8 sinks at most.
-# Delay buffers that balance the gated branches are left out: they cost a third of the controller's
+# Delay buffers that balance the gated branches are left out: they cost a fifth of the controller's
 # power and the hold slack stayed above 0.1 ns without them.
 export CTS_ARGS               = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
                                 -distance_between_buffers 100 -delay_buffer_derate 0 -no_insertion_delay
