@@ -27,7 +27,7 @@ check_match = $(if $(1),$(if $(shell echo '$(1)' | grep -E '$(2)'),,$(error $(3)
 
 AT := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VIN),--at vdd=$(VIN)) $(if $(ILOAD),--at iload=$(ILOAD))
 
-.PHONY: all sim mc test cosim arguments layout extract layout-png rules crossings model-compare model-fit \
+.PHONY: all sim mc test cosim flow arguments layout extract layout-png rules crossings model-compare model-fit \
         model-load-sweep model-spectrum model-load-steps datasheet clean
 
 all: cosim extract
@@ -52,6 +52,14 @@ cosim: $(COSIM)
 
 $(COSIM): rtl/ldo_controller.sv sim/ldo_controller_cosim.v sim/sg13g2_lgcp_1.v sim/build_cosim.sh
 	bash sim/build_cosim.sh build/cosim
+
+# The controller through the stock OpenROAD flow, with its netlists, SPEF and reports in build/flow/final.
+FLOWED := build/flow/final/ldo_controller.v
+
+flow: $(FLOWED)
+
+$(FLOWED): rtl/ldo_controller.sv $(wildcard flow/*)
+	NUM_CORES=2 bash flow/run.sh build/flow
 
 design/array.spice: design/array.py
 	$(PYTHON) design/array.py > $@
@@ -82,7 +90,7 @@ crossings: $(PACKAGES) $(COSIM) $(MERGED)
 	$(PYTHON) bench/crossings.py
 
 # SIMULATION
-sim: arguments $(PACKAGES) $(COSIM) $(MERGED)
+sim: arguments $(PACKAGES) $(COSIM) $(MERGED) $(FLOWED)
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(AT)
 
 mc: BENCH = offset
@@ -90,7 +98,7 @@ mc: arguments $(PACKAGES) $(COSIM) $(MERGED)
 	signoff sim $(CONFIG) offset --corner $(CORNER) --samples $(SAMPLES) $(AT)
 
 # TESTS
-test: $(PACKAGES) $(COSIM) $(MERGED)
+test: $(PACKAGES) $(COSIM) $(MERGED) $(FLOWED)
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory rules
 	set -e; for config in $$(ls signoff/*.toml | grep -v '[.]limits[.]toml$$'); do \
