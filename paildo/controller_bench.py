@@ -10,6 +10,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from paildo import reset_test
+
 ROOT = Path(__file__).resolve().parents[1]
 TESTBENCH = ROOT / "bench" / "controller_tb.sv"
 MODEL = [ROOT / "model" / name for name in (
@@ -71,9 +73,11 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     try:
         failures = loop_failures(folder)
-        from paildo import reset_test
-        unknown = reset_test.unknown_bits(folder)
-    except (BenchError, subprocess.TimeoutExpired, OSError) as error:
+        views = {}
+        unknown = reset_test.reset_unknown_bits(report=views)
+        for view, counts in views.items():
+            print(f"# reset test on the {view}: {counts}")
+    except (BenchError, reset_test.ResetTestError, subprocess.TimeoutExpired, OSError) as error:
         print(f"controller bench: {error}", file=sys.stderr)
         return 1
     print(f"failures = {failures}")

@@ -21,7 +21,26 @@ module ldo_controller (
   logic [1:0] reset_sync;
   logic       run;  // synchronised reset, high when running
 
-  always_ff @(posedge clk_n or negedge rst_n) begin
+  // HOUSEKEEPING GATES
+  // The synchroniser and the flag below stop their clocks once they have settled, since their
+  // flops would otherwise cost more than the whole gated register. Reset opens both gates again.
+  logic sync_clock;
+  logic flag_clock;
+  logic crossed;  // first decision of VOUT above VREF seen since release
+
+  sg13g2_lgcp_1 sync_gate (
+      .CLK (clk_n),
+      .GATE(~run),
+      .GCLK(sync_clock)
+  );
+
+  sg13g2_lgcp_1 flag_gate (
+      .CLK (clk),
+      .GATE(~crossed),
+      .GCLK(flag_clock)
+  );
+
+  always_ff @(posedge sync_clock or negedge rst_n) begin
     if (!rst_n) reset_sync <= 2'b00;
     else        reset_sync <= {reset_sync[0], 1'b1};
   end
@@ -31,10 +50,9 @@ module ldo_controller (
   // FIRST-CROSSING CLEAR
   // The flag is set on CLK rise, half a period after the fall that cleared the register, from the
   // same latched decision. It therefore never races the gated register clock, at any skew.
-  logic crossed;  // first decision of VOUT above VREF seen since release
   logic clear;
 
-  always_ff @(posedge clk or negedge run) begin
+  always_ff @(posedge flag_clock or negedge run) begin
     if (!run)       crossed <= 1'b0;
     else if (above) crossed <= 1'b1;
   end
@@ -48,9 +66,13 @@ module ldo_controller (
   logic [63:0] drain;
   logic [63:0] en_next;
 
+  // The decision reaches only the clocked groups, so that its toggles in the limit cycle do not
+  // swing the select of every bit.
+  logic [63:0] decision;
+
   assign fill    = en | {en[62:0], 1'b1};
   assign drain   = en & {1'b0, en[63:1]};
-  assign en_next = clear ? '0 : (above ? drain : fill);
+  assign en_next = clear ? '0 : (decision & drain) | (~decision & fill);
 
   // GATING ENABLES
   // A group is clocked when any pair of adjacent bits that touches it differs, with a 1 below bit 0
@@ -68,6 +90,8 @@ module ldo_controller (
       group_enable[group] = ~crossed | (|differs[4*group +: 5]);
     for (int quarter = 0; quarter < Quarters; quarter++)
       quarter_enable[quarter] = |group_enable[4*quarter +: 4];
+    for (int group = 0; group < Groups; group++)
+      decision[4*group +: 4] = {4{above & group_enable[group]}};
   end
 
   // CLOCK GATES
