@@ -7,7 +7,7 @@
 
 CONFIG  := signoff/ldo.toml
 CORNERS := tt slow fast
-BENCHES := ripple regulation quiescent supply_step load_step startup offset unit_iv comparator_noise
+BENCHES := ripple regulation quiescent supply_step load_step startup offset unit_iv comparator_noise model path controller flow
 TAKES_ILOAD := ripple regulation quiescent startup
 BENCH   ?= ripple
 CORNER  ?= tt
@@ -26,6 +26,8 @@ check_word  = $(if $(filter $(1),$(2)),,$(error $(3)=$(1) is not accepted; use o
 check_match = $(if $(1),$(if $(shell echo '$(1)' | grep -E '$(2)'),,$(error $(3)=$(1) is malformed; $(4))))
 
 AT := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VIN),--at vdd=$(VIN)) $(if $(ILOAD),--at iload=$(ILOAD))
+
+.DELETE_ON_ERROR:
 
 .PHONY: all sim mc test cosim flow arguments layout extract layout-png rules crossings model-compare model-fit \
         model-load-sweep model-spectrum model-load-steps datasheet clean

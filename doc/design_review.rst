@@ -41,8 +41,8 @@ built yet.
        period when no activity is annotated, and 64 ungated flops alone exceed the 20 uA limit.
      - serious
      - Two-level clock gating in groups of 4, with the run's own activity replayed for OpenSTA.
-     - not built yet. The quiescent bench prints only the analog part (iq_analog_ua), so its row
-       stays open on the pending list.
+     - quiescent bench (iq_ua, with iq_analog_ua and iq_controller_ua), which replays the run's own
+       clock, reset and decision on the routed controller and fails on an unannotated clock pin
    * - DR-4
      - Every whole-circuit run. ngspice's Verilator shim reads output bits with a 32-bit shift, so a
        64-bit output vector is garbled above bit 31.
@@ -62,7 +62,8 @@ built yet.
      - minor (stretch row)
      - On the first decision of VOUT above VREF after reset release the register clears once, then
        runs up-down control.
-     - not built yet (first-crossing clear). The startup bench prints settle_us at every corner.
+     - startup bench (settle_us, stretch) at three corners; controller bench cases
+       first_crossing_clear_once and clear_rearmed_by_reset
    * - DR-7
      - Slow corner. A decision can still be open when CLK falls, and the two boundary flops can
        split, leaving a bubble in the thermometer code.
@@ -70,7 +71,8 @@ built yet.
      - Decision budget of 35 ns for 10 uV at slow, printed by the offset bench. The register's next
        state heals a split code (DR-8).
      - offset bench (decision_ns) at typical, slow and fast in CI and at the crossings
-       (doc/crossings.md); the controller bench case from a split code is not built yet
+       (doc/crossings.md); controller bench case split_codes_heal, which loads boundary splits
+       while the loop regulates
    * - DR-8
      - Slow corner, VOUT within a fraction of a microvolt of VREF. A late decision splits the code,
        for example into 10111. Gating that clocks a group only where the bit below is 1 and the
@@ -79,15 +81,18 @@ built yet.
      - The register shifts up with en[i] | en[i-1] and down with en[i] & en[i+1], so a split code
        heals in a few clocks. The clock-gating enable must clock every group where two adjacent
        bits differ, across group edges too.
-     - healing next state in the RTL now. The gating rule and the controller bench cases that start
-       from split codes come with the clock gating and are listed as pending.
+     - controller bench cases split_codes_heal and groups_clocked (every bit against the next state
+       written apart from the RTL, and a clock pulse on every group that changed); the planted
+       gating fault that leaves out the pair across a group's upper edge
    * - DR-9
      - 0.76 V, slow, 0 C, first decision after release. The flag that ends the one-time clear runs
        on the free clock while the register sits behind two levels of clock gates, and the flow
        times hold only at Liberty voltages of 1.08 V and above. Zero hold slack there can turn
        negative at 0.76 V, leaving some flops cleared and others shifted.
      - serious
-     - The path bench also simulates the tightest hold paths between clock branches at 0.76 V slow
-       and 1.0 V fast, with mismatch, and path.slack_ns is the least of the hold, half-period and
-       flop-to-flop slacks.
-     - not built yet (path bench, clock gating, first-crossing clear); listed as pending
+     - The flag is set on CLK rise, half a period after the fall that clears the register, so it
+       cannot race the gated clock. The path bench also simulates the tightest hold paths between
+       clock branches at 0.76 V slow and 1.0 V fast, with mismatch, and path.slack_ns is the least
+       of the hold, half-period and flop-to-flop slacks.
+     - path bench (path.slack_ns at slow); hold_fast and hold_mismatch rows of
+       signoff/ldo_paths.toml (5 fixed-seed samples at slow and at fast)

@@ -123,7 +123,7 @@ them with the Debian packages it needs. `make sim` and `make mc` take these argu
 
 | argument | accepted | default |
 |---|---|---|
-| BENCH | ripple regulation quiescent supply_step load_step startup offset unit_iv comparator_noise | ripple |
+| BENCH | ripple regulation quiescent supply_step load_step startup offset unit_iv comparator_noise model path controller flow | ripple |
 | CORNER | tt slow fast | tt |
 | TEMP | degrees Celsius, a plain number | the corner's |
 | VIN | volts, a plain number | the corner's |
@@ -139,9 +139,10 @@ Other targets:
 | make layout-png | draws doc/ldo_array.png from the GDS |
 | make rules | measures LU.b and the wide-line spacing on the GDS (layout/rules.py) |
 | make crossings | runs the crossings once, outside CI, and writes doc/crossings.md |
-
-The targets model-compare and datasheet belong to parts that are not built yet and stop with a
-message.
+| make flow | runs the controller through the kit's OpenROAD flow into build/flow (flow/run.sh) |
+| make model-compare [CORNER=tt] | runs the model bench at one corner and prints the model's and the transistors' figures side by side |
+| make model-load-sweep, model-spectrum, model-load-steps [CORNER=tt] | the records too long for CI, on the model fitted at that corner (doc/model_records.md) |
+| make datasheet [RUN=build/signoff/ldo] | writes doc/datasheet.md and doc/plots/ from the folders of a finished sign-off run |
 
 ## Sign-off
 

@@ -2,8 +2,8 @@
 
 Each design failure met while building the regulator, with its cause and fix. Figures name the run
 that made them, and say whether the switch array in it was the schematic or the extracted layout
-(parasitic capacitance only, "c"). All come from ngspice 45 with the kit's PSP models; none is
-from the model, which does not exist yet.
+(parasitic capacitance only, "c"). All come from ngspice 45 with the kit's PSP models, except
+those marked as the model's (the real-number model in Icarus) or as OpenSTA's.
 
 ## Controller and co-simulation
 
@@ -37,6 +37,65 @@ from the model, which does not exist yet.
   loop, and a far island heals one bit a clock under a held decision; the controller bench shows
   both. Nothing in the design makes a far island, so we keep the neighbour rule, and the 8-unit
   case stays as an expected failure in tests/test_controller.py, listed in signoff/pending.
+
+- In the steady-state decks VOUT starts at 0.70 V while the VREF filter charges from 0 V through
+  10 kOhm (0.2 us), so the first decision after release is above and spends the clear on an
+  empty register. Those benches therefore run as they did without the clear: the transistor run
+  of the model bench at fast repeated the earlier ripple run's VOUT to the last printed digit,
+  and a 3 us probe of that deck showed `above` high from 0.37 to 0.67 us and the count rising from
+  0.8 us with no clear. The startup bench starts from a discharged output and shows the clear.
+
+## Controller flow and power
+
+- Figures from `make flow` (flow/run.sh, stock ORFS on the ihp-sg13g2 platform, CORNERS slow and
+  fast, 5% derate) and the quiescent bench, with the first gated RTL:
+  setup slack 9.63 ns (the 10 ns bound on rst_n; the half-period path from `above` has about
+  13 ns at slow), hold slack 0.115 ns at fast (removal from the synchroniser to the register),
+  no violation, a die of 139.35 x 139.35 um with 6,533 um2 of cells.
+- openroad crashed (signal 11 in sta::CheckFanouts::check) when the fanout count ran first in a
+  fresh session; the report script now runs `report_check_types -violators` first.
+- CTS put 12 delay buffers on the clock to balance the gated branches, about a fifth of the
+  controller's power. CTS_ARGS now has `-delay_buffer_derate 0 -no_insertion_delay` and
+  clusters of 8; hold slack went from 0.149 to 0.115 ns.
+- The first VCD annotated only the 68 ports, and the quiescent post failed on the unannotated
+  clock pins as it must. The replay now dumps the cells' own pins.
+- ngspice's first point after `uic` is at 50 ps, and the post first refused it; it now takes the
+  levels at the first point as those at zero when it lies within 1 ns.
+- The controller drew 15.79 uW at the typical 1.2 V Liberty (19.7 uA over 0.80 V) on the first
+  gated netlist, with the extracted-array transient at 0.80 V and 40 uA: 7.64 uW in the clock
+  network, 4.82 uW in flops and 3.33 uW in logic. iq_ua was 24.0 uA against 20 uA. By instance
+  (OpenSTA report_power -instances on the same VCD), the free-running synchroniser and flag
+  flops took 1.9 uW, three-buffer CTS trees on nets of four sinks about 5 uW, six copies of the
+  clock inverter and about 12 buffers on `above` the rest. The RTL now gates the synchroniser
+  and the flag once they settle and feeds the decision only to clocked groups.
+
+## Real-number model
+
+- The model's comparator trips at +1.14 mV from the 0.70 V source at typical, not at its -0.63 mV
+  offset against INN. Every decision kicks INN up on its 20 pF behind 10 kOhm, and the loop
+  regulates to the lifted level, so the model takes its offset against the source. The two trip
+  points differ by 1.77 mV (model bench at tt, fit_offset_mv and fit_trip_inn_mv).
+- A `logic rst_n = 0` initialiser gives no falling edge in Icarus, so the model's reset never
+  acted and the first waveforms held unknown bits. The run top assigns 0 in an initial block.
+- ngspice opens a new plot at every `tran`, so the decision-delay loop could not see vectors of
+  earlier runs ('RHS invalid'). The trip level is carried in a `set` variable.
+- Model bench figures at 200 uA (model bench, extracted array, schematic comparator):
+  error_mv -0.183 at tt, -0.043 at slow and -0.382 at fast. The model's ripple is 0.89, 0.55 and
+  1.50 mV against the transistors' 0.79, 0.71 and 3.94 mV. At fast the model misses most of the
+  ripple, so its ripple is not a stand-in for the transistors' at that corner.
+
+## Path bench
+
+- OpenSTA prints only output pins in a path unless `-fields {input_pin}` is given, and the bench
+  found no arcs at first.
+- A source named after a flop (`...$_DFF_PN0_`) was cut off, because `$` starts a comment in
+  ngspice; sources are named `vlaunchN`.
+- The kit's `.spiceinit` loads another kit's OSDI models through $PDK, so the bench writes its own
+  `.spiceinit` with the ihp-sg13g2 paths.
+- A SPEF coupling capacitor grounded at the other net's node left a floating node and a singular
+  matrix. Each coupling is now grounded at its own net's node; hold1 moved from 2.097 to 2.203 ns.
+- A 20 ps print step capped the time step, and each deck took about 8 minutes. A 0.1 ns step cut
+  a hold deck to 2.5 minutes.
 
 ## Comparator
 
