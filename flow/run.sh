@@ -10,7 +10,9 @@ fi
 root=$(cd "$(dirname "$0")/.." && pwd)
 mkdir -p "$1"
 work=$(cd "$1" && pwd)
-: "${FLOW_HOME:?FLOW_HOME is not set}"
+# The machine image keeps OpenROAD-flow-scripts there when FLOW_HOME is not set.
+export FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+[ -f "$FLOW_HOME/Makefile" ] || { echo "flow: no OpenROAD-flow-scripts in $FLOW_HOME" >&2; exit 1; }
 for tool in yosys openroad sta; do
   command -v $tool >/dev/null || { echo "flow: $tool is not on PATH" >&2; exit 1; }
 done
