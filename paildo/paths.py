@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import itertools
 import os
 import re
@@ -494,9 +495,22 @@ class Deck:
         return driver_node
 
 
+def from_above(path):
+    """The path from the above port on, where OpenSTA prints the clock of its input delay first.
+
+    The SDC references that delay to a clock pin of the tree; the bench starts the edge at the
+    comparator instead, so the clock points ahead of the port are dropped.
+    """
+    names = [point.name for point in path.launch]
+    if "above" not in names:
+        return path
+    return dataclasses.replace(path, launch=path.launch[names.index("above"):])
+
+
 def build_deck(name, path, cells, ports, instances, nets, vdd, bank_cell, bank_check):
     """ngspice deck of one path: clock tree, launch flop, data cells and capture flop."""
     deck = Deck(cells, ports, instances, nets, vdd)
+    path = from_above(path)
     comparator = path.launch[0].name == "above"
 
     # Arcs of the path, as (instance, input pin, in rising, output pin, out rising)

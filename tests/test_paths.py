@@ -188,3 +188,12 @@ def test_spef_grounds_coupling_at_its_own_node(tmp_path):
     assert ("a:3", pytest.approx(2e-15)) in net.capacitors
     assert ("b:4", pytest.approx(2e-15)) not in net.capacitors
     assert net.resistors[0] == ("u1:Y", "a:3", 10.0)
+
+
+def test_half_path_starts_at_the_above_port():
+    clock = [paths.Point("clk", "in", True), paths.Point("flag_gate/CLK", "sg13g2_lgcp_1", True)]
+    data = [paths.Point("above", "in", True), paths.Point("input2/A", "sg13g2_buf_1", True)]
+    path = paths.TimingPath("setup", 21.0, 0.0, False, 50.0, True, clock + data, [])
+    assert [point.name for point in paths.from_above(path).launch] == ["above", "input2/A"]
+    flop = paths.TimingPath("setup", 40.0, 0.0, False, 100.0, False, clock, [])
+    assert paths.from_above(flop) is flop
