@@ -21,12 +21,13 @@ export MAKE_TRACKS   = $(PAILDO_ROOT)/flow/tracks.tcl
 export FASTROUTE_TCL = $(PAILDO_ROOT)/flow/fastroute.tcl
 
 # CLOCK TREE
+# pre_cts.tcl keeps every clock net out of the tree builder and the clk_n inverter whole, because
+# no clock net drives more than eight loads. The arguments below only matter for a net put back.
 # The kit's Liberty limits fanout to 8, on clock nets too, so leaf clusters hold 8 sinks at most.
-# Delay buffers that balance the gated branches are left out: they cost a fifth of the controller's
-# power and the hold slack stayed above 0.1 ns without them.
 export CTS_ARGS               = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 \
                                 -distance_between_buffers 100 -delay_buffer_derate 0 -no_insertion_delay
 export SKIP_CTS_REPAIR_TIMING = 1
+export PRE_CTS_TCL            = $(PAILDO_ROOT)/flow/pre_cts.tcl
 export POST_CTS_TCL           = $(PAILDO_ROOT)/flow/post_cts.tcl
 
 # FILL

@@ -12,7 +12,7 @@ TIMING_KEYS = ("setup_slack_ns", "hold_slack_ns", "max_slew_violations",
                "max_capacitance_violations", "max_fanout_violations", "antenna_violations")
 COUNTS = TIMING_KEYS[2:]
 GATE_CELL = "sg13g2_lgcp_1"
-GATES = 20  # four quarter gates and sixteen group gates
+GATES = 22  # four quarter gates, sixteen group gates, the synchroniser and the flag
 
 
 class FlowError(RuntimeError):
