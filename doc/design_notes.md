@@ -68,6 +68,26 @@ those marked as the model's (the real-number model in Icarus) or as OpenSTA's.
   flops took 1.9 uW, three-buffer CTS trees on nets of four sinks about 5 uW, six copies of the
   clock inverter and about 12 buffers on `above` the rest. The RTL now gates the synchroniser
   and the flag once they settle and feeds the decision only to clocked groups.
+- On that RTL the flow still built trees of three buffers on clock nets of four or five sinks and
+  cloned the clk_n inverter next to each load. flow/pre_cts.tcl now marks the one inverter
+  dont_touch and keeps every clock net, none of which drives more than 8 loads, out of the tree
+  builder. Marking the inverter dont_touch while still building a tree on clk stopped the flow with
+  ODB-0370, because the builder rewires the inverter's input, so clk is skipped too. Attempts,
+  each replaying the same transient (quiescent run at tt on the first gated RTL, 20 to 30 us) on
+  the routed netlist of a full flow run, all with zero violations:
+
+  | setting | controller power at 1.2 V | slow setup / hold | fast setup / hold |
+  |---|---|---|---|
+  | gated synchroniser and flag, stock tree | 13.05 uW (16.31 uA) | 9.640 / 0.357 ns | 9.854 / 0.103 ns |
+  | clock nets out of the tree builder, one inverter (kept) | 8.280 uW (10.35 uA) | 9.646 / 0.439 ns | 9.855 / 0.154 ns |
+  | the same with ABC_AREA=1 | 8.210 uW | 9.648 / 0.335 ns | 9.856 / 0.097 ns |
+  | the same with 75% utilisation and placement density 0.80 | 8.241 uW | 9.648 / 0.431 ns | 9.856 / 0.140 ns |
+
+  What remains is the clocked boundary group (2.84 uW), nine idle latch gates on running clocks
+  (about 1.4 uW), the `above` fan-out through an input buffer and seven placement buffers set by
+  the Liberty's fanout limit of 8 (about 1.4 uW), the active quarter and group gates (1.24 uW) and
+  the clk_n inverter (0.69 uW). A `(* keep *)` on a per-group decision net left `above` on 54 loads
+  and was dropped.
 
 ## Real-number model
 
