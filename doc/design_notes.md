@@ -88,6 +88,10 @@ those marked as the model's (the real-number model in Icarus) or as OpenSTA's.
   the Liberty's fanout limit of 8 (about 1.4 uW), the active quarter and group gates (1.24 uW) and
   the clk_n inverter (0.69 uW). A `(* keep *)` on a per-group decision net left `above` on 54 loads
   and was dropped.
+- With that netlist the quiescent bench gave iq_ua 14.62 uA against 20 uA: 4.27 uA of analog
+  current and 10.35 uA of controller power over 0.80 V (`signoff sim signoff/ldo.toml quiescent
+  --corner tt`, extracted array, activity replayed from the same run). The controller is 0.35 uA
+  over the plan's 10 uA budget, which the 5 uA under the limit absorbs.
 
 ## Real-number model
 
