@@ -608,7 +608,9 @@ def build_deck(name, path, cells, ports, instances, nets, vdd, bank_cell, bank_c
     top = top_loads()
     lines = [f"Path {name} of ldo_controller", f".include {os.environ['SIGNOFF_HEADER']}",
              f".include {CELL_SPICE}", f".include {os.environ['SIGNOFF_NETLIST']}"]
-    lines += [".options method=gear reltol=1e-4",
+    # One mismatch sample at slow found no operating point (timestep too small at the clk_n
+    # inverter); 1 TOhm from every node to ground lets it start.
+    lines += [".options method=gear reltol=1e-4 rshunt=1e12",
               f"vdd vdd 0 {vdd}",
               f"vclock board_clock 0 pwl({' '.join(clock)})",
               f"rboard board_clock clk_pin 100",

@@ -24,14 +24,16 @@ proportional cell follows the latched decision directly and damps the loop.
 
 ## Results
 
-Every figure below comes from one clean-clone pass of .ci/run (`signoff run signoff/ldo.toml`,
-ngspice 45, the controller co-simulated through d_cosim). In the whole-circuit benches the switch
-array is the extracted layout (Magic's extraction with parasitic capacitance, its multi-finger
-transistors merged by layout/merge_fingers.py), while the comparator, the decoupling bank and the
-buffer stay schematics with junction areas and estimated wire loads; signoff therefore marks the
-rows "met on the schematic". The offset row uses the comparator alone (schematic) and gives mean
-minus and plus 3 sigma over the 30 locked mismatch samples at each corner. Nothing here comes from
-the model, which does not exist yet.
+Every figure below comes from one clean-clone pass of .ci/run on commit d74fb3f
+(`signoff run signoff/ldo.toml`, ngspice 45, the controller co-simulated through d_cosim), which
+ended SIGNOFF PASS for the regulator and for the drawn array. In the whole-circuit benches the
+switch array is the extracted layout (Magic's extraction with parasitic capacitance, its
+multi-finger transistors merged by layout/merge_fingers.py), while the comparator, the decoupling
+bank and the buffer stay schematics with junction areas and estimated wire loads; signoff
+therefore marks the rows "met on the schematic". The offset row uses the comparator alone
+(schematic) and gives mean minus and plus 3 sigma over the 30 locked mismatch samples at each
+corner. The model row compares the real-number model with the transistors. doc/datasheet.md holds
+every row with its margin and plots, written by `make datasheet` from the same pass.
 
 | row | bench | limit | tt (0.80 V, 27 C) | slow (0.76 V, 0 C) | fast (1.0 V, 70 C) |
 |---|---|---|---|---|---|
@@ -42,13 +44,18 @@ the model, which does not exist yet.
 | supply step 0.85 to 0.80 V | supply_step | 25 mV | 1.74 mV | 0.57 mV | 0.94 mV |
 | load step undershoot | load_step | 60 mV | 8.35 mV | 15.29 mV | 3.92 mV |
 | load step recovery | load_step | 80 cycles | 0 | 0 | 0 |
-| quiescent current at 40 uA | quiescent | 20 uA | 4.27 uA analog only | | |
-| start-up settling (stretch) | startup | 50 us | 24.3 us | 17.9 us | 52.2 us, missed |
+| quiescent current at 40 uA (analog + controller) | quiescent | 20 uA | 14.62 uA (4.27 + 10.35) | | |
+| model minus transistors, mean at 200 uA | model | within 5 mV | -0.18 mV | -0.04 mV | -0.38 mV |
+| controller bench failures / unknown bits after reset | controller | 0 | 0 / 0 | | |
+| flow setup / hold slack (slow and fast Liberty, 5% derate), violations | flow | 0 | 9.65 / 0.154 ns, 0 | | |
+| worst path slack at 0.76 V, 0 C (kit cell netlists) | path | 0 | | 2.34 ns | |
+| start-up settling (stretch) | startup | 50 us | 4.96 us | 5.71 us | 3.61 us |
 
 The load step never takes the output out of the 20 mV band, so its recovery count is zero. The
-quiescent row stays open until the controller's power comes from OpenSTA. The supply step at slow
-is taken at 0.85 V as the row requires, not at the corner's 0.76 V. Open rows and parts not built
-yet are listed in signoff/pending.
+supply step at slow is taken at 0.85 V as the row requires, not at the corner's 0.76 V. The same
+pass ran the project's own hold rows (signoff/ldo_paths.toml); one mismatch sample at slow stopped
+in ngspice's operating point, so that configuration ended SIGNOFF FAIL and CI was red (see
+signoff/pending). Open items are listed in signoff/pending.
 
 In the same pass the comparator decided a 10 uV input in 8.4 to 13.2 ns at typical, 16.1 to
 24.3 ns at slow and 3.7 to 5.2 ns at fast, drew 3.8, 3.4 and 5.4 uA, and kicked INN by 2.4, 1.9
@@ -158,6 +165,6 @@ The project needs `signoff`, the sign-off tool of this machine image, and does n
 fast corners and compares the limits with the locked copy; `signoff run signoff/ldo_array.toml`
 checks the drawn array alone (DRC, LVS, extraction and its full-on current). Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
-in signoff/pending with its reason, which CI prints. The last CI pass ended SIGNOFF OPEN for the
-regulator, with only pending rows open, and SIGNOFF PASS for the array; it took 61 min 53 s of
-wall time on 8 cores (design notes, Whole circuit).
+in signoff/pending with its reason, which CI prints. The last CI pass ended SIGNOFF PASS for the
+regulator and SIGNOFF PASS for the array, and SIGNOFF FAIL for the controller's own hold rows
+(one sample's operating point failed); it took 80 min 14 s of wall time on 8 cores.

@@ -93,6 +93,12 @@ those marked as the model's (the real-number model in Icarus) or as OpenSTA's.
   --corner tt`, extracted array, activity replayed from the same run). The controller is 0.35 uA
   over the plan's 10 uA budget, which the 5 uA under the limit absorbs.
 
+- In the clean-clone CI pass on d74fb3f, sample 5 of the hold_mismatch row at slow
+  (signoff/ldo_paths.toml) stopped in ngspice: gmin and source stepping failed and the transient
+  operating point reported 'timestep too small' at node n0, the clk_n inverter's output. The other
+  9 samples and hold_fast ran. Rerunning that deck with itl1, itl6, gminsteps and srcsteps raised
+  to 1000, 1000, 100 and 100 failed the same way.
+
 ## Real-number model
 
 - The model's comparator trips at +1.14 mV from the 0.70 V source at typical, not at its -0.63 mV
