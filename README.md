@@ -53,9 +53,11 @@ every row with its margin and plots, written by `make datasheet` from the same p
 
 The load step never takes the output out of the 20 mV band, so its recovery count is zero. The
 supply step at slow is taken at 0.85 V as the row requires, not at the corner's 0.76 V. The same
-pass ran the project's own hold rows (signoff/ldo_paths.toml); one mismatch sample at slow stopped
-in ngspice's operating point, so that configuration ended SIGNOFF FAIL and CI was red (see
-signoff/pending). Open items are listed in signoff/pending.
+pass ran the project's own hold rows (signoff/ldo_paths.toml). One mismatch sample at slow stopped
+in ngspice's operating point, so that configuration ended SIGNOFF FAIL and CI was red. After a
+1 TOhm shunt was added to the path decks, `signoff run signoff/ldo_paths.toml` alone ended SIGNOFF
+PASS (least hold slack 0.402 ns at fast, 10 samples); the whole of .ci/run was not run again.
+Open items are listed in signoff/pending.
 
 In the same pass the comparator decided a 10 uV input in 8.4 to 13.2 ns at typical, 16.1 to
 24.3 ns at slow and 3.7 to 5.2 ns at fast, drew 3.8, 3.4 and 5.4 uA, and kicked INN by 2.4, 1.9

@@ -97,7 +97,10 @@ those marked as the model's (the real-number model in Icarus) or as OpenSTA's.
   (signoff/ldo_paths.toml) stopped in ngspice: gmin and source stepping failed and the transient
   operating point reported 'timestep too small' at node n0, the clk_n inverter's output. The other
   9 samples and hold_fast ran. Rerunning that deck with itl1, itl6, gminsteps and srcsteps raised
-  to 1000, 1000, 100 and 100 failed the same way.
+  to 1000, 1000, 100 and 100 failed the same way; with `rshunt=1e12` (and, separately, with
+  gmin 1e-10) it found its operating point and ran to its end. The path decks now carry the
+  1 TOhm shunt. `signoff run signoff/ldo_paths.toml` on main after the change ended SIGNOFF PASS:
+  all 10 mismatch samples ran, the least hold slack 0.402 ns at fast.
 
 ## Real-number model
 
