@@ -12,7 +12,7 @@ module ldo_controller (
   localparam int Quarters = 4;   // four groups each
 
   // CLOCKS
-  // The register shifts on CLK fall, so every flop below runs on the inverted clock.
+  // The register and the reset synchroniser shift on CLK fall, so they run on the inverted clock.
   logic clk_n;
 
   assign clk_n = ~clk;
