@@ -156,6 +156,12 @@ def _pyplot():
     return pyplot
 
 
+def _save(pyplot, figure, path):
+    figure.tight_layout()
+    figure.savefig(path)
+    pyplot.close(figure)
+
+
 def plot_waves(run, bench, folders, window, path, title):
     """VOUT against time at the three corners."""
     pyplot = _pyplot()
@@ -171,9 +177,7 @@ def plot_waves(run, bench, folders, window, path, title):
     axes.set_ylabel("VOUT (V)")
     axes.set_title(title, fontsize=10)
     axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path)
-    pyplot.close(figure)
+    _save(pyplot, figure, path)
 
 
 def plot_ripple(run, path):
@@ -186,9 +190,7 @@ def plot_ripple(run, path):
     axes.set_xlabel("time (us)")
     axes.set_ylabel("VOUT - VREF (mV)")
     axes.set_title("steady state at 200 uA, tt", fontsize=10)
-    figure.tight_layout()
-    figure.savefig(path)
-    pyplot.close(figure)
+    _save(pyplot, figure, path)
 
 
 def offset_samples(run):
@@ -214,9 +216,7 @@ def plot_offsets(samples, path):
     axes.set_xlabel("offset (mV)")
     axes.set_ylabel("samples")
     axes.legend(fontsize=8)
-    figure.tight_layout()
-    figure.savefig(path)
-    pyplot.close(figure)
+    _save(pyplot, figure, path)
 
 
 def unit_curves(run):
@@ -241,9 +241,7 @@ def plot_unit(curves, path):
     axes.set_xlabel("headroom VIN - VOUT (mV)")
     axes.set_ylabel("current (uA)")
     axes.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(path)
-    pyplot.close(figure)
+    _save(pyplot, figure, path)
 
 
 # DOCUMENT
