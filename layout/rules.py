@@ -1,18 +1,22 @@
 #!/usr/bin/env python3
-"""Measures two of the kit's rules on a GDS: LU.b (every part of an N+ area outside a well within
-20 um of a substrate tie) and the wide-line spacing rules of Metal1 to TopMetal2 (make rules).
+"""Measures three of the kit's rules on a GDS: LU.b (every part of an N+ area outside a well within
+20 um of a substrate tie), the wide-line spacing rules of Metal1 to TopMetal2 and the gate antenna
+ratio of Ant.b and Ant.e (make rules).
 
-Exit 0 when both hold, 1 on a violation, 2 when the GDS is missing or unreadable.
+Exit 0 when all hold, 1 on a violation, 2 when the GDS is missing or unreadable.
 """
 import argparse
 import math
 import os
+import re
 import sys
 
 import klayout.db as db
 
 # KIT LAYERS
 ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
 NSD_BLOCK = (7, 21)
 PSD = (14, 0)
 NWELL = (31, 0)
@@ -37,6 +41,26 @@ WIDE_RULES = [  # rule, metal, wider than, run above, space
     *[(f"M{n}.f", f"Metal{n}", 10.0, 10.0, 0.6) for n in range(2, 6)],
     ("TM2.bR", "TopMetal2", 5.0, 50.0, 5.0),
 ]
+
+# Ant.b and Ant.e of the SG13G2 layout rules (7.1, Antenna Rules). Metal1 to TopMetal2 are summed
+# layer by layer. Each layer's area counts over the gate area (GatPoly over Activ) of the gates that
+# it reaches once that layer is etched, through GatPoly, Cont and the metals and vias below it, as in
+# the rules' Figure 7.1. A net that reaches more than 0.16 um2 (Ant.g) of source or drain Activ
+# (N+ or P+ Activ outside GatPoly, as the kit deck counts a diode) is held to Ant.e instead of Ant.b.
+# A ratio equal to its limit fails, as in the kit deck.
+ANTENNA_LIMIT = 200.0  # Ant.b, without a diode
+ANTENNA_LIMIT_DIODE = 20000.0  # Ant.e
+DIODE_AREA = 0.16  # Ant.g
+ETCH_ORDER = [  # metal, via below it
+    ("Metal1", (8, 0), None),
+    ("Metal2", (10, 0), (19, 0)),
+    ("Metal3", (30, 0), (29, 0)),
+    ("Metal4", (50, 0), (49, 0)),
+    ("Metal5", (67, 0), (66, 0)),
+    ("TopMetal1", (126, 0), (125, 0)),
+    ("TopMetal2", (134, 0), (133, 0)),
+]
+LABEL_DATATYPE = 25
 
 # The disk is inscribed, so a grown tie reaches at most 1 nm short of the true
 # distance off the axes and diagonals. A part that close to 20 um is flagged.
@@ -90,6 +114,10 @@ def place(box, dbu):
     return f"box ({box.left:.3f}, {box.bottom:.3f}; {box.right:.3f}, {box.top:.3f}) um"
 
 
+def natural(name):
+    return [int(part) if part.isdigit() else part for part in re.split(r"(\d+)", name)]
+
+
 def layer_name(name, layer):
     return f"{name} {layer[0]}/{layer[1]}"
 
@@ -137,7 +165,7 @@ def measure_lu_b(layout, cell):
     places = [f"LU.b {layer_name('Activ', ACTIV)} N+ {place(polygon.bbox(), dbu)}"
               for polygon in out_of_reach.each()]
     figures["lu_b_violations"] = str(len(places))
-    return figures, places
+    return figures, [], places
 
 
 # WIDE-LINE SPACING
@@ -179,19 +207,138 @@ def measure_wide_spacing(layout, cell):
                           f"space {nearest * dbu:.3f} um {place(marker.bbox(), dbu)}")
 
     figures["wide_spacing_violations"] = str(len(places))
-    return figures, places
+    return figures, [], places
+
+
+# ANTENNA
+def antenna_stage(layout, cell, level, named):
+    """Nets as they stand once metal `level` of ETCH_ORDER is etched.
+
+    Returns one (gates, gate area, metal area, diode area in um2, name) for each net that reaches a
+    gate. Gate and metal areas stay in database units, so a ratio on the limit is exact.
+    """
+    dbu2 = layout.dbu * layout.dbu
+
+    # The extractor splits large polygons and did not join the pieces again (a track with a bar
+    # across it came out as two nets), so every layer is merged first and nothing is split.
+    l2n = db.LayoutToNetlist(cell.name, layout.dbu)
+    l2n.max_vertex_count = 0
+    l2n.area_ratio = 0
+
+    def merged(layer):
+        return flat(layout, cell, layer).merged()
+
+    activ = merged(ACTIV)
+    gatpoly = merged(GATPOLY)
+    psd = merged(PSD)
+    nsd_block = merged(NSD_BLOCK)
+    cont = merged(CONT)
+    l2n.register(cont, "cont")
+
+    gate = (gatpoly & activ).merged()
+    poly_field = (gatpoly - activ).merged()
+    junction = activ - gatpoly
+    diode = ((junction - (psd + nsd_block)) + (junction & psd)).merged()
+    for region, name in ((gate, "gate"), (poly_field, "poly_field"), (diode, "diode")):
+        l2n.register(region, name)
+    l2n.connect(gate, poly_field)
+    for region in (gate, poly_field, diode):
+        l2n.connect(region, cont)
+
+    # Stack up to this level
+    below = cont
+    for name, metal_layer, via_layer in ETCH_ORDER[:level + 1]:
+        metal = merged(metal_layer)
+        l2n.register(metal, name)
+        if via_layer is not None:
+            via = merged(via_layer)
+            l2n.register(via, f"{name}_via")
+            l2n.connect(below, via)
+            below = via
+        l2n.connect(below, metal)
+        below = metal
+        index = layout.find_layer(metal_layer[0], LABEL_DATATYPE)
+        if named and index is not None:
+            labels = db.Texts(cell.begin_shapes_rec(index))
+            l2n.register(labels, f"{name}_label")
+            l2n.connect(metal, labels)
+
+    l2n.extract_netlist()
+    islands = []
+    for circuit in l2n.netlist().each_circuit():
+        for net in circuit.each_net():
+            gates = l2n.shapes_of_net(net, gate, True)
+            if gates.is_empty():
+                continue
+            islands.append((
+                list(gates.each()),
+                gates.area(),
+                l2n.shapes_of_net(net, below, True).area(),
+                l2n.shapes_of_net(net, diode, True).area() * dbu2,
+                net.name or "",
+            ))
+    return islands
+
+
+def measure_antenna(layout, cell):
+    dbu = layout.dbu
+    gates = (flat(layout, cell, GATPOLY) & flat(layout, cell, ACTIV)).merged()
+    if gates.is_empty():
+        raise LayoutError(f"{cell.name}: no gate (GatPoly over Activ), "
+                          "so the antenna ratio has nothing to measure")
+
+    # Ratio of each gate, layer by layer
+    terms = {}
+    for level, (metal_name, _, _) in enumerate(ETCH_ORDER):
+        for island, gate_area, metal_area, _, _ in antenna_stage(layout, cell, level, False):
+            for polygon in island:
+                terms.setdefault(polygon, {})[metal_name] = metal_area / gate_area
+    if set(terms) != set(gates.each()):
+        raise LayoutError(f"{cell.name}: the gates traced on each metal differ "
+                          f"from the {gates.count()} drawn")
+
+    # Worst gate of each net
+    nets = []
+    for island, _, _, diode_area, name in antenna_stage(layout, cell, len(ETCH_ORDER) - 1, True):
+        limit = ANTENNA_LIMIT_DIODE if diode_area > DIODE_AREA else ANTENNA_LIMIT
+        worst = max(island, key=lambda polygon: (sum(terms[polygon].values()), -polygon.bbox().left,
+                                                  -polygon.bbox().bottom))
+        corner = worst.bbox().to_dtype(dbu)
+        name = name or f"gate@{corner.left:.3f},{corner.bottom:.3f}"
+        nets.append((sum(terms[worst].values()), limit, name, worst))
+    nets.sort(key=lambda net: (-net[0] / net[1], natural(net[2])))
+
+    ratio, limit, name, _ = nets[0]
+    figures = {
+        "antenna_gates": str(len(terms)),
+        "antenna_nets": str(len(nets)),
+        "antenna_worst_net": name,
+        "antenna_worst_ratio": f"{ratio:.2f}",
+        "antenna_worst_limit": f"{limit:g}",
+    }
+    report, places = [], []
+    for ratio, limit, name, worst in nets:
+        parts = ", ".join(f"{metal} {value:.2f}" for metal, value in terms[worst].items() if value > 0)
+        report.append(f"net {name} ratio {ratio:.2f} limit {limit:g} ({parts or 'no metal'})")
+        if ratio >= limit:
+            rule = "Ant.e" if limit == ANTENNA_LIMIT_DIODE else "Ant.b"
+            places.append(f"{rule} net {name} ratio {ratio:.2f} limit {limit:g} "
+                          f"gate {place(worst.bbox(), dbu)}")
+    figures["antenna_violations"] = str(len(places))
+    return figures, report, places
 
 
 def main():
     parser = argparse.ArgumentParser(
-        description="Measure LU.b and the wide-line spacing rules of IHP SG13G2 on a GDS.")
+        description="Measure LU.b, the wide-line spacing rules and the gate antenna ratio "
+                    "of IHP SG13G2 on a GDS.")
     parser.add_argument("gds")
     parser.add_argument("--top", default="ldo_array")
-    parser.add_argument("--rule", choices=["lu_b", "wide_spacing"],
-                        help="measure one rule only (both by default)")
+    parser.add_argument("--rule", choices=["lu_b", "wide_spacing", "antenna"],
+                        help="measure one rule only (all by default)")
     args = parser.parse_args()
 
-    measures = {"lu_b": measure_lu_b, "wide_spacing": measure_wide_spacing}
+    measures = {"lu_b": measure_lu_b, "wide_spacing": measure_wide_spacing, "antenna": measure_antenna}
     if args.rule:
         measures = {args.rule: measures[args.rule]}
 
@@ -203,10 +350,13 @@ def main():
         print(f"rules.py: {error}", file=sys.stderr)
         return 2
 
-    for figures, _ in results:
+    for figures, _, _ in results:
         for name, value in figures.items():
             print(f"{name} = {value}")
-    places = [line for _, lines in results for line in lines]
+    for _, report, _ in results:
+        for line in report:
+            print(line)
+    places = [line for _, _, lines in results for line in lines]
     for line in places:
         print(line)
     return 1 if places else 0

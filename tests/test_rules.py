@@ -9,6 +9,8 @@ import pytest
 SCRIPT = Path(__file__).resolve().parent.parent / "layout" / "rules.py"
 
 ACTIV = (1, 0)
+GATPOLY = (5, 0)
+CONT = (6, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
 IND = (27, 0)
@@ -18,15 +20,20 @@ METAL3 = (30, 0)
 METAL4 = (50, 0)
 METAL5 = (67, 0)
 TOPMETAL2 = (134, 0)
+TOPMETAL1 = (126, 0)
+VIAS = [(19, 0), (29, 0), (49, 0), (66, 0), (125, 0), (133, 0)]
+STACK = [METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL1, TOPMETAL2]
 
 
 # HELPERS
-def draw(path, shapes, top="ldo_array"):
+def draw(path, shapes, top="ldo_array", labels=()):
     layout = db.Layout()
     layout.dbu = 0.001
     cell = layout.create_cell(top)
     for layer, box in shapes:
         cell.shapes(layout.layer(*layer)).insert(db.DBox(*box))
+    for layer, text, x, y in labels:
+        cell.shapes(layout.layer(layer[0], 25)).insert(db.DText(text, db.DTrans(x, y)))
     layout.write(str(path))
     return path
 
@@ -39,8 +46,14 @@ def run(path, *options):
     result = subprocess.run([sys.executable, str(SCRIPT), str(path), *options],
                             capture_output=True, text=True, timeout=60)
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
-    places = [line for line in result.stdout.splitlines() if " = " not in line]
+    lines = result.stdout.splitlines()
+    places = [line for line in lines if " = " not in line and not line.startswith("net ")]
     return result, figures, places
+
+
+def nets_of(result):
+    pairs = re.findall(r"^net (\S+) ratio (\S+) ", result.stdout, re.MULTILINE)
+    return {name: float(ratio) for name, ratio in pairs}
 
 
 def assert_fails_clearly(result, words):
@@ -255,23 +268,213 @@ def test_without_metal_fails(tmp_path):
     assert_fails_clearly(result, "no metal")
 
 
-# BOTH RULES
-def test_clean_layout_passes_both(tmp_path):
-    shapes = tie(0, 0, 1, 1) + [(ACTIV, (2, 0, 3, 1))] + beside(METAL2, 0.4, 1.2, 0.3)
+# ANTENNA
+def gate(x=0.0, y=0.0, width=1.0):
+    # A 0.5 um long gate of `width` with its contact 0.5 um above the Activ, centred at x + 0.5.
+    return [(ACTIV, (x, y, x + 1, y + width)),
+            (GATPOLY, (x + 0.25, y - 0.3, x + 0.75, y + width + 1.0)),
+            (CONT, (x + 0.4, y + width + 0.4, x + 0.6, y + width + 0.6))]
+
+
+def plate(layer, x, y, area, width=1.0):
+    # Metal of `area` um2 whose lower left corner sits 0.2 um below and left of the point (x, y).
+    return [(layer, (x - 0.2, y - 0.2, x - 0.2 + width, y - 0.2 + area / width))]
+
+
+def pad(layer, x, y):
+    return [(layer, (x - 0.2, y - 0.2, x + 0.2, y + 0.2))]  # 0.16 um2
+
+
+def via(level, x, y):
+    return [(VIAS[level], (x - 0.1, y - 0.1, x + 0.1, y + 0.1))]
+
+
+def antenna_run(tmp_path, shapes, labels=(), name="antenna.gds"):
+    result, figures, places = run(draw(tmp_path / name, shapes, labels=labels), "--rule", "antenna")
+    return result, figures, places, nets_of(result)
+
+
+@pytest.mark.parametrize("area, violations", [(99.9, 0), (100.0, 1), (100.1, 1)])
+def test_ratio_at_the_limit(tmp_path, area, violations):
+    # Gate 0.5 um2 under 1.15 um2 of GatPoly, so the ratio is 2 um-2 times the metal area.
+    result, figures, places, nets = antenna_run(tmp_path, gate() + plate(METAL1, 0.5, 1.5, area))
+    assert result.returncode == violations
+    assert figures["antenna_gates"] == "1"
+    assert figures["antenna_nets"] == "1"
+    assert float(figures["antenna_worst_ratio"]) == pytest.approx(2 * area, abs=0.005)
+    assert figures["antenna_worst_limit"] == "200"
+    assert figures["antenna_violations"] == str(violations)
+    assert len(places) == violations
+    if violations:
+        assert places[0].startswith(f"Ant.b net gate@0.250,0.000 ratio {2 * area:.2f} limit 200 "
+                                    "gate box (0.250, 0.000;")
+    assert list(nets) == ["gate@0.250,0.000"]
+
+
+@pytest.mark.parametrize("level", range(7))
+def test_each_metal_counts(tmp_path, level):
+    # 100.5 um2 on one metal with a 0.16 um2 pad on each metal below it, all stacked on the contact.
+    shapes = gate() + plate(STACK[level], 0.5, 1.5, 100.5)
+    for below in range(level):
+        shapes += pad(STACK[below], 0.5, 1.5) + via(below, 0.5, 1.5)
+    result, figures, places, _ = antenna_run(tmp_path, shapes)
+    assert float(figures["antenna_worst_ratio"]) == pytest.approx(201 + 0.32 * level, abs=0.005)
+    assert result.returncode == 1
+    assert places[0].startswith("Ant.b ")
+
+
+def test_metals_add_up(tmp_path):
+    # 120 on Metal1 and 90 on Metal2: each is under 200, their sum is not.
+    shapes = (gate() + plate(METAL1, 0.5, 1.5, 60.0) + via(0, 0.5, 1.5)
+              + plate(METAL2, 0.5, 1.5, 45.0, width=2.0))
+    result, figures, _, _ = antenna_run(tmp_path, shapes)
+    assert float(figures["antenna_worst_ratio"]) == pytest.approx(210.0, abs=0.005)
+    assert "(Metal1 120.00, Metal2 90.00)" in result.stdout
+    assert result.returncode == 1
+
+
+@pytest.mark.parametrize("bridge, ratio", [
+    # Track (101 um2) joined through a Metal3 bridge: Metal1 pad, Metal2 pad, bridge of 2.36 um2.
+    (METAL3, (0.16 + 0.16 + 2.36) / 0.5),
+    # The same bridge on Metal2 joins the track while Metal2 is etched: 102.96 um2 on Metal2.
+    (METAL2, (0.16 + 102.96) / 0.5),
+])
+def test_metal_counts_from_the_layer_that_joins_it(tmp_path, bridge, ratio):
+    shapes = gate() + pad(METAL1, 0.5, 1.5) + via(0, 0.5, 1.5)
+    shapes += [(METAL2, (5.2, 1.2, 6.2, 102.2))]
+    shapes += [(bridge, (0.3, 1.3, 6.2, 1.7))]
+    if bridge == METAL3:
+        shapes += pad(METAL2, 0.5, 1.5) + via(1, 0.5, 1.5) + via(1, 5.7, 1.5)
+    result, figures, _, _ = antenna_run(tmp_path, shapes)
+    assert float(figures["antenna_worst_ratio"]) == pytest.approx(ratio, abs=0.005)
+    assert result.returncode == (1 if ratio >= 200 else 0)
+
+
+@pytest.mark.parametrize("first, second, worst", [(60.0, 150.0, 150 + 4.16 / 1.5),
+                                                  (90.0, 60.0, 180 + 4.16 / 1.5)])
+def test_metal_shared_by_two_gates(tmp_path, first, second, worst):
+    # Gates of 0.5 and 1.0 um2 with their own Metal1, joined by 4.16 um2 of Metal2 as in the rules'
+    # worked example: each gate carries its own Metal1 and a share of the Metal2 over both gates.
+    shapes = gate() + gate(10, -1, width=2.0)
+    shapes += plate(METAL1, 0.5, 1.5, first) + plate(METAL1, 10.5, 1.5, second)
+    shapes += via(0, 0.5, 1.5) + via(0, 10.5, 1.5) + [(METAL2, (0.3, 1.3, 10.7, 1.7))]
+    result, figures, _, nets = antenna_run(tmp_path, shapes, labels=[(METAL2, "EN1", 5.0, 1.5)])
+    assert figures["antenna_gates"] == "2"
+    assert figures["antenna_nets"] == "1"
+    assert figures["antenna_worst_net"] == "EN1"
+    assert float(figures["antenna_worst_ratio"]) == pytest.approx(worst, abs=0.005)
+    assert nets == {"EN1": pytest.approx(worst, abs=0.005)}
+    assert result.returncode == 0
+
+
+@pytest.mark.parametrize("areas", [(75.0, 90.0), (90.0, 75.0)])
+def test_worst_net_in_both_orders(tmp_path, areas):
+    shapes = gate() + gate(10) + plate(METAL1, 0.5, 1.5, areas[0]) + plate(METAL1, 10.5, 1.5, areas[1])
+    labels = [(METAL1, "EN1", 0.5, 1.5), (METAL1, "EN2", 10.5, 1.5)]
+    result, figures, _, nets = antenna_run(tmp_path, shapes, labels=labels)
+    assert figures["antenna_nets"] == "2"
+    assert figures["antenna_worst_net"] == ("EN2" if areas[1] > areas[0] else "EN1")
+    assert float(figures["antenna_worst_ratio"]) == pytest.approx(180.0, abs=0.005)
+    assert nets == {"EN1": pytest.approx(2 * areas[0]), "EN2": pytest.approx(2 * areas[1])}
+    assert list(nets.values())[0] == pytest.approx(180.0)
+    assert result.returncode == 0
+
+
+@pytest.mark.parametrize("diode, implant, area, limit", [
+    ((2.0, 1.5, 2.5, 2.0), None, 150.0, 20000),  # N+ of 0.25 um2
+    ((2.0, 1.5, 2.5, 2.0), PSD, 150.0, 20000),  # P+ of 0.25 um2
+    ((2.0, 1.5, 2.5, 1.8), None, 150.0, 200),  # 0.15 um2 is below Ant.g
+    ((2.0, 1.5, 2.5, 2.0), None, 10001.0, 20000),  # over Ant.e
+])
+def test_diode(tmp_path, diode, implant, area, limit):
+    x1, y1, x2, y2 = diode
+    shapes = gate() + plate(METAL1, 0.5, 1.5, area, width=100.0)
+    shapes += [(ACTIV, diode), (CONT, (x1 + 0.15, y1 + 0.05, x1 + 0.35, y1 + 0.25))]
+    if implant:
+        shapes += [(implant, (x1 - 0.2, y1 - 0.2, x2 + 0.2, y2 + 0.2))]
+    result, figures, places, _ = antenna_run(tmp_path, shapes)
+    assert figures["antenna_worst_limit"] == str(limit)
+    assert float(figures["antenna_worst_ratio"]) == pytest.approx(2 * area, abs=0.005)
+    violations = 1 if 2 * area >= limit else 0
+    assert result.returncode == violations
+    if violations:
+        assert places[0].startswith("Ant.e " if limit == 20000 else "Ant.b ")
+
+
+def test_diode_without_contact_does_not_count(tmp_path):
+    shapes = gate() + plate(METAL1, 0.5, 1.5, 150.0, width=100.0) + [(ACTIV, (2.0, 1.5, 2.5, 2.0))]
+    result, figures, _, _ = antenna_run(tmp_path, shapes)
+    assert figures["antenna_worst_limit"] == "200"
+    assert result.returncode == 1
+
+
+def test_metal_off_the_net_does_not_count(tmp_path):
+    # Metal over the gate without a contact, and metal beside the contact without touching it.
+    shapes = gate()[:2] + plate(METAL1, 0.5, 0.5, 150.0) + gate(10) + plate(METAL1, 11.0, 1.5, 150.0)
+    result, figures, _, nets = antenna_run(tmp_path, shapes)
+    assert figures["antenna_nets"] == "2"
+    assert float(figures["antenna_worst_ratio"]) == 0.0
+    assert "(no metal)" in result.stdout
+    assert result.returncode == 0
+
+
+def test_antenna_reads_through_hierarchy(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("ldo_array")
+    driver = layout.create_cell("driver")
+    for layer, box in gate():
+        driver.shapes(layout.layer(*layer)).insert(db.DBox(*box))
+    for x, area in ((0.0, 60.0), (20.0, 105.0)):
+        top.insert(db.DCellInstArray(driver.cell_index(), db.DTrans(db.DVector(x, 0))))
+        for layer, box in plate(METAL1, x + 0.5, 1.5, area):
+            top.shapes(layout.layer(*layer)).insert(db.DBox(*box))
+    path = tmp_path / "tree.gds"
+    layout.write(str(path))
+
+    result, figures, places = run(path, "--rule", "antenna")
+    assert figures["antenna_gates"] == "2"
+    assert figures["antenna_worst_net"] == "gate@20.250,0.000"
+    assert float(figures["antenna_worst_ratio"]) == pytest.approx(210.0, abs=0.005)
+    assert nets_of(result)["gate@0.250,0.000"] == pytest.approx(120.0)
+    assert len(places) == 1
+
+
+def test_antenna_without_gate_fails(tmp_path):
+    result, _, _ = run(draw(tmp_path / "bare.gds", [(ACTIV, (0, 0, 1, 1)), (METAL1, (0, 0, 5, 5))]),
+                       "--rule", "antenna")
+    assert_fails_clearly(result, "no gate")
+
+
+@pytest.mark.parametrize("content", [None, b"not a layout\n" * 20])
+def test_antenna_bad_input_fails(tmp_path, content):
+    path = tmp_path / "input.gds"
+    if content is not None:
+        path.write_bytes(content)
+    result, _, _ = run(path, "--rule", "antenna")
+    assert_fails_clearly(result, "no such file" if content is None else "not a readable layout")
+
+
+# EVERY RULE
+def test_clean_layout_passes_every_rule(tmp_path):
+    shapes = tie(0, 0, 1, 1) + gate(2) + beside(METAL2, 0.4, 1.2, 0.3)
     result, figures, places = run(draw(tmp_path / "clean.gds", shapes))
     assert result.returncode == 0
     assert figures["lu_b_violations"] == "0"
     assert figures["wide_spacing_violations"] == "0"
+    assert figures["antenna_violations"] == "0"
     assert places == []
 
 
 def test_other_top_cell(tmp_path):
     shapes = tie(0, 0, 1, 1) + [(ACTIV, (2, 0, 30, 1))] + beside(METAL2, 0.4, 1.2, 0.23)
+    shapes += gate(-5, 0) + plate(METAL1, -4.5, 1.5, 101.0)
     path = draw(tmp_path / "unit.gds", shapes, top="ldo_unit")
     result, figures, _ = run(path, "--top", "ldo_unit")
     assert result.returncode == 1
     assert figures["lu_b_violations"] == "1"
     assert figures["wide_spacing_violations"] == "1"
+    assert figures["antenna_violations"] == "1"
 
     result, _, _ = run(path)
     assert_fails_clearly(result, "no cell ldo_array")
