@@ -77,7 +77,7 @@ def label(cell, level, text, x1, y1, x2, y2):
     cell.shapes(layout.layer(layer, 25)).insert(db.DText(text, db.DTrans(snap((x1 + x2) / 2), snap((y1 + y2) / 2))))
 
 
-def slice_cell(name, fingers, driver_width, resistor_length, tracks):
+def slice_cell(name, fingers, driver_width, resistor_length, tracks, vin_strap=True):
     """One switch slice: gate driver, pMOS switch and rppd side by side, with its Metal3 straps.
 
     Returns the cell, its width and the height of its EN bar.
@@ -146,13 +146,28 @@ def slice_cell(name, fingers, driver_width, resistor_length, tracks):
     rect(cell, METAL[2], xr, yr + resistor_length + 0.03, xr + 0.5, yr + resistor_length + 0.53)
 
     # STRAPS
-    for low, high in BANDS.values():
-        rect(cell, METAL[3], 0, low, width, high)
+    for net, (low, high) in BANDS.items():
+        if net != "VIN" or vin_strap:
+            rect(cell, METAL[3], 0, low, width, high)
     return cell, width, yen
 
 
+def jump(cell, track, en):
+    """Metal2 to Metal4 stacks on the driver input and on the track end below it, joined on Metal4.
+
+    Returns the notch that the VIN strap leaves around the two Metal3 pads.
+    """
+    rect(cell, METAL[2], track, en - 0.33, track + 0.22, en + 0.33)
+    for centre, low, high in ((en, en - 0.33, en + 0.33), (en - 0.705, en - 1.22, en - 0.56)):
+        rect(cell, METAL[3], track, low, track + 0.22, high)
+        for level in (2, 3):
+            rect(cell, VIA[level], track + 0.015, centre - 0.095, track + 0.205, centre + 0.095)
+    rect(cell, METAL[4], track, en - 0.85, track + 0.22, en + 0.145)
+    return db.DBox(snap(track - 0.25), snap(en - 1.47), snap(track + 0.47), snap(en + 1.0))
+
+
 def array():
-    unit, unit_width, unit_en = slice_cell("ldo_unit", 4, 0.5, 11.6, ROWS)
+    unit, unit_width, unit_en = slice_cell("ldo_unit", 4, 0.5, 11.6, ROWS, vin_strap=False)
     pcell, _, pcell_en = slice_cell("ldo_pcell", 8, 1.0, 6.4, 1)
     top = layout.create_cell("ldo_array")
     grid = COLUMNS * unit_width
@@ -161,13 +176,19 @@ def array():
 
     # UNITS AND EN TRACKS
     # Unit k sits in column k // 8 and row k % 8, so the tracks reach the bottom edge in thermometer order.
+    # Each track stops 0.56 um short of its driver input and reaches it over a Metal4 bridge. The
+    # long Metal2 then joins the gate only when Metal4 is etched, which holds the gate antenna ratio
+    # (Ant.b) at 12.7, where a straight track to the top row gave 182 of the 200 allowed.
+    notches = []
     for k in range(ROWS * COLUMNS):
         column, row = divmod(k, ROWS)
         x, y = column * unit_width, row * ROW_PITCH
         top.insert(db.DCellInstArray(unit.cell_index(), db.DTrans(snap(x), snap(y))))
         track = x + 0.14 + row * TRACK_PITCH
-        rect(top, METAL[2], track, PIN_Y, track + 0.22, y + unit_en + 0.145)
-        rect(top, VIA[1], track + 0.015, y + unit_en - 0.095, track + 0.205, y + unit_en + 0.095)
+        en = y + unit_en
+        rect(top, METAL[2], track, PIN_Y, track + 0.22, en - 0.56)
+        rect(top, VIA[1], track + 0.015, en - 0.095, track + 0.205, en + 0.095)
+        notches.append(jump(top, track, en))
         label(top, 2, f"EN{k}", track, PIN_Y, track + 0.22, PIN_Y + 0.4)
 
     # PROPORTIONAL CELL
@@ -182,11 +203,17 @@ def array():
     bottom, height = BANDS["VIN"][0], (ROWS - 1) * ROW_PITCH + BANDS["VOUT"][1]
     spines = [(net, left + SPINE_SPACE / 2 + n * (SPINE_WIDTH + SPINE_SPACE)) for n, net in enumerate(LEFT_SPINES)]
     spines += [(net, grid + SPINE_SPACE + n * (SPINE_WIDTH + SPINE_SPACE)) for n, net in enumerate(RIGHT_SPINES)]
+    cut = db.Region([notch.to_itype(layout.dbu) for notch in notches])
     for row in range(ROWS):
         for net, (low, high) in BANDS.items():
             y = row * ROW_PITCH
-            rect(top, METAL[3], left, y + low, 0, y + high)
-            rect(top, METAL[3], grid, y + low, right, y + high)
+            # The VIN strap is drawn here for the whole row, with a notch around each jump.
+            if net == "VIN":
+                band = db.DBox(snap(left), snap(y + low), snap(right), snap(y + high)).to_itype(layout.dbu)
+                top.shapes(layout.layer(*METAL[3])).insert(db.Region(band) - cut)
+            else:
+                rect(top, METAL[3], left, y + low, 0, y + high)
+                rect(top, METAL[3], grid, y + low, right, y + high)
             for name, x in spines:
                 if name == net:
                     cuts(top, VIA[3], x + 0.05, y + low + 0.05, x + SPINE_WIDTH - 0.05, y + high - 0.05)
