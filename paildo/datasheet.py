@@ -21,6 +21,7 @@ from paildo.measure import MeasurementError
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "ldo.limits.toml"
 CORNERS = ("tt", "slow", "fast")
+ARRAY_VOUT_V = 0.70   # VOUT of bench/array_iv.sp
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
 
 # Where each row's figure comes from, in the project's terms.
@@ -246,6 +247,18 @@ def plot_unit(curves, path):
 
 # DOCUMENT
 
+def full_on_text(entries, corners):
+    """The array's full-on current at each corner, with the headroom that bench/array_iv.sp sets."""
+    supply = {corner["name"]: corner["vdd"] for corner in corners}
+    parts = []
+    for where, value, _unit in entries:
+        corner = corner_of(where)
+        headroom_mv = 1000 * (supply[corner] - ARRAY_VOUT_V)
+        parts.append(f"{value:.0f} uA at {corner} ({headroom_mv:.0f} mV of headroom)")
+    return ("With every unit and the proportional cell on, VOUT held at 0.70 V and VIN at the corner's "
+            "supply behind 0.5 ohm, it delivers " + ", ".join(parts) + " on the extracted netlist.")
+
+
 def table(header, rows):
     lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
     lines += ["| " + " | ".join(str(cell) for cell in row) + " |" for row in rows]
@@ -382,10 +395,8 @@ def build(run, array_run, out, plots):
         "## Layout",
         "",
         f"The switch array is {array_figures.get('ldo_array.area_um2', float('nan')):.0f} um2 "
-        "(92.96 x 107.75 um, `signoff run signoff/ldo_array.toml`). With every unit on and VOUT held "
-        "60 mV below VIN it delivers "
-        + ", ".join(f"{value:.0f} uA at {where}" for where, value, _unit in array_values.get("full_on_current", []))
-        + " on the extracted netlist.",
+        "(92.96 x 107.75 um, `signoff run signoff/ldo_array.toml`). "
+        + full_on_text(array_values.get("full_on_current", []), limits["corner"]),
         "",
         "![switch array](ldo_array.png)",
         "",

@@ -47,3 +47,13 @@ def test_figures_of_a_log(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("noise\nerror_mv = -1.25\nripple_pp_mv = 0.5\nword = text\n")
     assert datasheet.read_figures(log) == {"error_mv": -1.25, "ripple_pp_mv": 0.5}
+
+
+def test_full_on_headroom_follows_each_corner():
+    corners = [{"name": "tt", "vdd": 0.80}, {"name": "slow", "vdd": 0.76}, {"name": "fast", "vdd": 1.0}]
+    entries = [("slow", 564.0, "uA"), ("fast", 3478.0, "uA"), ("tt", 1038.0, "uA")]
+    text = datasheet.full_on_text(entries, corners)
+    assert "564 uA at slow (60 mV of headroom)" in text
+    assert "3478 uA at fast (300 mV of headroom)" in text
+    assert "1038 uA at tt (100 mV of headroom)" in text
+    assert "below VIN" not in text
