@@ -269,6 +269,16 @@ def number(value):
     return "" if value is None else f"{value:.4g}"
 
 
+def current_budget(quiescent):
+    """Rows of the current budget from the quiescent bench's figures."""
+    return [
+        ["analog (comparator, drivers, leakage; ngspice)", number(quiescent.get("iq_analog_ua")) + " uA", "3 uA"],
+        ["controller (OpenSTA power at the kit's 1.2 V typical Liberty, divided by 0.80 V, about 2.25 times "
+         "the switching power at 0.80 V)", number(quiescent.get("iq_controller_ua")) + " uA", "10 uA"],
+        ["total", number(quiescent.get("iq_ua")) + " uA", "20 uA (specification)"],
+    ]
+
+
 def build(run, array_run, out, plots):
     run, array_run, out, plots = Path(run), Path(array_run), Path(out), Path(plots)
     limits = tomllib.loads(LIMITS.read_text())
@@ -386,11 +396,7 @@ def build(run, array_run, out, plots):
         "",
         "## Current budget",
         "",
-        table(["part", "current at 0.80 V, 40 uA, tt", "budget"], [
-            ["analog (comparator, drivers, leakage; ngspice)", number(quiescent.get("iq_analog_ua")) + " uA", "3 uA"],
-            ["controller (OpenSTA power over 0.80 V)", number(quiescent.get("iq_controller_ua")) + " uA", "10 uA"],
-            ["total", number(quiescent.get("iq_ua")) + " uA", "20 uA (specification)"],
-        ]),
+        table(["part", "current at 0.80 V, 40 uA, tt", "budget"], current_budget(quiescent)),
         "",
         "## Layout",
         "",

@@ -107,6 +107,16 @@ def unannotated_clock_pins(annotation, clock_pins):
     return sorted(set(clock_pins) & listed)
 
 
+def vcd_warnings(log):
+    """OpenSTA's warnings on the VCD, such as a clock period that differs from the SDC's.
+
+    OpenSTA takes the clock's period from its transitions over the VCD's span, so a VCD that does
+    not cover the power window with clock activity shows here (Warning 1452, 'clock clk vcd period
+    200.000 differs from SDC clock period 100.000', when the clock stops halfway).
+    """
+    return re.findall(r"^Warning \d+: .*vcd.*$", log, re.MULTILINE | re.IGNORECASE)
+
+
 def annotated_count(annotation):
     match = re.search(r"^vcd\s+([0-9]+)", annotation, re.MULTILINE)
     return int(match.group(1))
@@ -147,6 +157,9 @@ def controller_power(time, signals, threshold, start, stop, work, final=FINAL):
     (work / "sta.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or re.search(r"^Error", result.stdout + result.stderr, re.MULTILINE):
         raise PowerError(f"sta failed (exit {result.returncode}):\n{result.stdout[-2000:]}{result.stderr[-2000:]}")
+    warnings = vcd_warnings(result.stdout + result.stderr)
+    if warnings:
+        raise PowerError(f"the VCD does not cover the power window: {warnings[0]}")
 
     for report in ("annotation.rpt", "power.rpt", "clock_pins.txt"):
         need(work / report)

@@ -57,3 +57,10 @@ def test_full_on_headroom_follows_each_corner():
     assert "3478 uA at fast (300 mV of headroom)" in text
     assert "1038 uA at tt (100 mV of headroom)" in text
     assert "below VIN" not in text
+
+
+def test_controller_row_names_its_liberty():
+    rows = datasheet.current_budget({"iq_analog_ua": 4.27, "iq_controller_ua": 10.35, "iq_ua": 14.62})
+    assert [row[1] for row in rows] == ["4.27 uA", "10.35 uA", "14.62 uA"]
+    assert "1.2 V typical Liberty, divided by 0.80 V" in rows[1][0]
+    assert "2.25 times" in rows[1][0]

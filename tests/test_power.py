@@ -77,3 +77,38 @@ def test_late_start_fails():
     signals = {name: np.zeros_like(time) for name in power.SIGNALS}
     with pytest.raises(power.PowerError, match="not at zero"):
         power.activity_events(time, signals, 0.4)
+
+
+def test_vcd_period_warning_found():
+    log = ("Warning 1452: clock clk vcd period 200.000 differs from SDC clock period 100.000\n"
+           "Warning 1001: some_cell has no function\nAnnotated 1718 pin activities.\n")
+    assert power.vcd_warnings(log) == [log.splitlines()[0]]
+    assert power.vcd_warnings("Annotated 1718 pin activities.\n") == []
+
+
+# REPLAY ON THE ROUTED NETLIST
+# These need make flow; without its netlist they fail on the missing file.
+
+def replay_waves(clock_stop):
+    time = np.arange(0, 30e-6, 0.5e-9)
+    clock = np.where(((time % 100e-9) >= 50e-9) & (time < clock_stop), 0.8, 0.0)
+    reset = np.where(time > 0.5e-6, 0.8, 0.0)
+    above = np.where((np.floor((time - 50e-9) / 100e-9) % 3) == 0, 0.8, 0.0)
+    return time, {"clk": clock, "rst_n": reset, "above": above}
+
+
+def test_replay_of_a_full_window_passes(tmp_path):
+    time, signals = replay_waves(clock_stop=1.0)
+    assert power.controller_power(time, signals, 0.4, 20e-6, 30e-6, tmp_path) > 0
+
+
+def test_clock_stopping_inside_the_window_fails(tmp_path):
+    time, signals = replay_waves(clock_stop=25e-6)
+    with pytest.raises(power.PowerError, match="does not cover"):
+        power.controller_power(time, signals, 0.4, 20e-6, 30e-6, tmp_path)
+
+
+def test_window_past_the_waves_fails(tmp_path):
+    time, signals = replay_waves(clock_stop=1.0)
+    with pytest.raises(power.PowerError, match="does not cover"):
+        power.controller_power(time, signals, 0.4, 25e-6, 35e-6, tmp_path)
