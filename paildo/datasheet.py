@@ -7,6 +7,7 @@ import argparse
 import csv
 import datetime
 import json
+import math
 import re
 import subprocess
 import sys
@@ -23,6 +24,9 @@ LIMITS = ROOT / "signoff" / "ldo.limits.toml"
 CORNERS = ("tt", "slow", "fast")
 ARRAY_VOUT_V = 0.70   # VOUT of bench/array_iv.sp
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
+MODEL_FIGURES = ("error_mv", "model_vout_error_mv", "transistor_vout_error_mv", "ripple_pp_mv",
+                 "transistor_ripple_pp_mv", "undershoot_mv", "recovery_cycles")
+QUIESCENT_FIGURES = ("iq_analog_ua", "iq_controller_ua", "iq_ua")
 
 # Where each row's figure comes from, in the project's terms.
 SOURCE = {
@@ -71,23 +75,40 @@ def read_values(run):
         for record in csv.DictReader(handle):
             try:
                 value = float(record["value"])
+                entry = (record["row"], record["where"], record["unit"])
             except (KeyError, TypeError, ValueError):
                 raise DatasheetError(f"{path}: unreadable record {record}") from None
-            values.setdefault(record["row"], []).append((record["where"], value, record["unit"]))
+            if not math.isfinite(value) or None in entry or not entry[0] or not entry[1]:
+                raise DatasheetError(f"{path}: unreadable record {record}")
+            row, where, unit = entry
+            values.setdefault(row, []).append((where, value, unit))
     return values
 
 
-def read_figures(log):
-    """The `name = number` lines of one run's log."""
+def read_figures(log, names):
+    """The named figures of one run's log, each printed once as `name = number`.
+
+    Every `name = value` line of the log must hold a finite number, so a garbled line fails even
+    where the datasheet does not use its figure.
+    """
     path = Path(log)
     if not path.is_file():
-        return {}
+        raise DatasheetError(f"no log {path}")
     figures = {}
     for name, text in FIGURE_LINE.findall(path.read_text(errors="replace")):
         try:
-            figures[name] = float(text)
+            value = float(text)
         except ValueError:
-            continue
+            raise DatasheetError(f"{path}: '{name} = {text}' is not a number") from None
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}: '{name} = {text}' is not finite")
+        if name in names:
+            if name in figures:
+                raise DatasheetError(f"{path} prints {name} twice")
+            figures[name] = value
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise DatasheetError(f"{path} does not print {', '.join(missing)}")
     return figures
 
 
@@ -199,8 +220,7 @@ def offset_samples(run):
     samples = {}
     for corner in CORNERS:
         logs = sorted((Path(run) / "spec" / "offset").glob(f"{corner}_sample_*/run.log"))
-        values = [read_figures(log).get("offset_mv") for log in logs]
-        samples[corner] = [value for value in values if value is not None]
+        samples[corner] = [read_figures(log, ["offset_mv"])["offset_mv"] for log in logs]
         if not samples[corner]:
             raise DatasheetError(f"no offset samples at {corner} in {run}")
     return samples
@@ -249,6 +269,8 @@ def plot_unit(curves, path):
 
 def full_on_text(entries, corners):
     """The array's full-on current at each corner, with the headroom that bench/array_iv.sp sets."""
+    if not entries:
+        raise DatasheetError("the array run has no full_on_current values")
     supply = {corner["name"]: corner["vdd"] for corner in corners}
     parts = []
     for where, value, _unit in entries:
@@ -272,10 +294,10 @@ def number(value):
 def current_budget(quiescent):
     """Rows of the current budget from the quiescent bench's figures."""
     return [
-        ["analog (comparator, drivers, leakage; ngspice)", number(quiescent.get("iq_analog_ua")) + " uA", "3 uA"],
+        ["analog (comparator, drivers, leakage; ngspice)", number(quiescent["iq_analog_ua"]) + " uA", "3 uA"],
         ["controller (OpenSTA power at the kit's 1.2 V typical Liberty, divided by 0.80 V, about 2.25 times "
-         "the switching power at 0.80 V)", number(quiescent.get("iq_controller_ua")) + " uA", "10 uA"],
-        ["total", number(quiescent.get("iq_ua")) + " uA", "20 uA (specification)"],
+         "the switching power at 0.80 V)", number(quiescent["iq_controller_ua"]) + " uA", "10 uA"],
+        ["total", number(quiescent["iq_ua"]) + " uA", "20 uA (specification)"],
     ]
 
 
@@ -288,7 +310,10 @@ def build(run, array_run, out, plots):
     array_report = array_run / "report.json"
     if not array_report.is_file():
         raise DatasheetError(f"no {array_report}")
-    array_figures = json.loads(array_report.read_text())["figures"]
+    try:
+        array_area = float(json.loads(array_report.read_text())["figures"]["ldo_array.area_um2"])
+    except (KeyError, TypeError, ValueError):
+        raise DatasheetError(f"{array_report} holds no ldo_array.area_um2") from None
     array_values = read_values(array_run)
 
     # RESULTS
@@ -308,9 +333,11 @@ def build(run, array_run, out, plots):
                            + [number(least), status, SOURCE.get(row["name"], "")])
 
     # MODEL AND CURRENT
-    model = {corner: read_figures(run / "spec" / "model" / corner / "command.log") for corner in CORNERS}
+    model = {corner: read_figures(run / "spec" / "model" / corner / "command.log", MODEL_FIGURES) for corner in CORNERS}
     quiescent_logs = sorted((run / "spec" / "quiescent").glob("tt*/post.log"))
-    quiescent = read_figures(quiescent_logs[0]) if quiescent_logs else {}
+    if len(quiescent_logs) != 1:
+        raise DatasheetError(f"{len(quiescent_logs)} quiescent logs at tt in {run}, expected one")
+    quiescent = read_figures(quiescent_logs[0], QUIESCENT_FIGURES)
 
     # PLOTS
     plots.mkdir(parents=True, exist_ok=True)
@@ -382,9 +409,7 @@ def build(run, array_run, out, plots):
     model_rows = []
     for corner in CORNERS:
         figures = model[corner]
-        model_rows.append([corner] + [number(figures.get(key)) for key in (
-            "error_mv", "model_vout_error_mv", "transistor_vout_error_mv", "ripple_pp_mv", "transistor_ripple_pp_mv",
-            "undershoot_mv", "recovery_cycles")])
+        model_rows.append([corner] + [number(figures[key]) for key in MODEL_FIGURES])
     text += [
         "The real-number model is fitted at each corner from block simulations of that corner (unit and "
         "proportional-cell current on the extracted array, the comparator's offset and decision delay) "
@@ -400,7 +425,7 @@ def build(run, array_run, out, plots):
         "",
         "## Layout",
         "",
-        f"The switch array is {array_figures.get('ldo_array.area_um2', float('nan')):.0f} um2 "
+        f"The switch array is {array_area:.0f} um2 "
         "(92.96 x 107.75 um, `signoff run signoff/ldo_array.toml`). "
         + full_on_text(array_values.get("full_on_current", []), limits["corner"]),
         "",

@@ -45,8 +45,54 @@ def test_garbled_value_fails(tmp_path):
 
 def test_figures_of_a_log(tmp_path):
     log = tmp_path / "run.log"
-    log.write_text("noise\nerror_mv = -1.25\nripple_pp_mv = 0.5\nword = text\n")
-    assert datasheet.read_figures(log) == {"error_mv": -1.25, "ripple_pp_mv": 0.5}
+    log.write_text("noise\nerror_mv = -1.25\nripple_pp_mv = 0.5\nsupply_avg = -3.4e-06 from= 1e-06 to= 5.9e-06\n")
+    assert datasheet.read_figures(log, ["error_mv", "ripple_pp_mv"]) == {"error_mv": -1.25, "ripple_pp_mv": 0.5}
+    assert datasheet.read_figures(log, ["ripple_pp_mv"]) == {"ripple_pp_mv": 0.5}
+
+
+@pytest.mark.parametrize("line", ["word = text", "error_mv = 1.2.3", "ripple_pp_mv = nan", "error_mv = inf"])
+def test_garbled_figure_line_fails(tmp_path, line):
+    log = tmp_path / "run.log"
+    log.write_text(f"error_mv = -1.25\nripple_pp_mv = 0.5\n{line}\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_figures(log, ["error_mv"])
+
+
+def test_missing_or_repeated_figure_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("error_mv = -1.25\nripple_pp_mv = 0.5 mV\n")
+    with pytest.raises(datasheet.DatasheetError, match="does not print ripple_pp_mv"):
+        datasheet.read_figures(log, ["error_mv", "ripple_pp_mv"])
+    log.write_text("error_mv = -1.25\nerror_mv = -1.5\n")
+    with pytest.raises(datasheet.DatasheetError, match="twice"):
+        datasheet.read_figures(log, ["error_mv"])
+    with pytest.raises(datasheet.DatasheetError, match="no log"):
+        datasheet.read_figures(tmp_path / "absent.log", ["error_mv"])
+
+
+@pytest.mark.parametrize("record", ["ripple,tt,nan,mV,schematic", "ripple,,1.0,mV,schematic", "ripple,tt"])
+def test_incomplete_value_fails(tmp_path, record):
+    (tmp_path / "spec").mkdir()
+    (tmp_path / "spec" / "values.csv").write_text(f"row,where,value,unit,netlist\n{record}\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.read_values(tmp_path)
+
+
+def test_offset_sample_without_offset_fails(tmp_path):
+    for corner in datasheet.CORNERS:
+        for sample in (1, 2):
+            folder = tmp_path / "spec" / "offset" / f"{corner}_sample_{sample}"
+            folder.mkdir(parents=True)
+            (folder / "run.log").write_text("offset_mv = -1.25\nkick_mv = 2.4\n")
+    assert datasheet.offset_samples(tmp_path)["slow"] == [-1.25, -1.25]
+    (tmp_path / "spec" / "offset" / "slow_sample_2" / "run.log").write_text("kick_mv = 2.4\n")
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.offset_samples(tmp_path)
+
+
+def test_full_on_without_values_fails():
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.full_on_text([], [{"name": "tt", "vdd": 0.80}])
 
 
 def test_full_on_headroom_follows_each_corner():
