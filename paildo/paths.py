@@ -755,6 +755,14 @@ def bank_constraint(time, wave, check, data_rising, vdd):
     return constraint_from_bank(offsets, delays)
 
 
+def least_slacks(results):
+    """Least hold slack and least slack of all over the simulated paths."""
+    holds = [result["slack_ns"] for name, result in results.items() if name.startswith("hold")]
+    if not holds:
+        raise PathError("the results hold no hold path")
+    return {"hold_slack_ns": min(holds), "slack_ns": min(result["slack_ns"] for result in results.values())}
+
+
 def simulate(name, deck, probes, measure, check, work, vdd):
     (work / f"{name}.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True,
@@ -816,9 +824,8 @@ def main(argv=None):
     for name, result in results.items():
         for key, value in result.items():
             print(f"{name}_{key} = {value:.4f}")
-    holds = [r["slack_ns"] for n, r in results.items() if n.startswith("hold")]
-    print(f"hold_slack_ns = {min(holds):.4f}")
-    print(f"slack_ns = {min(r['slack_ns'] for r in results.values()):.4f}")
+    for name, value in least_slacks(results).items():
+        print(f"{name} = {value:.4f}")
 
 
 if __name__ == "__main__":

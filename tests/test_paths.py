@@ -197,3 +197,50 @@ def test_half_path_starts_at_the_above_port():
     assert [point.name for point in paths.from_above(path).launch] == ["above", "input2/A"]
     flop = paths.TimingPath("setup", 40.0, 0.0, False, 100.0, False, clock, [])
     assert paths.from_above(flop) is flop
+
+
+# PICKS OF THE LEAST SLACK
+CELLS = {"sg13g2_lgcp_1": {"gating": True}, "sg13g2_dfrbpq_1": {"next_state": "D"}}
+
+
+def timing_path(check, slack, gates=("gate_a", "gate_a"), half=False):
+    """A path whose launch and capture flops hang from the named clock gates."""
+    def clock(gate, flop):
+        return [paths.Point("clk", "in", True), paths.Point(f"{gate}/GCLK", "sg13g2_lgcp_1", True),
+                paths.Point(f"{flop}/CLK", "sg13g2_dfrbpq_1", True)]
+    launch = clock(gates[0], "a") + [paths.Point("a/Q", "sg13g2_dfrbpq_1", True),
+                                     paths.Point("b/D", "sg13g2_dfrbpq_1", True)]
+    capture = clock(gates[1], "b")
+    return paths.TimingPath(check, slack, 0.0, False, 50.0 if half else 100.0, half, launch, capture)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_pick_takes_the_least_slack_in_either_order(order):
+    reports = {
+        "flop": [timing_path("setup", 9.6), timing_path("setup", 4.2), timing_path("setup", 7.0)][::order],
+        "above": [timing_path("setup", 30.0, half=True), timing_path("setup", 18.5, half=True),
+                  timing_path("setup", 12.0)][::order],
+        "hold": [timing_path("hold", 0.9, ("gate_a", "gate_b")), timing_path("hold", 0.1),
+                 timing_path("hold", 0.4, ("gate_b", "gate_a")), timing_path("hold", 2.5, ("gate_a", "gate_c")),
+                 timing_path("hold", 1.7, ("gate_c", "gate_b"))][::order],
+    }
+    picked = paths.pick_paths(reports, CELLS)
+    assert picked["flop"].slack_ns == 4.2
+    assert picked["half"].slack_ns == 18.5       # the full-period path of 12.0 ns is not a half-period path
+    assert [picked[f"hold{n}"].slack_ns for n in (1, 2, 3)] == [0.4, 0.9, 1.7]   # 0.1 ns stays in one branch
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_slacks_in_either_order(order):
+    results = dict(list({"flop": {"slack_ns": 9.6}, "half": {"slack_ns": 2.34}, "hold1": {"slack_ns": 0.55},
+                         "hold2": {"slack_ns": 0.402}, "hold3": {"slack_ns": 0.9}}.items())[::order])
+    assert paths.least_slacks(results) == {"hold_slack_ns": 0.402, "slack_ns": 0.402}
+    results["half"] = {"slack_ns": -0.2}
+    assert paths.least_slacks(results) == {"hold_slack_ns": 0.402, "slack_ns": -0.2}
+
+
+def test_least_slacks_of_holds_alone():
+    results = {"hold1": {"slack_ns": 0.55}, "hold2": {"slack_ns": 0.402}}
+    assert paths.least_slacks(results) == {"hold_slack_ns": 0.402, "slack_ns": 0.402}
+    with pytest.raises(PathError):
+        paths.least_slacks({"flop": {"slack_ns": 9.6}})
