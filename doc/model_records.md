@@ -16,26 +16,35 @@ staircases of bench/offset.sp with a shorter fine search and three decision runs
 
 Every figure below is a model figure unless it says transistors. All come from ngspice 45 with the
 kit's PSP models for the block runs, Icarus Verilog 13.0 for the model, and the extracted array.
+The transistors' runs are bench/steady_state.sp and bench/load_step.sp on the extracted array,
+with the comparator, bank and buffer as schematics.
 
-## Agreement at typical
+## Agreement at the three corners
 
-Run: `signoff sim signoff/ldo.toml model --corner tt --out /work/runs/model/bench_tt` (the
-transistors' run is bench/steady_state.sp on the extracted array, same window).
+The model bench runs at tt, slow and fast in every sign-off run. These figures come from the
+clean-clone sign-off pass on commit d74fb3f (`signoff run signoff/ldo.toml`), at 200 uA. The
+model's load step is taken from 100 to 300 uA by the model bench, and the transistors' undershoot
+is the load-step bench's in the same pass.
 
-| Figure at 200 uA | Model | Transistors |
-|---|---|---|
-| Mean output minus VREF (mV) | 1.144 | 1.327 |
-| Ripple (mV pp) | 0.893 | 0.786 |
+| Corner | Model minus transistors, mean (mV) | Model mean (mV) | Transistor mean (mV) | Model ripple (mV pp) | Transistor ripple (mV pp) | Model undershoot (mV) | Transistor undershoot (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | -0.18 | 1.144 | 1.327 | 0.89 | 0.79 | 11.07 | 8.35 |
+| slow | -0.04 | 0.961 | 1.004 | 0.55 | 0.71 | 14.16 | 15.29 |
+| fast | -0.38 | 1.086 | 1.468 | 1.50 | 3.94 | 1.53 | 3.92 |
 
-The model reads 0.183 mV low (model.error_mv = -0.183 mV against 5 mV). The transistors' figures
-repeat the last CI pass (1.327 mV and 0.79 mV). The whole bench took 11.5 minutes of wall time,
-nearly all of it in the transistors' run.
+The means agree at every corner, as they must for a bang-bang loop, whose mean is its comparator's
+trip point. The ripple and the undershoot agree less well. At fast the model gives 1.50 mV of
+ripple against the transistors' 3.94 mV and under half their undershoot, so its figures are no
+stand-in for the transistors' at that corner.
 
-At the slow corner (`make model-compare CORNER=slow`, build/model/slow/compare) the model gave
-0.961 mV and 0.552 mV pp against the transistors' 1.004 mV and 0.712 mV pp, so model.error_mv is
--0.043 mV. The fast corner has not been run through the model bench yet.
+The same bench was also run alone at two corners before that pass. At typical
+(`signoff sim signoff/ldo.toml model --corner tt`) it gave the same figures as the pass to the
+digits above (model.error_mv = -0.183 mV against 5 mV), and the whole bench took 11.5 minutes of
+wall time, nearly all of it in the transistors' run. At slow (`make model-compare CORNER=slow`) it
+gave 0.961 mV and 0.552 mV pp against the transistors' 1.004 mV and 0.712 mV pp, so
+model.error_mv was -0.043 mV.
 
-The fit at typical gave these values.
+The fit at typical (`signoff sim signoff/ldo.toml model --corner tt`) gave these values.
 
 | Parameter | Value |
 |---|---|
@@ -50,7 +59,12 @@ Note that the trip point seen from the source sits 1.77 mV above the one seen fr
 each decision lifts INN on its 20 pF behind 10 kOhm, and the loop regulates to that lifted level,
 so the model takes its offset against the source.
 
-## Load sweep
+## Long records
+
+The records below are too long for CI. They were run at typical alone, from the model fitted at
+that corner, and have not been run at slow or fast.
+
+### Load sweep
 
 Run: `make model-load-sweep CORNER=tt`. Each load runs 30 us and is measured over 20 to 30 us,
 as the ripple bench is.
@@ -67,7 +81,7 @@ The mean stays within 0.1 mV of the trip point at every load. The ripple depends
 falls between unit steps rather than on the load itself. At 100 uA the loop settles into a short
 cycle of small amplitude.
 
-## Limit cycle spectrum
+### Limit cycle spectrum
 
 Run: `make model-spectrum CORNER=tt`. Each load runs 420 us, and the spectrum of VOUT is taken over
 20 to 420 us with a Hann window (2.5 kHz bins). The three strongest lines are given with the
@@ -82,7 +96,7 @@ amplitude of the equivalent sine.
 At 200 uA the lines are spaced by 0.2375 MHz,
 so the cycle repeats only every 4.2 us as the code walks over several units.
 
-## Load steps
+### Load steps
 
 Run: `make model-load-steps CORNER=tt`. The step comes at 20 us with a 1 ns edge, and each run
 ends at 40 us as the load-step bench does. Recovery counts clocks from the edge until VOUT is
