@@ -6,6 +6,7 @@ Offset, decision time, kickback and supply current of ldo_comparator
 * of mismatch samples. 100 pS of gmin draws under 0.1 nA a device.
 .options method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 gmin=1e-10
 .csparam vdd_half={vdd/2}
+.csparam vdd_full={vdd}
 
 * SUPPLY
 vsupply supply 0 {vdd}
@@ -27,12 +28,12 @@ xreference inn 0 board_vref
 * Both step at CLK falling. A coarse staircase climbs 1 mV a clock from VREF-10 mV and finds the
 * trip point within 1 mV. A fine one starts 3.5 mV below that input, climbs 0.2 mV a clock for
 * 30 clocks and comes back, so each crossing has at least 12 clocks of lead-in.
-* With hold at 1 the source sits at VREF+10 uV for the decision run.
+* With hold at 1 the source sits at the level of vstart for the decision runs.
 vstart start 0 0.69
 vrate rate 0 1m
 vturn turn 0 1
 vhold hold 0 0
-bstair stair_source 0 v = v(hold) > 0.5 ? 0.70001 :
+bstair stair_source 0 v = v(hold) > 0.5 ? v(start) :
 + (time < v(turn) ? v(start) + v(rate)*floor(time/100n)
 + : v(start) + v(rate)*(floor(v(turn)/100n + 0.5) - floor((time - v(turn))/100n)))
 rstair stair_source inp 10
@@ -48,7 +49,7 @@ xload above_buffered above logic 0 sg13g2_buf_2
 bdecided decided 0 v = (v(xcmp.set_n) < {vdd/2} || v(xcmp.reset_n) < {vdd/2}) ? 1 : 0
 
 .ic v(xcmp.q)=0 v(xcmp.q_n)={vdd}
-.save v(inp) v(inn) v(clk) v(above) v(decided) i(vsupply)
+.save v(inp) v(inn) v(clk) v(above) v(decided) v(xcmp.set_n) v(xcmp.reset_n) i(vsupply)
 
 .control
 set num_threads=1
@@ -112,9 +113,11 @@ if t_down > 0
     echo trip_down_mv = $&trip_down_mv
   end
 end
+let offset_found = 0
 if t_up > 0 & t_down > 0 & inp_up > 0 & inp_down > 0 & inn_up > 0 & inn_down > 0
   let offset_mv = (trip_up_mv + trip_down_mv)/2
   echo offset_mv = $&offset_mv
+  let offset_found = 1
 end
 
 let supply_avg = 1
@@ -133,23 +136,87 @@ if inn_mean > 0 & inn_lowest > 0
   echo kick_mv = $&kick_mv
 end
 
-* DECISION RUN
-* Timed to the first SR input that falls, so a sample whose offset puts 10 uV on the
-* other side of its trip point still gives a figure.
-alter vhold dc=1
-tran 0.1n 300n
-let run_end = time[length(time) - 1]
-let t_clock = -1
-let t_decided = -1
-let decided_peak = 0
-meas tran t_clock when v(clk)=$&vdd_half rise=1
-meas tran decided_peak max v(decided) from=50n to=100n
-if decided_peak > 0.5
-  meas tran t_decided when v(decided)=0.5 rise=1 from=50n
-end
-if run_end > 299n & t_clock > 0 & t_decided > t_clock
-  let decision_ns = 1e9*(t_decided - t_clock)
-  echo decision_ns = $&decision_ns
+* DECISION RUNS
+* The first edge after idle is timed with the input 10 uV beyond that edge's own trip point, on
+* either side. This trip point differs from offset_mv by up to about 0.1 mV (the staircases' step,
+* and INN carries no kick at the first edge), so it is searched for first: halving steps of 128 to
+* 1 uV from offset_mv leave it within 1 uV, over a span of +-255 uV. A trip point outside that
+* span gives both timed runs the same decision, so no decision_ns is printed.
+* The edge moves from 50 to 5 ns to cut the idle lead-in, and each run stops once an SR input
+* falls. Vectors die with their run's plot, so the levels are carried in variables.
+if offset_found > 0
+  let center_uv = 1000*offset_mv
+  set center_uv = "$&center_uv"
+  set search_ok = 1
+  alter vhold dc = 1
+  alter @vclock[pwl] = [ 0 0 4n 0 5n $&vdd_full 5.5n $&vdd_full 6n $&vdd_full 6.5n $&vdd_full 7n $&vdd_full 7.5n $&vdd_full 8n $&vdd_full 8.5n $&vdd_full 9n $&vdd_full 9.5n $&vdd_full 10n $&vdd_full 54n $&vdd_full 55n 0 ]
+  stop when v(decided) > 0.5
+
+  * TRIP POINT OF THE FIRST EDGE
+  foreach step_uv 128 64 32 16 8 4 2 1
+    let level = 0.70 + 1e-6*$center_uv
+    alter vstart dc = $&level
+    tran 0.1n 55n
+    let last = length(time) - 1
+    if v(decided)[last] < 0.5 & time[last] < 54.9n
+      set search_ok = 0
+    end
+    if v(xcmp.set_n)[last] < v(xcmp.reset_n)[last]
+      let center_uv = $center_uv - $step_uv
+    else
+      let center_uv = $center_uv + $step_uv
+    end
+    set center_uv = "$&center_uv"
+  end
+
+  * 10 UV ABOVE AND BELOW
+  let level = 0.70 + 1e-6*($center_uv + 10)
+  alter vstart dc = $&level
+  tran 0.1n 55n
+  let t_clock = -1
+  let t_set = -1
+  let inp_edge = -1
+  let inn_edge = -1
+  meas tran t_clock when v(clk)=$&vdd_half rise=1
+  meas tran t_set when v(xcmp.set_n)=$&vdd_half fall=1 from=5n
+  meas tran inp_edge find v(inp) at=3.5n
+  meas tran inn_edge find v(inn) at=3.5n
+  let above_ns = -1
+  if t_clock > 0 & t_set > t_clock
+    let above_ns = 1e9*(t_set - t_clock)
+  end
+  let first_edge_trip_mv = -100
+  if inp_edge > 0 & inn_edge > 0
+    let first_edge_trip_mv = 1000*(inp_edge - inn_edge) - 0.010
+  end
+  set above_ns = "$&above_ns"
+  set first_edge_trip_mv = "$&first_edge_trip_mv"
+
+  let level = 0.70 + 1e-6*($center_uv - 10)
+  alter vstart dc = $&level
+  tran 0.1n 55n
+  let t_clock = -1
+  let t_reset = -1
+  meas tran t_clock when v(clk)=$&vdd_half rise=1
+  meas tran t_reset when v(xcmp.reset_n)=$&vdd_half fall=1 from=5n
+  let below_ns = -1
+  if t_clock > 0 & t_reset > t_clock
+    let below_ns = 1e9*(t_reset - t_clock)
+  end
+
+  * SLOWER OF THE TWO
+  let above_ns = $above_ns
+  let first_edge_trip_mv = $first_edge_trip_mv
+  if $search_ok > 0 & above_ns > 0 & below_ns > 0 & first_edge_trip_mv > -100
+    let decision_ns = above_ns
+    if below_ns > above_ns
+      let decision_ns = below_ns
+    end
+    echo first_edge_trip_mv = $&first_edge_trip_mv
+    echo decision_above_ns = $&above_ns
+    echo decision_below_ns = $&below_ns
+    echo decision_ns = $&decision_ns
+  end
 end
 .endc
 
