@@ -126,7 +126,8 @@ def annotated_count(annotation):
 
 def controller_power(time, signals, threshold, start, stop, work, final=FINAL):
     """Power in W of the routed controller over [start, stop] of the given waves."""
-    work = Path(work)
+    # iverilog and vvp run inside the work folder, so their paths must not be relative to the caller's.
+    work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     final = Path(final)
     netlist = need(final / "ldo_controller.v")

@@ -112,3 +112,9 @@ def test_window_past_the_waves_fails(tmp_path):
     time, signals = replay_waves(clock_stop=1.0)
     with pytest.raises(power.PowerError, match="does not cover"):
         power.controller_power(time, signals, 0.4, 25e-6, 35e-6, tmp_path)
+
+
+def test_replay_in_a_relative_folder_passes(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    time, signals = replay_waves(clock_stop=1.0)
+    assert power.controller_power(time, signals, 0.4, 20e-6, 30e-6, "work") > 0
