@@ -2,28 +2,27 @@ Paildo load step from 100 to 300 uA
 .include bench/board.spice
 .include design/ldo_top.spice
 .include sim/ldo_controller_io.spice
-.model ldo_controller_cosim d_cosim simulation="$ROOT/build/cosim/ldo_controller_cosim.so" delay=0.1n
+.include bench/regulator.spice
 
 vsupply rail 0 {vdd}
-rsupply rail VIN 0.5
-xdut VIN 0 VOUT VREF CLK RST_N ldo_top
-xboard VOUT VREF CLK RST_N rail 0 board
 vload VOUT load 0
-iload load 0 PWL(0 100u 20u 100u 20.001u 300u)
+* Ramp to 100 uA from reset release, settled by 3.7 us, step at 6 us
+iload load 0 PWL(0 0 0.5u 0 2.1667u 100u 6u 100u 6.001u 300u)
 
-.ic v(VOUT)=0.70 v(xboard.xoutput.plate)=0.70
-* The PSP devices of the latch stop the default reltol with a timestep too small
-* once in about 50 us of loop operation; 1e-4 runs through at twice the CPU time.
-.options method=gear reltol=1e-4
-.save v(VOUT) i(vload)
+.ic v(VOUT)=0.703 v(load)=0.703 v(xboard.xoutput.lead)=0.703 v(xboard.xoutput.plate)=0.703
++ v(xdut.vout_core)=0.703 v(xdut.vout_sense)=0.703 v(VREF)=0.70 v(xdut.vref_core)=0.70
++ v(VIN)={vdd} v(xdut.vin_core)={vdd}
+.save v(VOUT) i(vload) v(rail) v(RST_N)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5n 40u uic
+tran 5n 17u uic
 let vout = v(VOUT)
 let iload = i(vload)
-wrdata waves.txt vout iload
+let rail = v(rail)
+let rst_n = v(RST_N)
+wrdata waves.txt vout iload rail rst_n
 .endc
 .end

@@ -3,26 +3,21 @@ Paildo start-up from a discharged output
 .include bench/board.spice
 .include design/ldo_top.spice
 .include sim/ldo_controller_io.spice
-.model ldo_controller_cosim d_cosim simulation="$ROOT/build/cosim/ldo_controller_cosim.so" delay=0.1n
+.include bench/regulator.spice
 
 vsupply rail 0 {vdd}
-rsupply rail VIN 0.5
-xdut VIN 0 VOUT VREF CLK RST_N ldo_top
-xboard VOUT VREF CLK RST_N rail 0 board
 iload VOUT 0 {iload}
 
 * Output held discharged under reset
-.ic v(VOUT)=0 v(xboard.xoutput.plate)=0
-* The PSP devices of the latch stop the default reltol with a timestep too small
-* once in about 50 us of loop operation; 1e-4 runs through at twice the CPU time.
-.options method=gear reltol=1e-4
+.ic v(VOUT)=0 v(xboard.xoutput.lead)=0 v(xboard.xoutput.plate)=0 v(xdut.vout_core)=0
++ v(xdut.vout_sense)=0 v(VREF)=0.70 v(xdut.vref_core)=0.70 v(VIN)={vdd} v(xdut.vin_core)={vdd}
 .save v(VOUT) v(rail) v(RST_N)
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5n 70u uic
+tran 5n 18u uic
 let vout = v(VOUT)
 let rail = v(rail)
 let rst_n = v(RST_N)

@@ -6,12 +6,14 @@ module ldo_loop_run;
 
   // RUN
   // +stop_us= run length, +step_us= time of a load step to +iload_step= (A, 1 ns edge),
+  // +ramp_slew= (A/s) a load that rises from zero at release instead of being there from the start,
   // +waves=FILE output at +sample_ns= intervals.
   real period_ns  = 100.0;
   real release_ns = 500.0;
   real stop_us    = 30.0;
   real step_us    = -1.0;
   real iload_step = 300e-6;
+  real ramp_slew  = 0.0;
   real sample_ns  = 1.0;
   real edge_ns    = 1.0;
   string waves    = "waves.txt";
@@ -50,14 +52,24 @@ module ldo_loop_run;
     #(release_ns) rst_n = 1'b1;
   end
 
-  // LOAD STEP
+  // LOAD RAMP AND STEP
+  // As the decks: the ramp rises in 1 ns steps from release to the load that +iload= sets.
   real iload_start;
 
   initial begin
     #0;
     iload_start = dut.load_current;
+    if (ramp_slew > 0) begin
+      dut.load_current = 0.0;
+      #(release_ns);
+      while (dut.load_current < iload_start) begin
+        #1.0;
+        dut.load_current = ramp_slew * 1e-9 * ($realtime - release_ns);
+        if (dut.load_current > iload_start) dut.load_current = iload_start;
+      end
+    end
     if (step_us > 0) begin
-      #(1e3 * step_us);
+      #(1e3 * step_us - $realtime);
       for (int point = 1; point <= 10; point++) begin
         #(edge_ns / 10);
         dut.load_current = iload_start + (iload_step - iload_start) * point / 10.0;
@@ -72,6 +84,7 @@ module ldo_loop_run;
     if ($value$plusargs("stop_us=%f", stop_us)) ;
     if ($value$plusargs("step_us=%f", step_us)) ;
     if ($value$plusargs("iload_step=%f", iload_step)) ;
+    if ($value$plusargs("ramp_slew=%f", ramp_slew)) ;
     if ($value$plusargs("sample_ns=%f", sample_ns)) ;
     if ($value$plusargs("waves=%s", waves)) ;
     file = $fopen(waves, "w");

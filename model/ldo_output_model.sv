@@ -40,9 +40,15 @@ module ldo_output_model (
   real dt, rin, array_a, array_b, bank_g, lead_d, lead_g, lead_0, strap_g;
   real m11, m12, m21, m22, r1, r2, det, bank_a;
 
+  // +vout_start= the level at which the output network starts, V
+  real vout_start = 0.70;
+
   initial begin
-    vout      = 0.70;
-    vout_core = 0.70;
+    if ($value$plusargs("vout_start=%f", vout_start)) ;
+    bank_v    = vout_start;
+    plate_v   = vout_start;
+    vout      = vout_start;
+    vout_core = vout_start;
     vin       = 0.80;
     headroom  = 0.10;
   end

@@ -167,3 +167,28 @@ def quiescent_current(time, input_current, load_current, vout, capacitance, star
     drawn = time_mean(time, input_current, start, stop)
     stored = capacitance * (np.interp(stop, time, vout) - np.interp(start, time, vout)) / (stop - start)
     return float(drawn - delivered - stored)
+
+
+# DECISIONS
+
+def decisions(time, clock, decision, threshold, start, stop):
+    """The decision as the register takes it, just before each falling clock edge in [start, stop]."""
+    time = np.asarray(time, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    decision = np.asarray(decision, dtype=float)
+    high = clock > threshold
+    falls = np.flatnonzero(high[:-1] & ~high[1:])
+    falls = falls[(time[falls] >= start) & (time[falls] <= stop)]
+    if len(falls) < 2:
+        raise MeasurementError(f"fewer than two falling clock edges between {start:g} and {stop:g} s")
+    return decision[falls] > threshold
+
+
+def longest_run(values):
+    """Length of the longest run of equal values in a row."""
+    values = np.asarray(values)
+    if not values.size:
+        raise MeasurementError("no decisions to count")
+    changes = np.flatnonzero(values[1:] != values[:-1])
+    bounds = np.concatenate(([0], changes + 1, [values.size]))
+    return int(np.diff(bounds).max())

@@ -21,7 +21,12 @@ MODEL_SOURCES = ["model/ldo_comparator_model.sv", "model/ldo_array_model.sv", "m
                  "rtl/ldo_controller.sv", "sim/sg13g2_lgcp_1.v"]
 TABLE_POINTS = 71   # ldo_array_model's Points
 STEADY_LOAD = 200e-6
-STEADY_STOP_US = 30.0
+VOUT_START = 0.703  # as the decks start the output network
+
+
+def steady_stop_us(iload):
+    """The length of bench/ripple.sp at this load: ramp, settling and the ripple window."""
+    return 1e6 * (post.RELEASE + iload / post.LOAD_SLEW + post.SETTLE + post.RIPPLE_WINDOW)
 
 
 class BenchError(RuntimeError):
@@ -38,22 +43,34 @@ def spiceinit(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+PROJECT_FOLDERS = ("design/", "bench/", "sim/")
+
+
+def project_lines(path):
+    """The lines of a deck or fragment with the project's own includes written out in place.
+
+    ngspice would look for a nested relative include beside the file that holds it, not in the project.
+    """
+    body = []
+    for line in (ROOT / path).read_text().splitlines():
+        if line.lower().startswith(".include "):
+            target = line.split(None, 1)[1].strip()
+            if target.startswith(PROJECT_FOLDERS):
+                body += project_lines(target)
+                continue
+        body.append(line.replace("$ROOT", str(ROOT)))
+    return body
+
+
 def deck(template, folder, name, header, netlist, extra=()):
     """The template with the corner's header, the bench's cells and EXTRA after its title line.
 
-    Relative .include lines and $ROOT point into the project, since ngspice runs in FOLDER.
+    The project's own includes are written out and $ROOT points into the project, since ngspice runs in FOLDER.
     """
-    lines = (ROOT / template).read_text().splitlines()
-    body = []
-    for line in lines[1:]:
-        if line.lower().startswith(".include "):
-            target = line.split(None, 1)[1].strip()
-            if target.startswith("design/") or target.startswith("bench/") or target.startswith("sim/"):
-                line = f".include {ROOT / target}"
-        body.append(line.replace("$ROOT", str(ROOT)))
+    lines = project_lines(template)
     includes = [f".include {header}", f".include {netlist}"] + [f".include {path}" for path in extra]
     path = folder / name
-    path.write_text("\n".join([lines[0]] + includes + body) + "\n")
+    path.write_text("\n".join([lines[0]] + includes + lines[1:]) + "\n")
     return path
 
 
@@ -107,7 +124,8 @@ def build_model(folder):
 
 def run_model(binary, folder, waves, parameters, vdd, iload, stop_us, step_us=None, iload_step=None):
     command = ["vvp", "-n", str(binary), f"+parameters={parameters}", f"+vdd={vdd}", f"+iload={iload}",
-               f"+stop_us={stop_us}", f"+waves={waves}"]
+               f"+stop_us={stop_us}", f"+waves={waves}", f"+ramp_slew={post.LOAD_SLEW}",
+               f"+vout_start={VOUT_START}"]
     if step_us is not None:
         command += [f"+step_us={step_us}", f"+iload_step={iload_step}"]
     result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
@@ -118,16 +136,17 @@ def run_model(binary, folder, waves, parameters, vdd, iload, stop_us, step_us=No
     return folder / waves
 
 
-def model_steady(binary, folder, parameters, vdd, iload, stop_us=STEADY_STOP_US, name="model_steady.txt"):
+def model_steady(binary, folder, parameters, vdd, iload, stop_us=None, name="model_steady.txt"):
+    stop_us = steady_stop_us(iload) if stop_us is None else stop_us
     waves = run_model(binary, folder, name, parameters, vdd, iload, stop_us)
-    return post.steady(measure.read_waves(waves, ["vout", "rail", "rst_n"]))
+    return post.steady(measure.read_waves(waves, ["vout", "iload", "rail", "rst_n"]), post.RIPPLE_WINDOW)
 
 
 def model_load_step(binary, folder, parameters, vdd, low, high, name="model_load_step.txt"):
     waves = run_model(binary, folder, name, parameters, vdd, low, post.LOAD_END * 1e6,
                       step_us=post.LOAD_STEP * 1e6, iload_step=high)
     data = measure.read_waves(waves, ["vout", "iload"])
-    before = measure.time_mean(data["time"], data["vout"], post.LOAD_STEP - 5e-6, post.LOAD_STEP)
+    before = measure.time_mean(data["time"], data["vout"], post.LOAD_STEP - post.BEFORE_STEP, post.LOAD_STEP)
     drop = measure.undershoot(data["time"], data["vout"], before, post.LOAD_STEP, post.LOAD_END)
     back = measure.settle_time(data["time"], data["vout"], post.VREF - post.BAND, post.VREF + post.BAND,
                                post.LOAD_STEP, post.LOAD_END, post.RECOVERED_HOLD)
@@ -141,7 +160,7 @@ def fit_corner(folder, header, netlist, transistors=False):
     spiceinit(folder)
     whole = None
     if transistors:
-        steady_deck = deck("bench/steady_state.sp", folder, "transistors_steady.sp", header, netlist, [stdcells()])
+        steady_deck = deck("bench/ripple.sp", folder, "transistors_steady.sp", header, netlist, [stdcells()])
         whole = (start_ngspice(folder, steady_deck), steady_deck)
 
     array_deck = deck("bench/model_array.sp", folder, "model_array.sp", header, netlist)
@@ -194,7 +213,8 @@ def main(argv=None):
         figures.update(step)
         if whole is not None:
             finish_ngspice(whole[0], folder, whole[1])
-            transistors = post.steady(measure.read_waves(folder / "waves.txt", ["vout", "rail", "rst_n"]))
+            transistors = post.ripple(measure.read_waves(folder / "waves.txt",
+                                                         ["vout", "iload", "rail", "rst_n", "clk", "above"]))
             figures["transistor_vout_error_mv"] = transistors["vout_error_mv"]
             figures["transistor_ripple_pp_mv"] = transistors["ripple_pp_mv"]
             figures["error_mv"] = steady["vout_error_mv"] - transistors["vout_error_mv"]

@@ -15,7 +15,7 @@ from paildo import measure, model_bench, post
 
 SWEEP_LOADS_UA = (40, 100, 200, 300, 400)
 STEPS_UA = ((100, 150), (100, 200), (100, 300), (100, 400), (40, 400))
-SPECTRUM_STOP_US = 420.0   # 400 us after the steady window starts
+SPECTRUM_US = 400.0       # from the start of the steady window
 SPECTRUM_LOAD_UA = (40, 200, 400)
 TONES = 3
 
@@ -66,10 +66,12 @@ def load_sweep(binary, folder, parameters, vdd):
 def spectrum(binary, folder, parameters, vdd):
     rows = ["| Load (uA) | Line 1 (MHz, mV) | Line 2 (MHz, mV) | Line 3 (MHz, mV) |", "|---|---|---|---|"]
     for load in SPECTRUM_LOAD_UA:
+        start = post.RELEASE + load * 1e-6 / post.LOAD_SLEW + post.SETTLE
+        stop = start + SPECTRUM_US * 1e-6
         waves = model_bench.run_model(binary, folder, f"spectrum_{load}u.txt", parameters, vdd, load * 1e-6,
-                                      SPECTRUM_STOP_US)
+                                      stop * 1e6)
         data = measure.read_waves(waves, ["vout"])
-        lines = tones(data["time"], data["vout"], post.STEADY[0], SPECTRUM_STOP_US * 1e-6)
+        lines = tones(data["time"], data["vout"], start, stop)
         cells = [f"{frequency / 1e6:.4f}, {1e3 * amplitude:.3f}" for frequency, amplitude in lines]
         rows.append(f"| {load} | " + " | ".join(cells) + " |")
     return rows

@@ -19,22 +19,34 @@ PERIOD = 100e-9        # 10 MHz clock
 RELEASE = 0.5e-6       # reset release in every whole-circuit deck
 OUTPUT_CAPACITANCE = 10e-9 + 30e-12   # off-chip part and on-chip bank
 
+# LOAD RAMP
+# The steady and step decks bring the load up from zero at release. The slowest unit adds
+# 86 uA/us at one unit a clock (8.6 uA at slow), so the loop follows 60 uA/us within a few mV and
+# reaches its limit cycle 1.3 us after the ramp at 400 uA, slow, where a step from an empty
+# register rang for 12 us. SETTLE is that time with margin.
+LOAD_SLEW = 60.0         # A/s, 60 uA/us
+SETTLE = 1.5e-6
+
 # WINDOWS
-# Each must agree with the transient of its deck.
-STEADY = (20e-6, 30e-6)
-SUPPLY_STEP = 25e-6
-SUPPLY_END = 35e-6
-LOAD_STEP = 20e-6
-LOAD_END = 40e-6
-STARTUP_END = 70e-6
+# Each must agree with the transient of its deck. A steady window runs from the end of the ramp
+# plus SETTLE to the end of the run.
+STEADY_WINDOW = 5e-6     # 50 clocks for the mean
+RIPPLE_WINDOW = 10e-6    # 100 clocks, longer than the 90-clock orbit seen at fast
+SUPPLY_STEP = 7.5e-6
+SUPPLY_END = 13.5e-6
+LOAD_STEP = 6e-6
+LOAD_END = 17e-6
+STARTUP_END = 18e-6
 SETTLED_HOLD = 10e-6
-RECOVERED_HOLD = 5e-6
+RECOVERED_HOLD = 3e-6
+BEFORE_STEP = 2e-6       # mean before a step, 20 clocks
 
 # STIMULUS
 # Every deck writes its stimulus beside VOUT, and each edge must sit where the windows expect it.
 EDGE_TOLERANCE = 1e-9
 STIMULUS_WINDOW = 2e-6
 LOAD_LEVELS = (100e-6, 300e-6)
+SUPPLY_LOAD = 200e-6
 SUPPLY_DROP = 0.05
 
 
@@ -52,28 +64,66 @@ def check_release(waves):
     return check_edge("reset", waves["time"], waves["rst_n"], 0.0, rail, RELEASE)
 
 
-def steady(waves):
+def check_ramp(time, load, final):
+    """The load rises from zero at RELEASE at LOAD_SLEW to FINAL; returns the ramp's end."""
+    if final <= 0:
+        raise measure.MeasurementError(f"the load ends at {final:g} A, not above zero")
+    end = RELEASE + final / LOAD_SLEW
+    if not (time[0] < RELEASE and end < time[-1]):
+        raise measure.MeasurementError(f"the load ramp to {final:g} A does not fit in the run")
+    tolerance = 0.02 * final
+    for at, expected in ((RELEASE, 0.0), ((RELEASE + end) / 2, final / 2), (end, final)):
+        level = float(np.interp(at, time, load))
+        if abs(level - expected) > tolerance:
+            raise measure.MeasurementError(
+                f"the load is {level:g} A at {at:g} s, expected {expected:g} A on a ramp of "
+                f"{LOAD_SLEW * 1e-6:g} uA/us from reset release")
+    return end
+
+
+def steady_window(waves, length):
+    """From the end of the load ramp plus SETTLE to the end of the run, at least LENGTH long."""
     check_release(waves)
+    time = waves["time"]
+    start = check_ramp(time, waves["iload"], float(waves["iload"][-1])) + SETTLE
+    stop = float(time[-1])
+    if stop - start < length - EDGE_TOLERANCE:
+        raise measure.MeasurementError(
+            f"the steady window {start:g} to {stop:g} s is shorter than {length:g} s")
+    return start, stop
+
+
+def steady(waves, length=STEADY_WINDOW):
+    start, stop = steady_window(waves, length)
     time, vout = waves["time"], waves["vout"]
-    mean = measure.time_mean(time, vout, *STEADY)
+    mean = measure.time_mean(time, vout, start, stop)
     return {
         "vout_error_mv": 1e3 * (mean - VREF),
-        "ripple_pp_mv": 1e3 * measure.peak_to_peak(time, vout, *STEADY),
+        "ripple_pp_mv": 1e3 * measure.peak_to_peak(time, vout, start, stop),
     }
 
 
+def ripple(waves):
+    figures = steady(waves, RIPPLE_WINDOW)
+    start, stop = steady_window(waves, RIPPLE_WINDOW)
+    rail = float(waves["rail"][0])
+    decisions = measure.decisions(waves["time"], waves["clk"], waves["above"], rail / 2, start, stop)
+    figures["longest_equal_run"] = measure.longest_run(decisions)
+    return figures
+
+
 def quiescent(waves):
-    check_release(waves)
+    start, stop = steady_window(waves, STEADY_WINDOW)
     time = waves["time"]
     analog = measure.quiescent_current(
-        time, waves["isupply"], waves["iload"], waves["vout"], OUTPUT_CAPACITANCE, *STEADY)
+        time, waves["isupply"], waves["iload"], waves["vout"], OUTPUT_CAPACITANCE, start, stop)
 
     # The typical Liberty is at 1.2 V, and its power is charged to the rail at the run's supply.
     rail = float(waves["rail"][0])
     signals = {name: waves[name] for name in power.SIGNALS}
     work = Path(os.environ.get("SIGNOFF_DIR", ".")) / "power"
     try:
-        controller = power.controller_power(time, signals, rail / 2, *STEADY, work) / rail
+        controller = power.controller_power(time, signals, rail / 2, start, stop, work) / rail
     except power.PowerError as error:
         raise measure.MeasurementError(f"controller power: {error}") from None
     return {
@@ -83,19 +133,29 @@ def quiescent(waves):
     }
 
 
+def check_settled(waves, level, step):
+    """Release and load ramp as in every deck, with the loop settled before the mean ahead of STEP."""
+    check_release(waves)
+    settled = check_ramp(waves["time"], waves["iload"], level) + SETTLE
+    if step - BEFORE_STEP < settled:
+        raise measure.MeasurementError(f"the step at {step:g} s comes before the loop settles at {settled:g} s")
+
+
 def supply_step(waves):
     time, vout = waves["time"], waves["vout"]
+    check_settled(waves, SUPPLY_LOAD, SUPPLY_STEP)
     before_step = float(np.interp(SUPPLY_STEP - STIMULUS_WINDOW, time, waves["rail"]))
     check_edge("supply", time, waves["rail"], before_step, before_step - SUPPLY_DROP, SUPPLY_STEP)
-    before = measure.time_mean(time, vout, SUPPLY_STEP - 5e-6, SUPPLY_STEP)
+    before = measure.time_mean(time, vout, SUPPLY_STEP - BEFORE_STEP, SUPPLY_STEP)
     deviation = measure.largest_deviation(time, vout, before, SUPPLY_STEP, SUPPLY_END)
     return {"deviation_mv": 1e3 * deviation}
 
 
 def load_step(waves):
     time, vout = waves["time"], waves["vout"]
+    check_settled(waves, LOAD_LEVELS[0], LOAD_STEP)
     check_edge("load", time, waves["iload"], *LOAD_LEVELS, LOAD_STEP)
-    before = measure.time_mean(time, vout, LOAD_STEP - 5e-6, LOAD_STEP)
+    before = measure.time_mean(time, vout, LOAD_STEP - BEFORE_STEP, LOAD_STEP)
     drop = measure.undershoot(time, vout, before, LOAD_STEP, LOAD_END)
     back = measure.settle_time(time, vout, VREF - BAND, VREF + BAND, LOAD_STEP, LOAD_END, RECOVERED_HOLD)
     return {"undershoot_mv": 1e3 * drop, "recovery_cycles": measure.cycles(back, PERIOD)}
@@ -109,15 +169,19 @@ def startup(waves):
     if at_release >= VREF - BAND:
         raise measure.MeasurementError(
             f"VOUT is {at_release:.4g} V at reset release, not below the band; the output was not discharged")
-    settle = measure.settle_time(time, vout, VREF - BAND, VREF + BAND, RELEASE, STARTUP_END, SETTLED_HOLD)
+    try:
+        settle = measure.settle_time(time, vout, VREF - BAND, VREF + BAND, RELEASE, STARTUP_END, SETTLED_HOLD)
+    except measure.MeasurementError as error:
+        raise measure.MeasurementError(f"not settled in a run that ends at {1e6 * time[-1]:.4g} us: {error}") from None
     return {"settle_us": 1e6 * settle}
 
 
 BENCHES = {
-    "steady": (steady, ["vout", "rail", "rst_n"]),
+    "steady": (steady, ["vout", "iload", "rail", "rst_n"]),
+    "ripple": (ripple, ["vout", "iload", "rail", "rst_n", "clk", "above"]),
     "quiescent": (quiescent, ["vout", "isupply", "iload", "rail", "rst_n", "clk", "above"]),
-    "supply_step": (supply_step, ["vout", "rail"]),
-    "load_step": (load_step, ["vout", "iload"]),
+    "supply_step": (supply_step, ["vout", "iload", "rail", "rst_n"]),
+    "load_step": (load_step, ["vout", "iload", "rail", "rst_n"]),
     "startup": (startup, ["vout", "rail", "rst_n"]),
 }
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from paildo import post
+from paildo import measure, post
 from waveforms import edge, uneven_time, with_edge_points, write_waves
 
 RAIL = 0.80
@@ -20,15 +20,26 @@ def reset_columns(time, release=post.RELEASE):
     return {"rail": np.full_like(time, RAIL), "rst_n": edge(time, release, 0.0, RAIL)}
 
 
+def ramp(time, level, slew=post.LOAD_SLEW, start=post.RELEASE):
+    return np.clip((time - start) * slew, 0.0, level)
+
+
+def steady_start(level):
+    return post.RELEASE + level / post.LOAD_SLEW + post.SETTLE
+
+
 # STEADY STATE
 
-def steady_columns(mean=0.7032, up=0.001, down=0.001, release=post.RELEASE, stop=30e-6):
-    time = with_edge_points(uneven_time(stop, 60001), release)
-    phase = (time % 1e-6) / 1e-6
+def steady_columns(mean=0.7032, up=0.001, down=0.001, release=post.RELEASE, level=200e-6,
+                   window=post.STEADY_WINDOW, slew=post.LOAD_SLEW):
+    # the window holds whole periods of the 1 us pattern
+    stop = steady_start(level) + window
+    time = with_edge_points(uneven_time(stop, 30001), release)
+    phase = ((time - steady_start(level)) % 1e-6) / 1e-6
     vout = np.full_like(time, mean)
     vout[phase < 0.1] += up
     vout[(phase > 0.4) & (phase < 0.6)] -= down
-    return {"time": time, "vout": vout, **reset_columns(time, release)}
+    return {"time": time, "vout": vout, "iload": ramp(time, level, slew), **reset_columns(time, release)}
 
 
 def test_steady_figures(tmp_path, monkeypatch, capsys):
@@ -48,11 +59,32 @@ def test_steady_ripple_asymmetric(tmp_path, monkeypatch, capsys, up, down):
     assert figures["ripple_pp_mv"] == pytest.approx(6.0, abs=1e-6)
 
 
+def test_steady_window_follows_the_load(tmp_path, monkeypatch, capsys):
+    # At 400 uA the ramp ends 3.33 us later than at 200 uA. A 4 mV dip just before the window
+    # must stay out of it, and one just inside must count.
+    columns = steady_columns(mean=0.700, up=0.0, down=0.0, level=400e-6)
+    time = columns["time"]
+    start = steady_start(400e-6)
+    columns["vout"][(time > start - 0.3e-6) & (time < start - 0.1e-6)] -= 0.004
+    status, figures, _ = run_post(tmp_path, monkeypatch, capsys, "steady", columns)
+    assert status == 0 and figures["ripple_pp_mv"] == pytest.approx(0.0, abs=1e-6)
+    columns["vout"][(time > start + 0.1e-6) & (time < start + 0.3e-6)] -= 0.004
+    status, figures, _ = run_post(tmp_path, monkeypatch, capsys, "steady", columns)
+    assert status == 0 and figures["ripple_pp_mv"] == pytest.approx(4.0, abs=1e-6)
+
+
 def test_steady_release_elsewhere_fails(tmp_path, monkeypatch, capsys):
     columns = steady_columns(release=2e-6)
     status, figures, error = run_post(tmp_path, monkeypatch, capsys, "steady", columns)
     assert status == 1 and not figures
     assert "reset" in error
+
+
+@pytest.mark.parametrize("slew", [2 * post.LOAD_SLEW, post.LOAD_SLEW / 2], ids=["fast_ramp", "slow_ramp"])
+def test_steady_wrong_ramp_fails(tmp_path, monkeypatch, capsys, slew):
+    status, figures, error = run_post(tmp_path, monkeypatch, capsys, "steady", steady_columns(slew=slew))
+    assert status == 1 and not figures
+    assert "ramp" in error
 
 
 def test_steady_missing_waves_fails(tmp_path, monkeypatch, capsys):
@@ -64,9 +96,69 @@ def test_steady_missing_waves_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_steady_short_run_fails(tmp_path, monkeypatch, capsys):
-    status, figures, error = run_post(tmp_path, monkeypatch, capsys, "steady", steady_columns(stop=10e-6))
+    columns = steady_columns(window=post.STEADY_WINDOW - 0.1e-6)
+    status, figures, error = run_post(tmp_path, monkeypatch, capsys, "steady", columns)
     assert status == 1 and not figures
-    assert "outside the run" in error
+    assert "shorter than" in error
+
+
+# RIPPLE
+
+def ripple_columns(pattern, window=post.RIPPLE_WINDOW):
+    """Decisions from PATTERN, one a clock from the window's start, as the latch holds them."""
+    columns = steady_columns(window=window)
+    time = columns["time"]
+    # CLK rises at 50 ns and falls at 100 ns of each period; the decision changes 20 ns after the rise
+    columns["clk"] = np.where((time % post.PERIOD) >= 50e-9, RAIL, 0.0)
+    index = np.floor((time - 70e-9) / post.PERIOD).astype(int) - int(np.floor(steady_start(200e-6) / post.PERIOD))
+    bits = np.array([pattern[k % len(pattern)] for k in np.clip(index, 0, None)])
+    columns["above"] = np.where(bits == 1, RAIL, 0.0)
+    return columns
+
+
+@pytest.mark.parametrize("pattern", [[1, 1, 1, 0, 0, 0, 0, 0, 1, 0], [0, 0, 0, 1, 1, 1, 1, 1, 0, 1]],
+                         ids=["five_low", "five_high"])
+def test_ripple_longest_run(tmp_path, monkeypatch, capsys, pattern):
+    status, figures, _ = run_post(tmp_path, monkeypatch, capsys, "ripple", ripple_columns(pattern))
+    assert status == 0
+    assert figures["longest_equal_run"] == 5
+    assert figures["ripple_pp_mv"] == pytest.approx(2.0, abs=1e-6)
+
+
+def test_ripple_needs_its_longer_window(tmp_path, monkeypatch, capsys):
+    columns = ripple_columns([1, 0], window=post.STEADY_WINDOW)
+    status, figures, error = run_post(tmp_path, monkeypatch, capsys, "ripple", columns)
+    assert status == 1 and not figures
+    assert "shorter than" in error
+
+
+def test_decisions_taken_before_the_falling_edge():
+    # high around the falls of the first three clocks, then around the rises only
+    time = np.arange(0, 1e-6, 1e-9)
+    clock = np.where((time % 100e-9) >= 50e-9, 1.0, 0.0)
+    phase = time % 100e-9
+    first = time < 300e-9
+    above = np.where(first & ((phase > 80e-9) | (phase < 10e-9)) | ~first & (phase > 40e-9) & (phase < 60e-9),
+                     1.0, 0.0)
+    decisions = measure.decisions(time, clock, above, 0.5, 0.0, 1e-6)
+    assert list(decisions.astype(int)) == [1, 1, 1, 0, 0, 0, 0, 0, 0]
+
+
+def test_decisions_need_clock_edges():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(measure.MeasurementError):
+        measure.decisions(time, np.zeros_like(time), np.zeros_like(time), 0.5, 0.0, 1e-6)
+
+
+@pytest.mark.parametrize("values, longest", [([1, 1, 0, 0, 0, 1], 3), ([0, 0, 0, 1, 1, 0], 3), ([1], 1),
+                                             ([1, 0, 1, 0], 1)])
+def test_longest_run(values, longest):
+    assert measure.longest_run(np.array(values, dtype=bool)) == longest
+
+
+def test_longest_run_of_nothing_fails():
+    with pytest.raises(measure.MeasurementError):
+        measure.longest_run(np.array([], dtype=bool))
 
 
 # QUIESCENT
@@ -77,11 +169,14 @@ def quiescent_columns(time):
 
 
 def test_quiescent_window_not_run_ends(tmp_path, monkeypatch, capsys):
-    # The run goes on 2 us past the window with VOUT still rising, so charge taken at the
-    # run's ends instead of the window's would give another figure.
-    time = with_edge_points(uneven_time(32e-6, 64001), post.RELEASE)
-    load = np.full_like(time, 40e-6)
-    slope = 1e-3 / 10e-6 * np.clip(time - 20e-6, 0, None) / 12e-6
+    # VOUT rises from 1 us to the end at a growing rate, so charge taken from the run's start
+    # instead of the window's would give another figure.
+    level = 40e-6
+    start = steady_start(level)
+    stop = start + post.STEADY_WINDOW
+    time = with_edge_points(uneven_time(stop, 32001), post.RELEASE)
+    load = ramp(time, level)
+    slope = 1e-3 / 10e-6 * np.clip(time - 1e-6, 0, None) / 6e-6
     vout = 0.70 + np.cumsum(np.concatenate(([0.0], slope[:-1] * np.diff(time))))
     stored = post.OUTPUT_CAPACITANCE * slope
     supply = load + 4.34e-6 + stored
@@ -96,15 +191,17 @@ def test_quiescent_window_not_run_ends(tmp_path, monkeypatch, capsys):
     monkeypatch.setattr(post.power, "controller_power", controller_power)
     status, figures, _ = run_post(tmp_path, monkeypatch, capsys, "quiescent", columns)
     assert status == 0
-    assert windows == [(*post.STEADY, RAIL / 2, ["above", "clk", "rst_n"])]
+    assert windows == [(pytest.approx(start), pytest.approx(stop), RAIL / 2, ["above", "clk", "rst_n"])]
     assert figures["iq_analog_ua"] == pytest.approx(4.34, abs=0.01)
     assert figures["iq_controller_ua"] == pytest.approx(5.0)  # 4 uW at 0.80 V
     assert figures["iq_ua"] == pytest.approx(9.34, abs=0.01)
 
 
 def test_quiescent_fails_without_controller_power(tmp_path, monkeypatch, capsys):
-    time = with_edge_points(uneven_time(32e-6, 16001), post.RELEASE)
-    load = np.full_like(time, 40e-6)
+    level = 40e-6
+    stop = steady_start(level) + post.STEADY_WINDOW
+    time = with_edge_points(uneven_time(stop, 16001), post.RELEASE)
+    load = ramp(time, level)
     columns = {"time": time, "vout": np.full_like(time, 0.70), "isupply": load + 4e-6, "iload": load,
                **reset_columns(time), **quiescent_columns(time)}
 
@@ -119,56 +216,85 @@ def test_quiescent_fails_without_controller_power(tmp_path, monkeypatch, capsys)
 
 # SUPPLY STEP
 
+def supply_columns(time, rail):
+    return {"time": time, "rail": rail, "iload": ramp(time, post.SUPPLY_LOAD),
+            "rst_n": edge(time, post.RELEASE, 0.0, float(rail[0]))}
+
+
 @pytest.mark.parametrize("up, down", [(0.008, 0.005), (0.005, 0.008)])
 def test_supply_step_deviation_from_mean(tmp_path, monkeypatch, capsys, up, down):
     # the mean before the step is 0.703 V, so a figure taken from VREF would be 3 mV off
-    time = with_edge_points(uneven_time(35e-6, 70001), post.SUPPLY_STEP)
+    step = post.SUPPLY_STEP
+    time = with_edge_points(uneven_time(post.SUPPLY_END, 30001), post.RELEASE, step)
     vout = np.full_like(time, 0.703)
-    vout[(time > 26e-6) & (time < 26.2e-6)] += up
-    vout[(time > 28e-6) & (time < 28.2e-6)] -= down
-    rail = edge(time, post.SUPPLY_STEP, 0.85, 0.80)
-    status, figures, _ = run_post(tmp_path, monkeypatch, capsys, "supply_step",
-                                  {"time": time, "vout": vout, "rail": rail})
+    vout[(time > step + 1e-6) & (time < step + 1.2e-6)] += up
+    vout[(time > step + 3e-6) & (time < step + 3.2e-6)] -= down
+    columns = {**supply_columns(time, edge(time, step, 0.85, 0.80)), "vout": vout}
+    status, figures, _ = run_post(tmp_path, monkeypatch, capsys, "supply_step", columns)
     assert status == 0
     assert figures["deviation_mv"] == pytest.approx(8.0, abs=1e-6)
 
 
-@pytest.mark.parametrize("at, after", [(25.5e-6, 0.80), (25e-6, 0.75), (25e-6, 0.90)],
+def test_supply_step_mean_taken_before_the_step(tmp_path, monkeypatch, capsys):
+    # VOUT sits 2 mV high until 2 us before the step, so a longer mean before it would read
+    # the deviation 1 mV low or more
+    step = post.SUPPLY_STEP
+    time = with_edge_points(uneven_time(post.SUPPLY_END, 30001), post.RELEASE, step)
+    vout = np.where(time < step - post.BEFORE_STEP, 0.702, 0.700)
+    vout[(time > step + 1e-6) & (time < step + 1.2e-6)] -= 0.006
+    columns = {**supply_columns(time, edge(time, step, 0.85, 0.80)), "vout": vout}
+    status, figures, _ = run_post(tmp_path, monkeypatch, capsys, "supply_step", columns)
+    assert status == 0
+    assert figures["deviation_mv"] == pytest.approx(6.0, abs=0.01)
+
+
+@pytest.mark.parametrize("at, after", [(post.SUPPLY_STEP + 0.5e-6, 0.80), (post.SUPPLY_STEP, 0.75),
+                                       (post.SUPPLY_STEP, 0.90)],
                          ids=["late", "twice_the_drop", "rising"])
 def test_supply_step_wrong_stimulus_fails(tmp_path, monkeypatch, capsys, at, after):
-    time = with_edge_points(uneven_time(35e-6, 70001), at)
-    columns = {"time": time, "vout": np.full_like(time, 0.70), "rail": edge(time, at, 0.85, after)}
+    time = with_edge_points(uneven_time(post.SUPPLY_END, 30001), post.RELEASE, at)
+    columns = {**supply_columns(time, edge(time, at, 0.85, after)), "vout": np.full_like(time, 0.70)}
     status, figures, error = run_post(tmp_path, monkeypatch, capsys, "supply_step", columns)
     assert status == 1 and not figures
     assert "supply" in error or "stimulus" in error
 
 
+def test_supply_step_without_load_ramp_fails(tmp_path, monkeypatch, capsys):
+    time = with_edge_points(uneven_time(post.SUPPLY_END, 30001), post.RELEASE, post.SUPPLY_STEP)
+    columns = {**supply_columns(time, edge(time, post.SUPPLY_STEP, 0.85, 0.80)), "vout": np.full_like(time, 0.70)}
+    columns["iload"] = np.full_like(time, post.SUPPLY_LOAD)
+    status, figures, error = run_post(tmp_path, monkeypatch, capsys, "supply_step", columns)
+    assert status == 1 and not figures
+    assert "ramp" in error
+
+
 # LOAD STEP
 
-def load_step_columns(step=post.LOAD_STEP, levels=post.LOAD_LEVELS, stop=40e-6):
-    time = with_edge_points(uneven_time(stop, 80001), step)
-    iload = edge(time, step, *levels)
-    # mean 0.705 V before the step, a dip 30 mV below that mean, back in band at 22.35 us
+def load_step_columns(step=post.LOAD_STEP, levels=post.LOAD_LEVELS, stop=post.LOAD_END):
+    time = with_edge_points(uneven_time(stop, 40001), post.RELEASE, step)
+    iload = ramp(time, levels[0]) + edge(time, step, 0.0, levels[1] - levels[0])
+    # mean 0.705 V before the step, a dip 30 mV below that mean, back in band 1.93 us after the step
     vout = np.full_like(time, 0.705)
     after = time > step
     vout[after] = 0.705 - 0.030 * np.exp(-((time[after] - step - 0.5e-6) / 1e-6) ** 2)
-    return {"time": time, "vout": vout, "iload": iload}
+    return {"time": time, "vout": vout, "iload": iload, **reset_columns(time)}
 
 
 def test_load_step_figures(tmp_path, monkeypatch, capsys):
     status, figures, _ = run_post(tmp_path, monkeypatch, capsys, "load_step", load_step_columns())
     assert status == 0
     assert figures["undershoot_mv"] == pytest.approx(30.0, abs=0.01)
-    # 0.705 - 0.030 exp(-x^2) rises through 0.680 V at x = sqrt(ln(30/25)) us past 20.5 us
+    # 0.705 - 0.030 exp(-x^2) rises through 0.680 V at x = sqrt(ln(30/25)) us past the step and 0.5 us
     crossing = post.LOAD_STEP + 0.5e-6 + 1e-6 * np.sqrt(np.log(30 / 25))
     assert figures["recovery_cycles"] == int(np.ceil((crossing - post.LOAD_STEP) / post.PERIOD))
 
 
 @pytest.mark.parametrize("step, levels, stop", [
-    (45e-6, post.LOAD_LEVELS, 50e-6),
-    (20.002e-6, post.LOAD_LEVELS, 40e-6),
-    (post.LOAD_STEP, (100e-6, 200e-6), 40e-6),
-], ids=["step_at_45us", "step_2ns_late", "step_to_200uA"])
+    (post.LOAD_STEP + 4e-6, post.LOAD_LEVELS, post.LOAD_END + 4e-6),
+    (post.LOAD_STEP + 2e-9, post.LOAD_LEVELS, post.LOAD_END),
+    (post.LOAD_STEP, (100e-6, 200e-6), post.LOAD_END),
+    (post.LOAD_STEP, (200e-6, 300e-6), post.LOAD_END),
+], ids=["step_4us_late", "step_2ns_late", "step_to_200uA", "ramp_to_200uA"])
 def test_load_step_wrong_stimulus_fails(tmp_path, monkeypatch, capsys, step, levels, stop):
     columns = load_step_columns(step, levels, stop)
     status, figures, error = run_post(tmp_path, monkeypatch, capsys, "load_step", columns)
@@ -176,23 +302,40 @@ def test_load_step_wrong_stimulus_fails(tmp_path, monkeypatch, capsys, step, lev
     assert "load" in error or "stimulus" in error
 
 
+def test_load_step_not_recovered_fails(tmp_path, monkeypatch, capsys):
+    # back in band only 2 us before the end, less than the hold that 'for good' needs
+    columns = load_step_columns()
+    time = columns["time"]
+    columns["vout"][(time > post.LOAD_STEP) & (time < post.LOAD_END - 2e-6)] = 0.67
+    status, figures, error = run_post(tmp_path, monkeypatch, capsys, "load_step", columns)
+    assert status == 1 and not figures
+    assert "in band only" in error
+
+
 # START-UP
 
-def startup_columns(start_level=0.0):
-    time = with_edge_points(uneven_time(70e-6, 70001), post.RELEASE)
+def startup_columns(start_level=0.0, tau=1.5e-6):
+    time = with_edge_points(uneven_time(post.STARTUP_END, 36001), post.RELEASE)
     rise = np.clip(time - post.RELEASE, 0, None)
-    vout = 0.70 + (start_level - 0.70) * np.exp(-rise / 3e-6)
+    vout = 0.70 + (start_level - 0.70) * np.exp(-rise / tau)
     return {"time": time, "vout": vout, **reset_columns(time)}
 
 
 def test_startup_in_microseconds(tmp_path, monkeypatch, capsys):
     status, figures, _ = run_post(tmp_path, monkeypatch, capsys, "startup", startup_columns())
     assert status == 0
-    # 0.70 (1 - exp(-t / 3 us)) enters 0.68 V at 3 us ln(35)
-    assert figures["settle_us"] == pytest.approx(3 * np.log(35), rel=1e-3)
+    # 0.70 (1 - exp(-t / 1.5 us)) enters 0.68 V at 1.5 us ln(35)
+    assert figures["settle_us"] == pytest.approx(1.5 * np.log(35), rel=1e-3)
 
 
 def test_startup_in_band_at_release_fails(tmp_path, monkeypatch, capsys):
     status, figures, error = run_post(tmp_path, monkeypatch, capsys, "startup", startup_columns(0.69))
     assert status == 1 and not figures
     assert "not below the band" in error
+
+
+def test_startup_too_slow_for_the_run_fails(tmp_path, monkeypatch, capsys):
+    # settles 10.7 us after release, so it is in band for less than the 10 us hold before the end
+    status, figures, error = run_post(tmp_path, monkeypatch, capsys, "startup", startup_columns(tau=3e-6))
+    assert status == 1 and not figures
+    assert f"ends at {1e6 * post.STARTUP_END:.4g} us" in error

@@ -1,0 +1,10 @@
+* MACRO ON THE BOARD
+* The supply source and the load are the deck's own.
+.model ldo_controller_cosim d_cosim simulation="$ROOT/build/cosim/ldo_controller_cosim.so" delay=0.1n
+rsupply rail VIN 0.5
+xdut VIN 0 VOUT VREF CLK RST_N ldo_top
+xboard VOUT VREF CLK RST_N rail 0 board
+
+* The PSP devices of the latch stop the default reltol with a timestep too small
+* once in about 50 us of loop operation; 1e-4 runs through at twice the CPU time.
+.options method=gear reltol=1e-4
