@@ -69,7 +69,7 @@ def loop_failures(folder, defines=()):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/controller"))
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/controller")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
         failures = loop_failures(folder)
