@@ -2,15 +2,15 @@ Paildo controller co-simulation count check
 
 * STIMULUS
 * Falling clock edges sit at 50 ns + k * 100 ns. The synchronised reset goes high on
-* the second falling edge after release (250 ns). One decision above at 350 ns spends the
-* first-crossing clear, and the register steps up from 450 ns on.
+* the second falling edge after release (250 ns). One decision above, taken at the 300 ns
+* rising edge, spends the first-crossing clear at 350 ns, and the register steps up from 450 ns on.
 * ABOVE moves 5 ns after a rising edge, as the comparator latch would.
 vsupply supply 0 {vdd}
 vclock clock_source 0 PULSE(0 {vdd} 0 1n 1n 49n 100n)
 rclock clock_source CLK 100
 vreset reset_source 0 PWL(0 0 120n 0 121n {vdd} 7605n {vdd} 7606n 0)
 rreset reset_source RST_N 100
-vabove above_source 0 PWL(0 0 305n 0 306n {vdd} 405n {vdd} 406n 0 7005n 0 7006n {vdd} 7505n {vdd} 7506n 0)
+vabove above_source 0 PWL(0 0 205n 0 206n {vdd} 305n {vdd} 306n 0 7005n 0 7006n {vdd} 7505n {vdd} 7506n 0)
 rabove above_source ABOVE 100
 cclk CLK 0 5f
 crst RST_N 0 5f

@@ -22,11 +22,15 @@ module ldo_controller (
   logic       run;  // synchronised reset, high when running
 
   // HOUSEKEEPING GATES
-  // The synchroniser and the flag below stop their clocks once they have settled, since their
+  // The synchroniser and the flags below stop their clocks once they have settled, since their
   // flops would otherwise cost more than the whole gated register. Reset opens both gates again.
   logic sync_clock;
   logic flag_clock;
   logic crossed;  // first decision of VOUT above VREF seen since release
+  logic request;  // clear the register on the next CLK fall
+  logic settling; // every group clocked until the clear is spent
+
+  assign settling = ~crossed | request;
 
   sg13g2_lgcp_1 sync_gate (
       .CLK (clk_n),
@@ -34,9 +38,10 @@ module ldo_controller (
       .GCLK(sync_clock)
   );
 
+  // The flag clock keeps running while the request is high, or the request would never drop.
   sg13g2_lgcp_1 flag_gate (
       .CLK (clk),
-      .GATE(~crossed),
+      .GATE(settling),
       .GCLK(flag_clock)
   );
 
@@ -48,37 +53,34 @@ module ldo_controller (
   assign run = reset_sync[1];
 
   // FIRST-CROSSING CLEAR
-  // The flag is set on CLK rise, half a period after the fall that cleared the register, from the
-  // same latched decision. It therefore never races the gated register clock, at any skew.
-  logic clear;
-
+  // The request is taken on CLK rise from the latched decision, and the register clears from it
+  // on the next fall, half a period later. A decision that settles near a fall therefore reaches
+  // only the direction of each group and never splits the clear.
   always_ff @(posedge flag_clock or negedge run) begin
-    if (!run)       crossed <= 1'b0;
-    else if (above) crossed <= 1'b1;
+    if (!run) begin
+      crossed <= 1'b0;
+      request <= 1'b0;
+    end else begin
+      crossed <= crossed | above;
+      request <= above & ~crossed;
+    end
   end
 
-  assign clear = above & ~crossed;
-
   // NEXT STATE
-  // Each bit looks at its own neighbour only, so a split code fills or drains
-  // its gap instead of holding it. On a clean thermometer code both are plain shifts.
+  // Drain keeps a bit only where both neighbours are on, so an island above the boundary erodes
+  // from its lower edge too and every split code heals. On a thermometer code fill and drain are
+  // plain one-unit shifts.
   logic [63:0] fill;
   logic [63:0] drain;
-  logic [63:0] en_next;
 
-  // The decision reaches only the clocked groups, so that its toggles in the limit cycle do not
-  // swing the select of every bit.
-  logic [63:0] decision;
-
-  assign fill    = en | {en[62:0], 1'b1};
-  assign drain   = en & {1'b0, en[63:1]};
-  assign en_next = clear ? '0 : (decision & drain) | (~decision & fill);
+  assign fill  = en | {en[62:0], 1'b1};
+  assign drain = en & {en[62:0], 1'b1} & {1'b0, en[63:1]};
 
   // GATING ENABLES
   // A group is clocked when any pair of adjacent bits that touches it differs, with a 1 below bit 0
-  // and a 0 above bit 63. That holds the boundary, both ends of every gap in a split code, and both
+  // and a 0 above bit 63. That holds the boundary, both edges of every island and gap, and both
   // groups at a group edge. The enables do not depend on the decision, which only reaches the data.
-  // Until the first crossing every group is clocked, so the clear reaches every flop.
+  // Until the clear is spent every group is clocked, so the clear reaches every flop.
   logic [64:0] differs;  // differs[i]: bit i-1 and bit i differ
   logic [Groups-1:0]   group_enable;
   logic [Quarters-1:0] quarter_enable;
@@ -87,12 +89,17 @@ module ldo_controller (
 
   always_comb begin
     for (int group = 0; group < Groups; group++)
-      group_enable[group] = ~crossed | (|differs[4*group +: 5]);
+      group_enable[group] = settling | (|differs[4*group +: 5]);
     for (int quarter = 0; quarter < Quarters; quarter++)
       quarter_enable[quarter] = |group_enable[4*quarter +: 4];
-    for (int group = 0; group < Groups; group++)
-      decision[4*group +: 4] = {4{above & group_enable[group]}};
   end
+
+  // DECISION
+  // The decision reaches only the clocked groups, so that its toggles in the limit cycle do not
+  // swing the select of every bit. It is the only path from above to the register's data.
+  wire [Groups-1:0] decision;
+
+  assign decision = {Groups{above}} & group_enable;
 
   // CLOCK GATES
   // The kit's latch gates are instantiated by name, because the flow platform marks them don't-use.
@@ -118,10 +125,14 @@ module ldo_controller (
   // SHIFT REGISTER
   for (genvar group = 0; group < Groups; group++) begin : g_register
     logic [3:0] bits;
+    logic [3:0] next;
+
+    assign next = request         ? 4'b0000 :
+                  decision[group] ? drain[4*group +: 4] : fill[4*group +: 4];
 
     always_ff @(posedge group_clock[group] or negedge run) begin
       if (!run) bits <= '0;
-      else      bits <= en_next[4*group +: 4];
+      else      bits <= next;
     end
 
     assign en[4*group +: 4] = bits;
