@@ -46,6 +46,8 @@ module controller_tb;
     OneUnitPerClock,
     ThermometerClean,
     SplitCodesHeal,
+    IslandsHeal,
+    LateFirstDecision,
     GroupsClocked,
     SaturationTop,
     SaturationBottom,
@@ -56,7 +58,8 @@ module controller_tb;
   string names[Checks] = '{
       "reset_clears_at_once", "release_two_edges", "first_crossing_clear_once",
       "clear_rearmed_by_reset", "one_unit_per_clock", "thermometer_clean", "split_codes_heal",
-      "groups_clocked", "saturation_top", "saturation_bottom", "load_step_recovery"};
+      "islands_heal", "late_first_decision", "groups_clocked", "saturation_top",
+      "saturation_bottom", "load_step_recovery"};
 
   int runs[Checks];
   int fails[Checks];
@@ -80,16 +83,18 @@ module controller_tb;
     return !$isunknown(code) && (((code + 64'd1) & code) == 64'd0);
   endfunction
 
-  // Next state as the architecture describes it, written apart from the RTL. A bit fills when the
-  // bit below is on and drains when the bit above is off, with a 1 below bit 0 and a 0 above bit 63.
-  function automatic logic [63:0] expected_next(input logic [63:0] code, input logic decision,
+  // Next state as the architecture describes it, written apart from the RTL, with the decision
+  // that each bit saw. A bit fills when the bit below is on, and stays on through a drain only when
+  // the bits below and above are both on, with a 1 below bit 0 and a 0 above bit 63.
+  function automatic logic [63:0] expected_next(input logic [63:0] code, input logic [63:0] decision,
                                                 input bit clear);
     logic [63:0] next;
     for (int bit_index = 0; bit_index < 64; bit_index++) begin
       logic below, above_bit;
       below     = bit_index == 0 ? 1'b1 : code[bit_index-1];
       above_bit = bit_index == 63 ? 1'b0 : code[bit_index+1];
-      next[bit_index] = decision ? code[bit_index] & above_bit : code[bit_index] | below;
+      next[bit_index] = decision[bit_index] ? code[bit_index] & below & above_bit
+                                            : code[bit_index] | below;
     end
     return clear ? 64'd0 : next;
   endfunction
@@ -116,22 +121,32 @@ module controller_tb;
 
   // REFERENCE STATE
   // The bench keeps its own count of falling edges since release and its own first-crossing flag.
+  // The first decision above, seen on CLK rise, requests the clear for the next fall.
   int falls_since_release = 0;
   bit crossed_reference = 1'b0;
+  bit request_reference = 1'b0;
   int clears = 0;          // falls that emptied the register by the first-crossing clear
   bit monitor_on = 1'b0;   // one-unit and thermometer monitors
   bit split_loaded = 1'b0; // a split code was loaded on purpose
+  logic [63:0] late_bits = '0;  // bits whose group sees the decision after the coming fall
 
   always @(posedge rst_n) falls_since_release = 0;
-  always @(negedge rst_n) crossed_reference = 1'b0;
+
+  always @(negedge rst_n) begin
+    crossed_reference = 1'b0;
+    request_reference = 1'b0;
+  end
 
   always @(posedge clk)
-    if (rst_n && falls_since_release >= 2 && above === 1'b1) crossed_reference = 1'b1;
+    if (rst_n && falls_since_release >= 2) begin
+      request_reference = above === 1'b1 && !crossed_reference;
+      if (above === 1'b1) crossed_reference = 1'b1;
+    end
 
   // EDGE MONITOR
   // Sample 1 ns before each falling edge, check 1 ns after it.
   logic [63:0] code_before;
-  logic        decision_before;
+  logic [63:0] decision_before;
   bit          running_before;
   bit          clear_before;
   localparam int Groups = 16;
@@ -144,10 +159,10 @@ module controller_tb;
 
   always @(posedge clk) begin
     #(Period / 2 - 1.0);
-    code_before          = en;
-    decision_before = above;
+    code_before     = en;
+    decision_before = {64{above}} ^ late_bits;
     running_before  = rst_n && falls_since_release >= 2;
-    clear_before    = running_before && above === 1'b1 && !crossed_reference;
+    clear_before    = running_before && request_reference;
     clocked         = '0;
     #2.0;
     if (rst_n) falls_since_release++;
@@ -156,7 +171,8 @@ module controller_tb;
       expected = expected_next(code_before, decision_before, clear_before);
       if (clear_before && count(code_before) > 0) clears++;
       check(GroupsClocked, en === expected,
-            $sformatf("code %h with above=%b became %h, expected %h", code_before, decision_before, en, expected));
+            $sformatf("code %h with decisions %h became %h, expected %h", code_before, decision_before,
+                      en, expected));
       for (int group = 0; group < Groups; group++)
         if (en[4*group +: 4] !== code_before[4*group +: 4] && !clocked[group])
           check(GroupsClocked, 1'b0, $sformatf("group %0d changed without a clock pulse", group));
@@ -200,33 +216,76 @@ module controller_tb;
           $sformatf("0.1 ns into reset en=%h pen=%b", en, pen));
   endtask
 
+  function automatic logic [63:0] ones(input int length);
+    return length <= 0 ? 64'd0 : (length >= 64 ? {64{1'b1}} : (64'd1 << length) - 64'd1);
+  endfunction
+
   // Settles within band, for the given number of falls, or reports why not.
   task automatic settle(input int falls, output bit in_band);
     wait_falls(falls);
     in_band = vout > Vref - Band && vout < Vref + Band;
   endtask
 
-  // Loads a code between edges and waits for it to become a thermometer code again.
-  task automatic load_split(input logic [63:0] code, input int falls_allowed, input string what);
+  // Loads a code between edges and counts the falls until it is a thermometer code again.
+  task automatic heal(input check_t which, input logic [63:0] code, input int falls_allowed,
+                      input string what, output int falls_taken);
     bit healed = 1'b0;
     @(posedge clk);
     #(Period / 4);
     split_loaded = 1'b1;
     load(code);
-    for (int fall = 0; fall < falls_allowed && !healed; fall++) begin
+    falls_taken = 0;
+    while (falls_taken < falls_allowed && !healed) begin
       wait_falls(1);
+      falls_taken++;
       healed = thermometer(en);
     end
-    check(SplitCodesHeal, healed, $sformatf("%s: %h still split after %0d falls: %h", what, code,
-                                            falls_allowed, en));
+    check(which, healed, $sformatf("%s: %h still split after %0d falls: %h", what, code,
+                                   falls_allowed, en));
+    if (!healed) falls_taken = -1;
     split_loaded = 1'b0;
     wait_falls(20);
-    check(SplitCodesHeal, thermometer(en), $sformatf("%s: code split again: %h", what, en));
+    check(which, thermometer(en), $sformatf("%s: code split again: %h", what, en));
   endtask
 
-  function automatic logic [63:0] ones(input int length);
-    return length <= 0 ? 64'd0 : (length >= 64 ? {64{1'b1}} : (64'd1 << length) - 64'd1);
-  endfunction
+  task automatic load_split(input logic [63:0] code, input int falls_allowed, input string what);
+    int falls_taken;
+    heal(SplitCodesHeal, code, falls_allowed, what, falls_taken);
+    $display("split %s: healed in %0d clocks", what, falls_taken);
+  endtask
+
+  // An island of units with its lowest bit at start, over a thermometer code of base units. It
+  // prints the falls it took to heal, or -1.
+  task automatic island(input int length, input int base, input int start, input string where);
+    int falls_taken;
+    string what;
+    what = $sformatf("island of %0d from bit %0d over %0d units (%s)", length, start, base, where);
+    if (!thermometer(en) || base < 0 || start <= base || start + length > 64) begin
+      check(IslandsHeal, 1'b0, $sformatf("%s does not fit the register", what));
+      return;
+    end
+    heal(IslandsHeal, ones(base) | (ones(length) << start), 100, what, falls_taken);
+    $display("island %0d units %0d above the boundary, %s: healed in %0d clocks", length,
+             start - base, where, falls_taken);
+  endtask
+
+  // Half of the groups see the decision only after the coming fall, as a decision still open at
+  // the fall would reach them. Starts 1.5 ns before the fall and ends 1.5 ns after it.
+  localparam logic [Groups-1:0] LateGroups = 16'hAAAA;
+
+  logic [Groups-1:0] late_decision;
+
+  task automatic late_fall();
+    late_decision = dut.controller.decision ^ LateGroups;
+    for (int group = 0; group < Groups; group++) late_bits[4*group +: 4] = {4{LateGroups[group]}};
+    force dut.controller.decision = late_decision;
+    #3.0;
+    release dut.controller.decision;
+    late_bits = '0;
+  endtask
+
+
+  int island_lengths[8] = '{1, 2, 3, 4, 6, 8, 12, 16};
 
   initial begin
     bit in_band;
@@ -274,11 +333,35 @@ module controller_tb;
       load_split(ones(edge_units) & ~(64'd1 << (edge_units - 1)) | (64'd1 << edge_units), 4,
                  "gap at the top of a group");
       load_split(ones(units) & ~(64'd3 << (units - 3)), 4, "two-bit gap below the boundary");
-`ifdef FAR_ISLAND
-      // Eight units 20 above the boundary. Fill and drain move the island's top with the base's,
-      // so its gap heals only as fast as the island shrinks.
-      load_split(ones(units) | (64'hff << (units + 20)), 300, "eight-unit island far above the boundary");
-`endif
+      load_split(ones(units) | (64'hff << (units + 20)), 100, "eight-unit island 20 above the boundary");
+    end
+
+    // ISLANDS IN THE LOOP
+    // Islands of 1 to 16 units near the boundary, far from it, across a group edge and at the top
+    // of the register, added to the code that the loop holds at 200 uA. An island added on top
+    // lifts VOUT, so the loop drains and the island shrinks fast. The cases marked "same count"
+    // move units from the boundary into the island instead, where the loop keeps filling and the
+    // island shrinks only by the difference.
+    dut.load_current = 200e-6;
+    wait_falls(100);
+    foreach (island_lengths[index]) begin
+      int length, units, edge_bit;
+      length = island_lengths[index];
+      units  = count(en);
+      island(length, units, units + 1, "one bit of gap");
+      units = count(en);
+      island(length, units, units + 3, "three bits of gap");
+      units = count(en);
+      island(length, units, units + 20, "far");
+      units    = count(en);
+      edge_bit = 4 * ((units + 12) / 4);
+      island(length, units, edge_bit - (length + 1) / 2, "across a group edge");
+      units = count(en);
+      island(length, units, 64 - length, "at the top of the register");
+      if (length <= 8) begin
+        units = count(en);
+        island(length, units - length, units - length + 20, "far, same count");
+      end
     end
 
     // SPLIT CODES UNDER A HELD DECISION
@@ -324,6 +407,39 @@ module controller_tb;
     clears = 0;
     wait_falls(600);
     check(ClearRearmedByReset, clears == 1, $sformatf("%0d first-crossing clears after the second release", clears));
+
+    // LATE FIRST DECISION
+    // The first decision above reaches half of the groups after the fall, and so does the next
+    // one, at the fall that clears the register. The clear must still empty every group.
+    assert_reset();
+    wait_falls(3);
+    monitor_on = 1'b0;
+    release_reset();
+    monitor_on = 1'b1;
+    clears = 0;
+    begin
+      bit found;
+      found = 1'b0;
+      for (int rise = 0; rise < 600 && !found; rise++) begin
+        @(posedge clk);
+        #(Period / 2 - 1.5);
+        found = falls_since_release >= 2 && above === 1'b1 && !crossed_reference;
+      end
+      check(LateFirstDecision, found, "no decision above within 600 clocks of release");
+      if (found) begin
+        split_loaded = 1'b1;
+        late_fall();
+        split_loaded = 1'b0;
+        @(posedge clk);
+        #(Period / 2 - 1.5);
+        check(LateFirstDecision, request_reference, "the clear was not requested after the first decision above");
+        late_fall();
+        check(LateFirstDecision, en === 64'd0, $sformatf("code %h left by the clear", en));
+        wait_falls(20);
+        check(LateFirstDecision, clears == 1 && thermometer(en),
+              $sformatf("%0d clears, code %h 20 clocks after the clear", clears, en));
+      end
+    end
 
     // SUMMARY
     begin

@@ -63,6 +63,8 @@ def loop_failures(folder, defines=()):
     for line in run.stdout.splitlines():
         if line.startswith("FAIL") or line.startswith("check "):
             print(line)
+        elif line.startswith("split ") or line.startswith("island "):
+            print(f"# {line}")
     if run.returncode != 0:
         raise BenchError(f"vvp exited with {run.returncode}")
     return parse(run.stdout)
