@@ -38,6 +38,38 @@ module controller_heal_tb;
     dut.g_register[15].bits = code[63:60];
   endtask
 
+  // Load a code between edges and clock it once, against the exact next code.
+  task automatic one_edge(input logic [63:0] code, input logic direction, input logic [63:0] expected);
+    @(posedge clk);
+    load(code);
+    above = direction;
+    @(negedge clk);
+    #1;
+    if (en !== expected) begin
+      errors = errors + 1;
+      $display("one edge from %h, above=%0d: %h, expected %h", code, direction, en, expected);
+    end
+  endtask
+
+  // Load a code between edges, then alternate the decision, as the loop does around its level.
+  task automatic alternating(input logic [63:0] code, input integer edges_allowed);
+    integer edges;
+    @(posedge clk);
+    load(code);
+    #1;
+    edges = 0;
+    while (edges < edges_allowed && !thermometer(en)) begin
+      above = edges[0];
+      @(negedge clk);
+      #1;
+      edges = edges + 1;
+    end
+    if (!thermometer(en)) begin
+      errors = errors + 1;
+      $display("alternating from %h: still split after %0d edges: %h", code, edges_allowed, en);
+    end
+  endtask
+
   // Load a code between edges, then clock it in one direction.
   task automatic from_split(input logic [63:0] code, input logic direction, input integer edges,
                             input logic [63:0] expected);
@@ -71,6 +103,23 @@ module controller_heal_tb;
     from_split(64'b1101, 1'b1, 2, 64'b0);
     from_split(64'b1001, 1'b0, 2, 64'b111111);
     from_split({1'b1, 62'd0, 1'b1}, 1'b1, 1, 64'b0);
+
+    // an island erodes from both edges under drain, and grows only at its top under fill
+    one_edge(64'h0000_0000_00f0_00ff, 1'b1, 64'h0000_0000_0060_007f);
+    one_edge(64'h0000_0000_00f0_00ff, 1'b0, 64'h0000_0000_01f0_01ff);
+    one_edge({1'b1, 55'd0, 8'hff}, 1'b1, {1'b0, 56'd0, 7'h7f});
+
+    // clean codes move one unit with no wrap
+    one_edge(64'h0000_0000_0000_ffff, 1'b1, 64'h0000_0000_0000_7fff);
+    one_edge(64'h0000_0000_0000_ffff, 1'b0, 64'h0000_0000_0001_ffff);
+    one_edge({64{1'b1}}, 1'b1, {1'b0, {63{1'b1}}});
+    one_edge(64'd1, 1'b1, 64'd0);
+    one_edge(64'd0, 1'b0, 64'd1);
+
+    // islands far above the boundary heal under alternating decisions
+    alternating(64'h0000_00ff_0000_ffff, 24);
+    alternating(64'hffff_0000_0000_00ff, 40);
+    alternating(64'h0000_0000_0ff0_000f, 24);
 
     // saturation at both ends
     from_split({64{1'b1}}, 1'b0, 1, {64{1'b1}});

@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -22,12 +23,15 @@ def test_split_codes_heal(tmp_path):
     assert figures[-1] == "heal_errors = 0", run.stdout
 
 
-@pytest.mark.xfail(reason="an eight-unit island 20 units above the boundary is still split after 300 clocks "
-                          "of closed-loop operation (listed in signoff/pending as controller_far_island)",
-                   strict=False)
-def test_far_island_heals_in_the_loop(tmp_path):
+FAR_ISLAND = re.compile(r"^# split eight-unit island 20 above the boundary: healed in (-?\d+) clocks$", re.M)
+
+
+def test_far_island_heals_in_the_loop(tmp_path, capsys):
     from paildo import controller_bench
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not on PATH")
-    assert controller_bench.loop_failures(tmp_path, defines=["FAR_ISLAND"]) == 0
+    assert controller_bench.loop_failures(tmp_path) == 0
+    clocks = FAR_ISLAND.findall(capsys.readouterr().out)
+    assert len(clocks) == 1, "the loop bench printed no far-island case"
+    assert 0 < int(clocks[0]) <= 100
