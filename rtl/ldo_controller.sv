@@ -97,7 +97,7 @@ module ldo_controller (
   // DECISION
   // The decision reaches only the clocked groups, so that its toggles in the limit cycle do not
   // swing the select of every bit. It is the only path from above to the register's data.
-  wire [Groups-1:0] decision;
+  wire [Groups-1:0] decision;  // a net, so that a testbench can force and release it
 
   assign decision = {Groups{above}} & group_enable;
 
