@@ -284,7 +284,6 @@ module controller_tb;
     late_bits = '0;
   endtask
 
-
   int island_lengths[8] = '{1, 2, 3, 4, 6, 8, 12, 16};
 
   initial begin
