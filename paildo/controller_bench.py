@@ -63,13 +63,15 @@ def loop_failures(folder, defines=()):
     for line in run.stdout.splitlines():
         if line.startswith("FAIL") or line.startswith("check "):
             print(line)
+        elif line.startswith("split ") or line.startswith("island "):
+            print(f"# {line}")
     if run.returncode != 0:
         raise BenchError(f"vvp exited with {run.returncode}")
     return parse(run.stdout)
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "build/controller"))
+    folder = Path(os.environ.get("SIGNOFF_DIR", "build/controller")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     try:
         failures = loop_failures(folder)
