@@ -28,6 +28,21 @@ breset source VSS V = v(RAIL, VSS) * v(phase)
 rreset source RST_N 100
 .ends board_reset
 
+* LOAD RAMP
+* The current that OUT delivers, brought up from zero at release without a jump in its slope: the
+* slope rises over 1.5 us to at most 60 uA/us, holds, and falls back over 1.5 us. A load of less
+* than 90 uA rises over 3 us.
+.subckt board_load OUT VSS level=200u trelease=0.5u
+.param rise=1.5u
+.param slope={min(60, level/rise)}
+.param span={level/slope + rise}
+bload OUT VSS I = (time < trelease ? 0
++ : time < trelease + rise ? 0.5*slope*(time - trelease)*(time - trelease)/rise
++ : time < trelease + span - rise ? slope*(time - trelease - rise/2)
++ : time < trelease + span ? level - 0.5*slope*(trelease + span - time)*(trelease + span - time)/rise
++ : level)
+.ends board_load
+
 * EVERYTHING BUT THE SUPPLY AND THE LOAD
 .subckt board VOUT VREF CLK RST_N RAIL VSS
 xoutput VOUT VSS board_cout

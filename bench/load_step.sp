@@ -6,11 +6,13 @@ Paildo load step from 100 to 300 uA
 
 vsupply rail 0 {vdd}
 vload VOUT load 0
-* Ramp to 100 uA from reset release, settled by 3.7 us, step at 6 us
-iload load 0 PWL(0 0 0.5u 0 2.1667u 100u 6u 100u 6.001u 300u)
+* Ramp to 100 uA, settled by 5.2 us, and a step of 200 uA at 7.5 us
+xload load 0 board_load level=100u
+istep load 0 PWL(0 0 7.5u 0 7.501u 200u)
 
-.ic v(VOUT)=0.703 v(load)=0.703 v(xboard.xoutput.lead)=0.703 v(xboard.xoutput.plate)=0.703
-+ v(xdut.vout_core)=0.703 v(xdut.vout_sense)=0.703 v(VREF)=0.70 v(xdut.vref_core)=0.70
+* Started as bench/steady_body.spice
+.ic v(VOUT)=0.7015 v(load)=0.7015 v(xboard.xoutput.lead)=0.7015 v(xboard.xoutput.plate)=0.7015
++ v(xdut.vout_core)=0.7015 v(xdut.vout_sense)=0.7015 v(VREF)=0.70 v(xdut.vref_core)=0.70
 + v(VIN)={vdd} v(xdut.vin_core)={vdd}
 .save v(VOUT) i(vload) v(rail) v(RST_N)
 
@@ -18,7 +20,7 @@ iload load 0 PWL(0 0 0.5u 0 2.1667u 100u 6u 100u 6.001u 300u)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5n 17u uic
+tran 5n 18.5u uic
 let vout = v(VOUT)
 let iload = i(vload)
 let rail = v(rail)

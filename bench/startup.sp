@@ -17,7 +17,7 @@ iload VOUT 0 {iload}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5n 18u uic
+tran 5n 20u uic
 let vout = v(VOUT)
 let rail = v(rail)
 let rst_n = v(RST_N)

@@ -1,7 +1,6 @@
-* LOAD RAMP
-* The load rises from zero at reset release at 60 uA/us, which the loop follows one unit a clock,
-* and the run ends one window after the loop has settled (paildo/post.py).
-.param ramp={iload/60}
+* RUN LENGTH
+* The load ramp of board_load, 1.5 us for the loop to settle after it, and the window (paildo/post.py)
+.param ramp={iload/min(60, iload/1.5u) + 1.5u}
 .csparam tstop={0.5u + ramp + 1.5u + window}
 
 .include bench/board.spice
@@ -11,14 +10,15 @@
 
 vsupply rail 0 {vdd}
 vload VOUT load 0
-iload load 0 PWL(0 0 0.5u 0 {0.5u + ramp} {iload})
+xload load 0 board_load level={iload}
 
 * INITIAL STATE
 * Every node of the output and reference networks starts at its level, so that the bank, the lead
-* and the straps do not ring from 0 V. VOUT starts 3 mV high, so the first decision is above and
-* spends the first-crossing clear on the empty register.
-.ic v(VOUT)=0.703 v(load)=0.703 v(xboard.xoutput.lead)=0.703 v(xboard.xoutput.plate)=0.703
-+ v(xdut.vout_core)=0.703 v(xdut.vout_sense)=0.703 v(VREF)=0.70 v(xdut.vref_core)=0.70
+* and the straps do not ring from 0 V. VOUT starts 1.5 mV high, just above the comparator's trip
+* point (0.96 to 1.47 mV over the corners), so the first decision is above and spends the
+* first-crossing clear on the empty register, and the loop takes up the load as soon as it rises.
+.ic v(VOUT)=0.7015 v(load)=0.7015 v(xboard.xoutput.lead)=0.7015 v(xboard.xoutput.plate)=0.7015
++ v(xdut.vout_core)=0.7015 v(xdut.vout_sense)=0.7015 v(VREF)=0.70 v(xdut.vref_core)=0.70
 + v(VIN)={vdd} v(xdut.vin_core)={vdd}
 
 .save v(VOUT) i(vsupply) i(vload) v(rail) v(RST_N)

@@ -4,13 +4,14 @@ Paildo supply step of 50 mV down at 200 uA
 .include sim/ldo_controller_io.spice
 .include bench/regulator.spice
 
-vsupply rail 0 PWL(0 {vdd} 7.5u {vdd} 7.501u {vdd-0.05})
+vsupply rail 0 PWL(0 {vdd} 9u {vdd} 9.001u {vdd-0.05})
 vload VOUT load 0
-* Ramp to 200 uA from reset release, settled by 5.4 us, supply step at 7.5 us
-iload load 0 PWL(0 0 0.5u 0 3.8333u 200u)
+* Ramp to 200 uA, settled by 6.9 us, and the supply step at 9 us
+xload load 0 board_load level=200u
 
-.ic v(VOUT)=0.703 v(load)=0.703 v(xboard.xoutput.lead)=0.703 v(xboard.xoutput.plate)=0.703
-+ v(xdut.vout_core)=0.703 v(xdut.vout_sense)=0.703 v(VREF)=0.70 v(xdut.vref_core)=0.70
+* Started as bench/steady_body.spice
+.ic v(VOUT)=0.7015 v(load)=0.7015 v(xboard.xoutput.lead)=0.7015 v(xboard.xoutput.plate)=0.7015
++ v(xdut.vout_core)=0.7015 v(xdut.vout_sense)=0.7015 v(VREF)=0.70 v(xdut.vref_core)=0.70
 + v(VIN)={vdd} v(xdut.vin_core)={vdd}
 .save v(VOUT) i(vload) v(rail) v(RST_N)
 
@@ -18,7 +19,7 @@ iload load 0 PWL(0 0 0.5u 0 3.8333u 200u)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5n 13.5u uic
+tran 5n 15u uic
 let vout = v(VOUT)
 let iload = i(vload)
 let rail = v(rail)

@@ -6,7 +6,8 @@ module ldo_loop_run;
 
   // RUN
   // +stop_us= run length, +step_us= time of a load step to +iload_step= (A, 1 ns edge),
-  // +ramp_slew= (A/s) a load that rises from zero at release instead of being there from the start,
+  // +ramp_slew= (A/s) and +ramp_rise= (ns) a load that rises from zero at release, as board_load
+  // draws it, instead of being there from the start,
   // +waves=FILE output at +sample_ns= intervals.
   real period_ns  = 100.0;
   real release_ns = 500.0;
@@ -14,6 +15,7 @@ module ldo_loop_run;
   real step_us    = -1.0;
   real iload_step = 300e-6;
   real ramp_slew  = 0.0;
+  real ramp_rise  = 1500.0;
   real sample_ns  = 1.0;
   real edge_ns    = 1.0;
   string waves    = "waves.txt";
@@ -53,19 +55,30 @@ module ldo_loop_run;
   end
 
   // LOAD RAMP AND STEP
-  // As the decks: the ramp rises in 1 ns steps from release to the load that +iload= sets.
+  // As bench/board.spice: the slope rises over ramp_rise to at most ramp_slew, holds and falls
+  // back, in 1 ns steps from release to the load that +iload= sets.
   real iload_start;
+
+  function automatic real ramp_load(input real level, input real after_ns);
+    real slope, span;
+    slope = ramp_slew * 1e-9 < level / ramp_rise ? ramp_slew * 1e-9 : level / ramp_rise;  // A/ns
+    span  = level / slope + ramp_rise;
+    if (after_ns <= 0.0) return 0.0;
+    if (after_ns < ramp_rise) return 0.5 * slope * after_ns * after_ns / ramp_rise;
+    if (after_ns < span - ramp_rise) return slope * (after_ns - ramp_rise / 2.0);
+    if (after_ns < span) return level - 0.5 * slope * (span - after_ns) * (span - after_ns) / ramp_rise;
+    return level;
+  endfunction
 
   initial begin
     #0;
     iload_start = dut.load_current;
-    if (ramp_slew > 0) begin
+    if (ramp_slew > 0 && iload_start > 0) begin
       dut.load_current = 0.0;
       #(release_ns);
       while (dut.load_current < iload_start) begin
         #1.0;
-        dut.load_current = ramp_slew * 1e-9 * ($realtime - release_ns);
-        if (dut.load_current > iload_start) dut.load_current = iload_start;
+        dut.load_current = ramp_load(iload_start, $realtime - release_ns);
       end
     end
     if (step_us > 0) begin
@@ -85,6 +98,7 @@ module ldo_loop_run;
     if ($value$plusargs("step_us=%f", step_us)) ;
     if ($value$plusargs("iload_step=%f", iload_step)) ;
     if ($value$plusargs("ramp_slew=%f", ramp_slew)) ;
+    if ($value$plusargs("ramp_rise=%f", ramp_rise)) ;
     if ($value$plusargs("sample_ns=%f", sample_ns)) ;
     if ($value$plusargs("waves=%s", waves)) ;
     file = $fopen(waves, "w");

@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from paildo import fit, measure
+from paildo import fit, measure, post
 from paildo.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -206,7 +206,7 @@ def plot_ripple(run, path):
     pyplot = _pyplot()
     waves = measure.read_waves(Path(run) / "spec" / "ripple" / "tt" / "waves.txt", ["vout"])
     time, vout = waves["time"], waves["vout"]
-    keep = (time >= 25e-6) & (time <= 27e-6)
+    keep = time >= time[-1] - 2e-6
     figure, axes = pyplot.subplots(figsize=(6.4, 3.0), dpi=100)
     axes.plot(time[keep] * 1e6, (vout[keep] - 0.70) * 1e3, linewidth=0.8)
     axes.set_xlabel("time (us)")
@@ -343,11 +343,12 @@ def build(run, array_run, out, plots):
     plots.mkdir(parents=True, exist_ok=True)
     made = []
     attempts = [
-        ("load_step.png", "load step 100 to 300 uA at 20 us",
-         lambda path: plot_waves(run, "load_step", {c: c for c in CORNERS}, (18e-6, 30e-6), path,
+        ("load_step.png", f"load step 100 to 300 uA at {post.LOAD_STEP * 1e6:g} us",
+         lambda path: plot_waves(run, "load_step", {c: c for c in CORNERS},
+                                 (post.LOAD_STEP - post.BEFORE_STEP, post.LOAD_END), path,
                                  "load step 100 to 300 uA")),
         ("startup.png", "start-up from reset release at 40 uA",
-         lambda path: plot_waves(run, "startup", {c: f"{c}_iload_40u" for c in CORNERS}, (0, 70e-6), path,
+         lambda path: plot_waves(run, "startup", {c: f"{c}_iload_40u" for c in CORNERS}, (0, post.STARTUP_END), path,
                                  "start-up at 40 uA")),
         ("ripple.png", "steady-state ripple at 200 uA, typical", lambda path: plot_ripple(run, path)),
         ("offset.png", "comparator offset of the mismatch samples",

@@ -21,12 +21,12 @@ MODEL_SOURCES = ["model/ldo_comparator_model.sv", "model/ldo_array_model.sv", "m
                  "rtl/ldo_controller.sv", "sim/sg13g2_lgcp_1.v"]
 TABLE_POINTS = 71   # ldo_array_model's Points
 STEADY_LOAD = 200e-6
-VOUT_START = 0.703  # as the decks start the output network
+VOUT_START = 0.7015  # as the decks start the output network
 
 
 def steady_stop_us(iload):
     """The length of bench/ripple.sp at this load: ramp, settling and the ripple window."""
-    return 1e6 * (post.RELEASE + iload / post.LOAD_SLEW + post.SETTLE + post.RIPPLE_WINDOW)
+    return 1e6 * (post.load_ramp(0.0, iload)[1] + post.SETTLE + post.RIPPLE_WINDOW)
 
 
 class BenchError(RuntimeError):
@@ -125,6 +125,7 @@ def build_model(folder):
 def run_model(binary, folder, waves, parameters, vdd, iload, stop_us, step_us=None, iload_step=None):
     command = ["vvp", "-n", str(binary), f"+parameters={parameters}", f"+vdd={vdd}", f"+iload={iload}",
                f"+stop_us={stop_us}", f"+waves={waves}", f"+ramp_slew={post.LOAD_SLEW}",
+               f"+ramp_rise={post.LOAD_RISE * 1e9}",
                f"+vout_start={VOUT_START}"]
     if step_us is not None:
         command += [f"+step_us={step_us}", f"+iload_step={iload_step}"]
@@ -142,14 +143,14 @@ def model_steady(binary, folder, parameters, vdd, iload, stop_us=None, name="mod
     return post.steady(measure.read_waves(waves, ["vout", "iload", "rail", "rst_n"]), post.RIPPLE_WINDOW)
 
 
-def model_load_step(binary, folder, parameters, vdd, low, high, name="model_load_step.txt"):
-    waves = run_model(binary, folder, name, parameters, vdd, low, post.LOAD_END * 1e6,
-                      step_us=post.LOAD_STEP * 1e6, iload_step=high)
+def model_load_step(binary, folder, parameters, vdd, low, high, name="model_load_step.txt", step_at=post.LOAD_STEP):
+    stop = step_at + post.LOAD_END - post.LOAD_STEP
+    waves = run_model(binary, folder, name, parameters, vdd, low, stop * 1e6, step_us=step_at * 1e6, iload_step=high)
     data = measure.read_waves(waves, ["vout", "iload"])
-    before = measure.time_mean(data["time"], data["vout"], post.LOAD_STEP - post.BEFORE_STEP, post.LOAD_STEP)
-    drop = measure.undershoot(data["time"], data["vout"], before, post.LOAD_STEP, post.LOAD_END)
+    before = measure.time_mean(data["time"], data["vout"], step_at - post.BEFORE_STEP, step_at)
+    drop = measure.undershoot(data["time"], data["vout"], before, step_at, stop)
     back = measure.settle_time(data["time"], data["vout"], post.VREF - post.BAND, post.VREF + post.BAND,
-                               post.LOAD_STEP, post.LOAD_END, post.RECOVERED_HOLD)
+                               step_at, stop, post.RECOVERED_HOLD)
     return {"undershoot_mv": 1e3 * drop, "recovery_cycles": measure.cycles(back, post.PERIOD)}
 
 

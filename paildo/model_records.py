@@ -66,7 +66,7 @@ def load_sweep(binary, folder, parameters, vdd):
 def spectrum(binary, folder, parameters, vdd):
     rows = ["| Load (uA) | Line 1 (MHz, mV) | Line 2 (MHz, mV) | Line 3 (MHz, mV) |", "|---|---|---|---|"]
     for load in SPECTRUM_LOAD_UA:
-        start = post.RELEASE + load * 1e-6 / post.LOAD_SLEW + post.SETTLE
+        start = post.load_ramp(0.0, load * 1e-6)[1] + post.SETTLE
         stop = start + SPECTRUM_US * 1e-6
         waves = model_bench.run_model(binary, folder, f"spectrum_{load}u.txt", parameters, vdd, load * 1e-6,
                                       stop * 1e6)

@@ -20,11 +20,13 @@ RELEASE = 0.5e-6       # reset release in every whole-circuit deck
 OUTPUT_CAPACITANCE = 10e-9 + 30e-12   # off-chip part and on-chip bank
 
 # LOAD RAMP
-# The steady and step decks bring the load up from zero at release. The slowest unit adds
-# 86 uA/us at one unit a clock (8.6 uA at slow), so the loop follows 60 uA/us within a few mV and
-# reaches its limit cycle 1.3 us after the ramp at 400 uA, slow, where a step from an empty
-# register rang for 12 us. SETTLE is that time with margin.
+# The steady and step decks bring the load up from zero at release (board_load), with a slope that
+# rises over 1.5 us to at most 60 uA/us and falls back. The slowest unit adds 86 uA/us at one unit
+# a clock (8.6 uA at slow), so the loop follows the ramp within a few tenths of a mV. A linear ramp,
+# or a step from an empty register, left the loop ringing for up to 12 us at 100 uA, slow, where
+# the array's conductance damps it least. SETTLE is the time the loop then needs, with margin.
 LOAD_SLEW = 60.0         # A/s, 60 uA/us
+LOAD_RISE = 1.5e-6
 SETTLE = 1.5e-6
 
 # WINDOWS
@@ -32,11 +34,11 @@ SETTLE = 1.5e-6
 # plus SETTLE to the end of the run.
 STEADY_WINDOW = 5e-6     # 50 clocks for the mean
 RIPPLE_WINDOW = 10e-6    # 100 clocks, longer than the 90-clock orbit seen at fast
-SUPPLY_STEP = 7.5e-6
-SUPPLY_END = 13.5e-6
-LOAD_STEP = 6e-6
-LOAD_END = 17e-6
-STARTUP_END = 18e-6
+SUPPLY_STEP = 9e-6
+SUPPLY_END = 15e-6
+LOAD_STEP = 7.5e-6
+LOAD_END = 18.5e-6
+STARTUP_END = 20e-6
 SETTLED_HOLD = 10e-6
 RECOVERED_HOLD = 3e-6
 BEFORE_STEP = 2e-6       # mean before a step, 20 clocks
@@ -64,20 +66,33 @@ def check_release(waves):
     return check_edge("reset", waves["time"], waves["rst_n"], 0.0, rail, RELEASE)
 
 
+def load_ramp(time, level):
+    """The load that board_load draws at TIME on its way to LEVEL, and the time at which it gets there."""
+    slope = min(LOAD_SLEW, level / LOAD_RISE)
+    span = level / slope + LOAD_RISE
+    after = np.clip(np.asarray(time, dtype=float) - RELEASE, 0.0, span)
+    rising = 0.5 * slope * after ** 2 / LOAD_RISE
+    steady = slope * (after - LOAD_RISE / 2)
+    falling = level - 0.5 * slope * (span - after) ** 2 / LOAD_RISE
+    load = np.where(after < LOAD_RISE, rising, np.where(after < span - LOAD_RISE, steady, falling))
+    return load, RELEASE + span
+
+
 def check_ramp(time, load, final):
-    """The load rises from zero at RELEASE at LOAD_SLEW to FINAL; returns the ramp's end."""
+    """The load follows board_load's ramp to FINAL from reset release; returns the ramp's end."""
     if final <= 0:
         raise measure.MeasurementError(f"the load ends at {final:g} A, not above zero")
-    end = RELEASE + final / LOAD_SLEW
+    _, end = load_ramp(0.0, final)
     if not (time[0] < RELEASE and end < time[-1]):
         raise measure.MeasurementError(f"the load ramp to {final:g} A does not fit in the run")
-    tolerance = 0.02 * final
-    for at, expected in ((RELEASE, 0.0), ((RELEASE + end) / 2, final / 2), (end, final)):
-        level = float(np.interp(at, time, load))
-        if abs(level - expected) > tolerance:
-            raise measure.MeasurementError(
-                f"the load is {level:g} A at {at:g} s, expected {expected:g} A on a ramp of "
-                f"{LOAD_SLEW * 1e-6:g} uA/us from reset release")
+    points = np.linspace(RELEASE - 0.2e-6, end, 41)
+    expected, _ = load_ramp(points, final)
+    error = np.abs(np.interp(points, time, load) - expected)
+    if error.max() > 0.02 * final:
+        worst = int(np.argmax(error))
+        raise measure.MeasurementError(
+            f"the load is {np.interp(points[worst], time, load):g} A at {points[worst]:g} s, expected "
+            f"{expected[worst]:g} A on the ramp to {final:g} A from reset release")
     return end
 
 

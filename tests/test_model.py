@@ -36,17 +36,17 @@ def test_model_regulates_at_its_trip_point(binary, tmp_path):
     assert 0.1 < high["ripple_pp_mv"] < 3.0
 
 
-def loop_undershoot_mv(load_before, load_after, unit_ohm=6.31e3, pcell_units=1.787, farad=10e-9 + 30.2e-12,
-                       vin=0.80, vref=0.70, delay=10e-9, period=100e-9, dt=1e-9):
+def loop_undershoot_mv(load_before, load_after, step_at, unit_ohm=6.31e3, pcell_units=1.787,
+                       farad=10e-9 + 30.2e-12, vin=0.80, vref=0.70, delay=10e-9, period=100e-9, dt=1e-9):
     """Undershoot from a difference equation of the loop with the test's unit and cell tables.
 
     The output is one capacitor fed from a stiff 0.80 V rail, so ESR, lead, bank resistor and the
-    0.5 ohm feed are left out. The register starts empty under reset, VOUT 3 mV high, and the load
+    0.5 ohm feed are left out. The register starts empty under reset, VOUT 1.5 mV high, and the load
     ramps up from release as in the decks.
     """
     vout, units, pcell_on, above, decision = model_bench.VOUT_START, 0, False, False, None
     clock_points, rise_point = round(period / dt), round(period / 2 / dt)
-    levels = np.empty(round(post.LOAD_END / dt))
+    levels = np.empty(round((step_at + post.LOAD_END - post.LOAD_STEP) / dt))
     for index in range(levels.size):
         time = index * dt
         running = time >= post.RELEASE
@@ -57,21 +57,27 @@ def loop_undershoot_mv(load_before, load_after, unit_ohm=6.31e3, pcell_units=1.7
             pcell_on = running and not above
         if index % clock_points == 0 and index > 0 and running:
             units = max(0, min(64, units + (-1 if above else 1)))
-        ramp = min(load_before, post.LOAD_SLEW * max(0.0, time - post.RELEASE))
-        load = ramp if time < post.LOAD_STEP else load_after
+        load = float(post.load_ramp(time, load_before)[0]) if time < step_at else load_after
         vout += ((units + pcell_units * pcell_on) * (vin - vout) / unit_ohm - load) * dt / farad
         levels[index] = vout
-    step = round(post.LOAD_STEP / dt)
+    step = round(step_at / dt)
     return 1e3 * (levels[step - round(post.BEFORE_STEP / dt):step].mean() - levels[step:].min())
+
+
+# The undershoot depends on where in the limit cycle the step falls (a unit more or less on), so
+# both sides are averaged over 16 steps half a clock apart, a few orbits of the limit cycle.
+STEP_TIMES = post.LOAD_STEP + 50e-9 * np.arange(16)
 
 
 @pytest.mark.parametrize("load_after", [300e-6, 400e-6])
 def test_model_load_step_undershoot_known_answer(binary, tmp_path, load_after):
-    # 10.8 and 21.7 mV from the difference equation for 100 to 300 and 100 to 400 uA; a unit of twice
-    # the current gives 4.1 and 9.7 mV
-    step = model_bench.model_load_step(binary, tmp_path, parameters(tmp_path / "p.txt", 0.0), 0.80, 100e-6,
-                                       load_after, name="step.txt")
-    assert step["undershoot_mv"] == pytest.approx(loop_undershoot_mv(100e-6, load_after), rel=0.1)
+    # 10.2 and 21.0 mV on average from the difference equation for 100 to 300 and 100 to 400 uA
+    # (7.7 to 13.4 mV and 17.5 to 25.2 mV step by step); a unit of twice the current gives 5.0 and 10.4 mV
+    model = [model_bench.model_load_step(binary, tmp_path, parameters(tmp_path / "p.txt", 0.0), 0.80, 100e-6,
+                                         load_after, name="step.txt", step_at=at)["undershoot_mv"]
+             for at in STEP_TIMES]
+    loop = [loop_undershoot_mv(100e-6, load_after, at) for at in STEP_TIMES]
+    assert np.mean(model) == pytest.approx(np.mean(loop), rel=0.1)
 
 
 def test_model_refuses_an_unknown_parameter(binary, tmp_path):

@@ -20,18 +20,34 @@ def reset_columns(time, release=post.RELEASE):
     return {"rail": np.full_like(time, RAIL), "rst_n": edge(time, release, 0.0, RAIL)}
 
 
-def ramp(time, level, slew=post.LOAD_SLEW, start=post.RELEASE):
-    return np.clip((time - start) * slew, 0.0, level)
+def ramp(time, level, slope=60.0, rise=1.5e-6, start=post.RELEASE):
+    """board_load's ramp, written out as bench/board.spice has it: slope up over RISE, hold, down."""
+    slope = min(slope, level / rise)
+    span = level / slope + rise
+    load = np.empty_like(time)
+    for index, at in enumerate(np.clip(time - start, 0.0, span)):
+        if at < rise:
+            load[index] = 0.5 * slope * at ** 2 / rise
+        elif at < span - rise:
+            load[index] = slope * (at - rise / 2)
+        else:
+            load[index] = level - 0.5 * slope * (span - at) ** 2 / rise
+    return load
+
+
+def ramp_end(level):
+    # 200 uA: 3.33 us at 60 uA/us and 1.5 us of rise; 40 uA: 3 us
+    return post.RELEASE + (level / 60.0 + 1.5e-6 if level >= 90e-6 else 3e-6)
 
 
 def steady_start(level):
-    return post.RELEASE + level / post.LOAD_SLEW + post.SETTLE
+    return ramp_end(level) + post.SETTLE
 
 
 # STEADY STATE
 
 def steady_columns(mean=0.7032, up=0.001, down=0.001, release=post.RELEASE, level=200e-6,
-                   window=post.STEADY_WINDOW, slew=post.LOAD_SLEW):
+                   window=post.STEADY_WINDOW, slope=60.0):
     # the window holds whole periods of the 1 us pattern
     stop = steady_start(level) + window
     time = with_edge_points(uneven_time(stop, 30001), release)
@@ -39,7 +55,7 @@ def steady_columns(mean=0.7032, up=0.001, down=0.001, release=post.RELEASE, leve
     vout = np.full_like(time, mean)
     vout[phase < 0.1] += up
     vout[(phase > 0.4) & (phase < 0.6)] -= down
-    return {"time": time, "vout": vout, "iload": ramp(time, level, slew), **reset_columns(time, release)}
+    return {"time": time, "vout": vout, "iload": ramp(time, level, slope), **reset_columns(time, release)}
 
 
 def test_steady_figures(tmp_path, monkeypatch, capsys):
@@ -80,11 +96,28 @@ def test_steady_release_elsewhere_fails(tmp_path, monkeypatch, capsys):
     assert "reset" in error
 
 
-@pytest.mark.parametrize("slew", [2 * post.LOAD_SLEW, post.LOAD_SLEW / 2], ids=["fast_ramp", "slow_ramp"])
-def test_steady_wrong_ramp_fails(tmp_path, monkeypatch, capsys, slew):
-    status, figures, error = run_post(tmp_path, monkeypatch, capsys, "steady", steady_columns(slew=slew))
+@pytest.mark.parametrize("slope", [120.0, 30.0], ids=["fast_ramp", "slow_ramp"])
+def test_steady_wrong_ramp_fails(tmp_path, monkeypatch, capsys, slope):
+    status, figures, error = run_post(tmp_path, monkeypatch, capsys, "steady", steady_columns(slope=slope))
     assert status == 1 and not figures
     assert "ramp" in error
+
+
+def test_steady_linear_ramp_fails(tmp_path, monkeypatch, capsys):
+    columns = steady_columns()
+    columns["iload"] = np.clip((columns["time"] - post.RELEASE) * 60.0, 0.0, 200e-6)
+    status, figures, error = run_post(tmp_path, monkeypatch, capsys, "steady", columns)
+    assert status == 1 and not figures
+    assert "ramp" in error
+
+
+@pytest.mark.parametrize("level, end", [(200e-6, 5.3333e-6), (400e-6, 8.6667e-6), (40e-6, 3.5e-6)])
+def test_load_ramp_ends(level, end):
+    load, ramp_stop = post.load_ramp(np.array([0.0, post.RELEASE, 2.0e-6, end, 20e-6]), level)
+    assert ramp_stop == pytest.approx(end, rel=1e-4)
+    assert load[0] == 0.0 and load[1] == 0.0 and load[-1] == pytest.approx(level)
+    # 1.5 us after release the slope has just reached its most, and the load is half of that times 1.5 us
+    assert load[2] == pytest.approx(0.5 * min(60.0, level / 1.5e-6) * 1.5e-6, rel=1e-6)
 
 
 def test_steady_missing_waves_fails(tmp_path, monkeypatch, capsys):
