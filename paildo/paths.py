@@ -32,10 +32,12 @@ STOP_NS = 175.0
 EDGE_NS = 1.0            # board clock edges
 
 # Flop bank (ns)
+# The bank's copies are three quarters of every deck's devices. Steps of 80 ps halve them, and the
+# constraint read off the last passing copy can only be that much too large, never too small.
 BANK_PRELOAD = 20.0
 BANK_TEST = 100.0
-SETUP_OFFSETS = np.round(np.arange(-0.4, 2.0001, 0.04), 3)   # D ahead of CLK
-HOLD_OFFSETS = np.round(np.arange(-0.8, 1.2001, 0.04), 3)    # D change behind CLK
+SETUP_OFFSETS = np.round(np.arange(-0.4, 2.0001, 0.08), 3)   # D ahead of CLK
+HOLD_OFFSETS = np.round(np.arange(-0.8, 1.2001, 0.08), 3)    # D change behind CLK
 
 
 class PathError(RuntimeError):
