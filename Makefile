@@ -92,8 +92,24 @@ crossings: $(PACKAGES) $(COSIM) $(MERGED)
 	$(PYTHON) bench/crossings.py
 
 # SIMULATION
-sim: arguments $(PACKAGES) $(COSIM) $(MERGED) $(FLOWED)
-	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(AT)
+# Each bench builds only what it simulates: the whole circuit needs the controller library and the
+# extracted array, the power replay, the path bench and the reset test need the routed controller.
+WHOLE := $(COSIM) $(MERGED)
+NEEDS_ripple           := $(WHOLE)
+NEEDS_regulation       := $(WHOLE)
+NEEDS_supply_step      := $(WHOLE)
+NEEDS_load_step        := $(WHOLE)
+NEEDS_startup          := $(WHOLE)
+NEEDS_model            := $(WHOLE)
+NEEDS_quiescent        := $(WHOLE) $(FLOWED)
+NEEDS_path             := $(FLOWED)
+NEEDS_controller       := $(FLOWED)
+WAVE_BENCHES := ripple regulation quiescent supply_step load_step startup
+SIM_OUT = build/sim/$(BENCH)_$(CORNER)
+
+sim: arguments $(PACKAGES) $(NEEDS_$(BENCH))
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) $(AT) --out $(SIM_OUT)
+	$(if $(filter $(BENCH),$(WAVE_BENCHES)),$(PYTHON) -m paildo.waveplot $(SIM_OUT) $(SIM_OUT)/vout.png)
 
 mc: BENCH = offset
 mc: arguments $(PACKAGES) $(COSIM) $(MERGED)

@@ -39,3 +39,19 @@ def test_unknown_bench_refused():
     run = dry_run("sim", "BENCH=transient")
     assert run.returncode != 0
     assert "BENCH=transient is not accepted" in run.stderr
+
+
+@pytest.mark.parametrize("bench, flow", [("ripple", False), ("offset", False), ("quiescent", True), ("path", True)])
+def test_sim_builds_only_what_the_bench_needs(bench, flow):
+    run = dry_run("-B", "sim", f"BENCH={bench}")
+    assert run.returncode == 0, run.stderr
+    assert ("flow/run.sh" in run.stdout) == flow
+    assert ("sim/build_cosim.sh" in run.stdout) == (bench in ("ripple", "quiescent"))
+
+
+@pytest.mark.parametrize("bench, plotted", [("ripple", True), ("load_step", True), ("offset", False)])
+def test_sim_plots_the_waveform_benches(bench, plotted):
+    run = dry_run("sim", f"BENCH={bench}", "CORNER=slow")
+    assert run.returncode == 0, run.stderr
+    assert f"--out build/sim/{bench}_slow" in run.stdout
+    assert (f"paildo.waveplot build/sim/{bench}_slow build/sim/{bench}_slow/vout.png" in run.stdout) == plotted
