@@ -132,7 +132,7 @@ datasheet: $(PACKAGES)
 	$(PYTHON) -m paildo.datasheet --run $(RUN) --array-run $(ARRAY_RUN) --out doc/datasheet.md --plots doc/plots
 
 # MODEL
-# The model bench at one corner, against the transistors (12 minutes at tt).
+# The model bench at one corner, against the transistors (about 6 minutes).
 MODEL_OUT = build/model/$(CORNER)
 MODEL_RUN = $(MODEL_OUT)/fit/spec/model/$(CORNER)
 

@@ -3,9 +3,10 @@ Design review findings
 
 The plan was reviewed before any circuit was drawn, by reviewers who had only the specification and
 the plan. They worked concrete cases by hand and with small loop models; nothing was simulated in
-the review. A second reading of the plan added two cases on the controller (DR-8, DR-9). Each row
-names the run or test that covers it now, and says so where the fix belongs to a part that is not
-built yet.
+the review. A second reading of the plan added two cases on the controller (DR-8, DR-9). A review
+of the built regulator, by reading with small hand calculations, added DR-10 to DR-17; DR-12 to
+DR-14 belong to the model and the drawn comparator and are still open. Each row names the run or
+test that covers it now, and says so where the fix belongs to a part that is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -96,3 +97,113 @@ built yet.
        of the hold, half-period and flop-to-flop slacks.
      - path bench (path.slack_ns at slow); hold_fast and hold_mismatch rows of
        signoff/ldo_paths.toml (5 fixed-seed samples at slow and at fast)
+   * - DR-10
+     - First decision after reset release. The first-crossing clear reached all 64 next-state bits
+       straight from `above` while every group was clocked, so a decision that settled within the
+       skew of the `above` fan-out and the gated clocks at CLK fall (about 2 ns at 0.76 V) cleared
+       some flops and not others and left a random split code.
+     - serious (rare, unscreenable)
+     - A request flop on CLK rise takes the clear from the latched decision, and the register clears
+       from it on the next fall, 50 ns later; the flag's gate and every group stay clocked until the
+       request has dropped.
+     - controller bench case late_first_decision (every second group given the opposite decision
+       through both falls; no split left); path bench and signoff/ldo_paths.toml on the new netlist
+   * - DR-11
+     - Any split code with an island far above the boundary. Fill and drain moved only the island's
+       top, so it never healed in the loop; a loop calculation gave 7.3 to 7.4 mV of ripple at
+       typical and fast with one island.
+     - serious
+     - Drain keeps a bit only where both its neighbours are on, so an island erodes from both edges;
+       a thermometer code still moves one unit a clock.
+     - controller bench cases islands_heal (46 islands of 1 to 16 units, within 27 clocks) and the
+       far island (8 units 20 above the boundary, within 100 clocks), run by
+       tests/test_controller.py as a plain test; tests/controller_heal_tb.sv for the one-edge moves
+   * - DR-12
+     - The model row. A bang-bang loop's mean output is its comparator's trip point, so the model's
+       mean agrees whatever its unit tables, delay or output network; at fast its ripple is 1.50 mV
+       against the transistors' 3.94 mV.
+     - serious
+     - Open: project rows on the model's ripple and undershoot against the transistors at each
+       corner, with the fast ripple mechanism put into the model.
+     - not built yet; the model bench prints both ripples, and the model's load-step undershoot is
+       held to a loop calculation in tests/test_model.py
+   * - DR-13
+     - The planted comparator fault is said to move a model figure, but the model's comparator fit
+       searches only 0.69 to 0.71 V and stops with an error under that fault.
+     - serious (the specification's fault set)
+     - Open: a fit range that covers the fault, and a recorded model-bench run on the patched copy.
+     - not built yet
+   * - DR-14
+     - Ripple margin at fast: 3.94 mV at fast and 4.07 mV at ff, 1.0 V, 0 C against 1.5 mV from the
+       model and a loop calculation; the noise estimate can add about 1.5 mV.
+     - serious (margin)
+     - Open: find the mechanism in the waveforms at fast and bring ripple to 3 mV at every corner.
+     - ripple bench at three corners in CI, with the longest run of equal decisions it now prints;
+       the mechanism is not found yet
+   * - DR-15
+     - The offset bench's decision time for 10 uV applied 10 uV against INN, not beyond each
+       sample's own trip point, so most samples decided on millivolts and 16 to 24 ns at slow
+       understated a true 10 uV decision.
+     - minor
+     - The bench finds the first edge's own trip point to 1 uV and times a decision 10 uV beyond it
+       on each side; the slower one is decision_ns.
+     - offset bench (decision_ns, decision_above_ns, decision_below_ns) over 30 samples at three
+       corners in CI
+   * - DR-16
+     - Antennas. signoff's DRC leaves them aside, and the longest EN track in the array gathered
+       Metal1 and Metal2 to a ratio near 180 against the kit's 200 (Ant.b) before the route from
+       the controller adds to it.
+     - minor now, serious at assembly
+     - layout/rules.py measures the gate antenna ratio of Ant.b and Ant.e layer by layer; every EN
+       track now reaches its driver over a Metal4 bridge, for a ratio of 12.7.
+     - tests/test_rules.py (drawn gates on both sides of the limit, both orders, diodes, garbled
+       input); `make rules` on the array in CI
+   * - DR-17
+     - CI cost. A clean-clone pass took 80 min and 479 CPU minutes on 8 cores, which a 2-core
+       machine cannot finish within CI's 120 minutes; most benches simulated 30 to 70 us where
+       their measurement needed a third of that.
+     - serious
+     - Each run sized from its measured settling: the load rises on a ramp from release, every node
+       of the output network starts at its level, and each window starts once the loop has
+       settled; a coarser flop bank in the path decks. Looser solver settings stopped runs and
+       were not adopted.
+     - the timed clean-clone pass in the design notes; old against new figures at each bench's
+       worst corner in the design notes; tests/test_post.py for the windows and the ramp
+
+
+The same review sent these repairs along with the findings above. Each is covered as the table says.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - repair
+     - covered by
+   * - The datasheet said that the array's full-on current is measured 60 mV below VIN, while its
+       bench holds VOUT at 0.70 V with VIN at the corner's supply.
+     - paildo/datasheet.py states 100, 60 and 300 mV of headroom from the corners;
+       test_full_on_headroom_follows_each_corner and test_full_on_without_values_fails
+   * - The controller's share of the quiescent row (OpenSTA at the kit's 1.2 V typical Liberty over
+       0.80 V) was stated only in the notes, and the power replay passed when OpenSTA warned that
+       the VCD did not cover its window.
+     - the README's results and the datasheet's current budget; the replay fails on any VCD
+       warning (test_clock_stopping_inside_the_window_fails, test_window_past_the_waves_fails,
+       test_vcd_period_warning_found, test_replay_of_a_full_window_passes)
+   * - The datasheet writer skipped a garbled line of its input.
+     - test_garbled_figure_line_fails, test_missing_or_repeated_figure_fails,
+       test_incomplete_value_fails, test_offset_sample_without_offset_fails
+   * - The path bench's picks of the least slack had no test with unequal values in both orders,
+       and a model test could not catch a factor of 2.
+     - test_pick_takes_the_least_slack_in_either_order, test_least_slacks_in_either_order,
+       test_least_slacks_of_holds_alone; test_model_load_step_undershoot_known_answer (16 steps
+       against a difference equation of the loop)
+   * - Two missed plan budgets were not on the pending list.
+     - signoff/pending rows quiescent_analog_budget and comparator_kick, with their figures from
+       the clean-clone pass on c3da8d0
+   * - The model records named a run folder outside the project and left out the fast corner.
+     - doc/model_records.md, with every run named by its command and the three corners of the
+       pass on c3da8d0
+   * - `make sim` ran the OpenROAD flow that the ripple bench does not need, printed nothing for
+       minutes, and left no waveform to look at.
+     - test_sim_builds_only_what_the_bench_needs, test_sim_plots_the_waveform_benches,
+       tests/test_waveplot.py; the README's table of run times

@@ -436,7 +436,7 @@ def build(run, array_run, out, plots):
         "",
     ]
     for name, caption in made:
-        text += [f"![{caption}]({relative / name})", "", f"{caption.capitalize()} (same run).", ""]
+        text += [f"![{caption}]({relative / name})", "", f"{caption[0].upper()}{caption[1:]} (same run).", ""]
     if missing:
         text += ["Plots not drawn, because the run lacks their data:", ""]
         text += [f"- {item}" for item in missing] + [""]

@@ -24,52 +24,58 @@ proportional cell follows the latched decision directly and damps the loop.
 
 ## Results
 
-Every figure below comes from one clean-clone pass of .ci/run on commit d74fb3f
+Every figure below comes from one clean-clone pass of .ci/run on commit c3da8d0
 (`signoff run signoff/ldo.toml`, ngspice 45, the controller co-simulated through d_cosim), which
-ended SIGNOFF PASS for the regulator and for the drawn array. In the whole-circuit benches the
-switch array is the extracted layout (Magic's extraction with parasitic capacitance, its
-multi-finger transistors merged by layout/merge_fingers.py), while the comparator, the decoupling
-bank and the buffer stay schematics with junction areas and estimated wire loads; signoff
-therefore marks the rows "met on the schematic". The offset row uses the comparator alone
-(schematic) and gives mean minus and plus 3 sigma over the 30 locked mismatch samples at each
-corner. The model row compares the real-number model with the transistors. doc/datasheet.md holds
-every row with its margin and plots, written by `make datasheet` from the same pass.
+ended SIGNOFF PASS for the regulator, for the drawn array and for the controller's hold rows. In
+the whole-circuit benches the switch array is the extracted layout (Magic's extraction with
+parasitic capacitance, its multi-finger transistors merged by layout/merge_fingers.py), while the
+comparator, the decoupling bank and the buffer stay schematics with junction areas and estimated
+wire loads; signoff therefore marks the rows "met on the schematic". The offset row uses the
+comparator alone (schematic) and gives mean minus and plus 3 sigma over the 30 locked mismatch
+samples at each corner. The model row compares the real-number model with the transistors.
+doc/datasheet.md holds every row with its margin and plots, written by `make datasheet` from the
+same pass.
 
 | row | bench | limit | tt (0.80 V, 27 C) | slow (0.76 V, 0 C) | fast (1.0 V, 70 C) |
 |---|---|---|---|---|---|
-| mean output error at 200 uA | ripple | within 20 mV | 1.33 mV | 1.00 mV | 1.47 mV |
-| mean output error at 40 / 400 uA | regulation | within 20 mV | 1.29 / 1.31 mV | 1.02 / 0.99 mV | 1.68 / 1.39 mV |
+| mean output error at 200 uA | ripple | within 20 mV | 1.31 mV | 1.01 mV | 1.48 mV |
+| mean output error at 40 / 400 uA | regulation | within 20 mV | 1.30 / 1.26 mV | 1.03 / 0.99 mV | 1.69 / 1.40 mV |
 | comparator offset, mean -+ 3 sigma | offset | 8 mV | -6.34 / +5.11 mV | -5.76 / +5.17 mV | -6.89 / +3.93 mV |
-| ripple at 200 uA | ripple | 6 mV | 0.79 mV | 0.71 mV | 3.94 mV |
-| supply step 0.85 to 0.80 V | supply_step | 25 mV | 1.74 mV | 0.57 mV | 0.94 mV |
-| load step undershoot | load_step | 60 mV | 8.35 mV | 15.29 mV | 3.92 mV |
+| ripple at 200 uA | ripple | 6 mV | 1.31 mV | 0.71 mV | 3.94 mV |
+| supply step 0.85 to 0.80 V | supply_step | 25 mV | 1.70 mV | 0.59 mV | 2.95 mV |
+| load step undershoot | load_step | 60 mV | 11.62 mV | 14.19 mV | 5.84 mV |
 | load step recovery | load_step | 80 cycles | 0 | 0 | 0 |
-| quiescent current at 40 uA (analog + controller) | quiescent | 20 uA | 14.62 uA (4.27 + 10.35) | | |
-| model minus transistors, mean at 200 uA | model | within 5 mV | -0.18 mV | -0.04 mV | -0.38 mV |
+| quiescent current at 40 uA (analog + controller) | quiescent | 20 uA | 14.64 uA (4.27 + 10.37) | | |
+| model minus transistors, mean at 200 uA | model | within 5 mV | -0.16 mV | -0.03 mV | -0.37 mV |
 | controller bench failures / unknown bits after reset | controller | 0 | 0 / 0 | | |
-| flow setup / hold slack (slow and fast Liberty, 5% derate), violations | flow | 0 | 9.65 / 0.154 ns, 0 | | |
-| worst path slack at 0.76 V, 0 C (kit cell netlists) | path | 0 | | 2.34 ns | |
-| start-up settling (stretch) | startup | 50 us | 4.96 us | 5.71 us | 3.61 us |
+| flow setup / hold slack (slow and fast Liberty, 5% derate), violations | flow | 0 | 9.65 / 0.117 ns, 0 | | |
+| worst path slack at 0.76 V, 0 C (kit cell netlists) | path | 0 | | 2.52 ns | |
+| start-up settling (stretch) | startup | 50 us | 4.96 us | 5.71 us | 7.30 us |
 
 The load step never takes the output out of the 20 mV band, so its recovery count is zero. The
-supply step at slow is taken at 0.85 V as the row requires, not at the corner's 0.76 V. The same
-pass ran the project's own hold rows (signoff/ldo_paths.toml). One mismatch sample at slow stopped
-in ngspice's operating point, so that configuration ended SIGNOFF FAIL and CI was red. After a
-1 TOhm shunt was added to the path decks, `signoff run signoff/ldo_paths.toml` alone ended SIGNOFF
-PASS (least hold slack 0.402 ns at fast, 10 samples); the whole of .ci/run was not run again.
-Open items are listed in signoff/pending.
+supply step at slow is taken at 0.85 V as the row requires, not at the corner's 0.76 V. The
+controller's share of the quiescent row is OpenSTA's power at the kit's 1.2 V typical Liberty
+divided by 0.80 V, about 2.25 times its switching power at 0.80 V. The step rows depend on where
+in the limit cycle the step falls, and the limit cycle at typical is one of at least two that the
+loop holds (1.31 mV here, 0.79 mV after the older start from an empty register). The ripple
+bench's longest run of equal decisions is 4 at every corner. The load step at slow gave 12.9 to
+17.2 mV over eight steps 50 ns apart, so a figure of a single step carries that spread (design
+notes, Run sizing). The same pass ran the project's own hold rows (signoff/ldo_paths.toml, 10 mismatch samples), which
+ended SIGNOFF PASS. Open items are listed in signoff/pending.
 
-In the same pass the comparator decided a 10 uV input in 8.4 to 13.2 ns at typical, 16.1 to
-24.3 ns at slow and 3.7 to 5.2 ns at fast, drew 3.8, 3.4 and 5.4 uA, and kicked INN by 2.4, 1.9
-and 3.2 mV through the 10 kOhm reference source (offset bench, 30 samples at each corner). Its
-input-referred noise is estimated at 139 to 161 uV rms over the three corners from a .noise run
-(comparator_noise bench, schematic; an estimate, since ngspice has no periodic noise analysis).
-One unit carries 9.5 uA at 60 mV of headroom at typical and 8.6 uA at slow, and 53.2 uA at 0.3 V
-at fast, over the 50 uA budget (unit_iv bench, schematic, and the design notes).
+In the same pass the comparator decided 10 uV beyond its own trip point in 12.2 to 14.2 ns at
+typical, 22.4 to 30.2 ns at slow and 5.8 to 6.1 ns at fast, drew 3.8, 3.4 and 5.4 uA, and kicked
+INN by 2.4, 1.9 and 3.2 mV through the 10 kOhm reference source (offset bench, 30 samples at each
+corner). The sign-off run leaves out the two benches that no row uses. From their own runs, the
+comparator's input-referred noise is estimated at 139 to 161 uV rms over the three corners from a
+.noise run (comparator_noise bench, schematic; an estimate, since ngspice has no periodic noise
+analysis), and one unit carries 9.5 uA at 60 mV of headroom at typical and 8.6 uA at slow, and
+53.2 uA at 0.3 V at fast, over the 50 uA budget (unit_iv bench, schematic, and the design notes).
 
 The crossings of the specification's ranges outside the three corners (ss at 0.76 V and 70 C,
 ff at 0.76 V and 70 C, ff at 1.0 V and 0 C, and passives against transistors) are recorded in
-doc/crossings.md, with two misses listed in signoff/pending.
+doc/crossings.md, with two misses listed in signoff/pending. They were run on the benches as they
+were before the runs were sized, and have not been run again.
 
 ## Layout
 
@@ -79,9 +85,11 @@ The switch array (64 units in an 8 by 8 grid and the proportional cell, with Met
 VSS and VOUT across every row) is drawn by layout/array.py with klayout.db from the kit's PCells:
 92.96 x 107.75 um, 10,016 um2. `signoff run signoff/ldo_array.toml` finds zero DRC errors and an
 LVS match, and on the extracted netlist the array delivers 1038 uA at typical, 564 uA at slow and
-3478 uA at fast into VOUT held at 0.70 V with every unit on, against at least 400 uA (same CI
-pass). layout/rules.py measures LU.b (every N+ area within 1.35 um of one of 65 substrate ties)
-and the wide-line spacing (no violation) on the same GDS.
+3478 uA at fast into VOUT held at 0.70 V with every unit on (100, 60 and 300 mV of headroom),
+against at least 400 uA (same CI pass). layout/rules.py measures LU.b (every N+ area within
+1.35 um of one of 65 substrate ties), the wide-line spacing (no violation) and the gate antenna
+ratio of Ant.b and Ant.e (12.73 on every EN net against 200, since each EN track reaches its
+driver over a Metal4 bridge) on the same GDS.
 
 ## Ports
 
@@ -99,11 +107,13 @@ and the wide-line spacing (no violation) on the same GDS.
 - On the rising clock edge the comparator decides, and its SR latch holds `above` (VOUT above
   VREF) until the next rising edge. The proportional cell is on while `above` is low.
 - On the falling edge the register moves once: one more unit on while `above` is low, one off
-  while it is high. It saturates at both ends. The next state of each bit looks only at its
-  neighbour, so a split code heals instead of persisting.
+  while it is high. It saturates at both ends. A bit fills when the bit below it is on and is kept
+  on a drain only while both its neighbours are on, so a split code heals from both edges instead
+  of persisting.
 - RST_N clears the register at once. Its release is synchronised by two flops on the falling edge.
-  On the first decision of VOUT above VREF after release, the register clears once and then runs
-  up-down control, which removes the start-up overshoot at the fast corner.
+  The first decision of VOUT above VREF after release is registered on the next rising edge, and
+  the register clears once on the falling edge after it and then runs up-down control, which
+  removes the start-up overshoot at the fast corner.
 - The register is clock-gated in 16 groups of four units under four second-level gates, the kit's
   sg13g2_lgcp_1 instantiated by name. A group is clocked wherever two adjacent bits that touch it
   differ, so the boundary and both ends of any split code are always clocked.
@@ -113,13 +123,13 @@ and the wide-line spacing (no violation) on the same GDS.
 | path | contents |
 |---|---|
 | design/ | hand-written SPICE subcircuits, one block a file; design/array.spice is generated by design/array.py |
-| layout/ | the klayout.db script that draws the switch array, its PNG plot, the finger merge of its extracted netlist, and the project's own rule measures (LU.b, wide-line spacing) |
+| layout/ | the klayout.db script that draws the switch array, its PNG plot, the finger merge of its extracted netlist, and the project's own rule measures (LU.b, wide-line spacing, gate antenna ratio) |
 | rtl/ldo_controller.sv | the controller in synthesisable SystemVerilog |
 | sim/ | the simulation-only d_cosim wrapper, the script that builds it with Verilator, and the behavioural model of the kit's clock gate |
 | model/ | the real-number SystemVerilog model of the loop, around the controller RTL |
 | flow/ | the controller's run through the kit's OpenROAD flow (flow/run.sh) and its constraints |
-| bench/ | ngspice testbenches; bench/board.spice models the board around the macro; bench/crossings.py runs the crossings; the controller's loop, reset and power testbenches in SystemVerilog |
-| paildo/ | waveform measurements (numpy, scipy) that print the benches' figures, the model bench and its fit, the path bench, the flow report, the power replay and the datasheet writer |
+| bench/ | ngspice testbenches; bench/board.spice models the board around the macro and its load ramp, bench/regulator.spice places the macro on it; bench/crossings.py runs the crossings; the controller's loop, reset and power testbenches in SystemVerilog |
+| paildo/ | waveform measurements (numpy, scipy) that print the benches' figures, the model bench and its fit, the path bench, the flow report, the power replay, the datasheet writer and the plot that `make sim` draws |
 | tests/ | pytest tests of the measurements, the co-simulation interface, the rule measures and the finger merge; tests/faults holds the planted faults |
 | signoff/ | the sign-off configurations of the regulator (ldo.toml), the drawn array (ldo_array.toml) and the controller's hold paths under mismatch (ldo_paths.toml), the locked limits and the pending list |
 | doc/ | the datasheet and its plots, design review findings, design notes, the crossing runs, the model records and the layout plot |
@@ -130,7 +140,7 @@ Two commands do all the set-up on a fresh machine of the project's kind (the chi
 carries ngspice, Verilator, KLayout, Magic, the IHP kit and signoff):
 
 ```
-make sim     # installs the Python packages, builds the controller library and the array, runs the ripple bench at typical
+make sim     # installs the Python packages, builds the controller library and the array, runs the ripple bench at typical and plots VOUT
 make test    # pytest, the rule measures on the array, then signoff run on every configuration in signoff/
 ```
 
@@ -145,6 +155,23 @@ them with the Debian packages it needs. `make sim` and `make mc` take these argu
 | VIN | volts, a plain number | the corner's |
 | ILOAD | amperes with an optional m, u, n or p; only for ripple, regulation, quiescent and startup | the bench's |
 | SAMPLES | mismatch samples for `make mc` (offset bench) | 30 |
+
+One run of a whole-circuit bench takes 3 to 6 CPU minutes on one core, measured in that CI pass:
+
+| bench | simulated | tt | slow | fast |
+|---|---|---|---|---|
+| ripple | 16.8 us | 5.3 min | 5.5 min | 5.8 min |
+| regulation 40 / 400 uA | 10 / 15.2 us | 3.3 / 4.9 min | 3.3 / 5.1 min | 3.3 / 5.2 min |
+| quiescent | 10 us | 3.4 min | | |
+| supply_step | 15 us | 4.9 min | 5.1 min | 5.1 min |
+| load_step | 18.5 us | 5.4 min | 5.7 min | 6.3 min |
+| startup | 20 us | 5.7 min | 5.6 min | 5.5 min |
+| model | 16.8 us and the block fits | 5.5 min | 5.7 min | 6.0 min |
+
+The offset bench takes about 15 s a mismatch sample, the path bench 3 minutes on 2 cores, the flow
+1.5 minutes on 2 cores, and the controller bench under a minute. `make sim` writes a plot of VOUT,
+with the load or the rail where the bench steps them, to build/sim/BENCH_CORNER/vout.png and prints
+its path.
 
 Other targets:
 
@@ -167,6 +194,7 @@ The project needs `signoff`, the sign-off tool of this machine image, and does n
 fast corners and compares the limits with the locked copy; `signoff run signoff/ldo_array.toml`
 checks the drawn array alone (DRC, LVS, extraction and its full-on current). Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
-in signoff/pending with its reason, which CI prints. The last CI pass ended SIGNOFF PASS for the
-regulator and SIGNOFF PASS for the array, and SIGNOFF FAIL for the controller's own hold rows
-(one sample's operating point failed); it took 80 min 14 s of wall time on 8 cores.
+in signoff/pending with its reason, which CI prints. `signoff run signoff/ldo_paths.toml` holds the
+controller's own hold rows under mismatch. The last clean-clone CI pass (commit c3da8d0) ended
+SIGNOFF PASS for all three and took 32 min 2 s of wall time and 169 CPU minutes on 8 cores,
+against the project's aim of 30 minutes and 150 CPU minutes (signoff/pending, ci_time).

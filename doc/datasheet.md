@@ -2,7 +2,7 @@
 
 Paildo is a digital low-dropout regulator hard macro on IHP SG13G2. It holds VOUT at VREF (0.70 V) within 20 mV for a near-threshold logic load of 40 to 400 uA, from a 0.76 to 1.0 V rail at 0 to 70 C. A clocked StrongARM comparator decides once a clock whether VOUT is above VREF, a bidirectional shift register turns one of 64 unit pMOS switches on or off at each falling clock edge, and a proportional cell follows the latched decision to damp the loop.
 
-Every figure here comes from one sign-off run (`signoff run signoff/ldo.toml` and `signoff run signoff/ldo_array.toml`, commit d74fb3f, 2026-12-24 23:28 UTC), written out by `make datasheet`. In the whole-circuit benches the switch array is the extracted layout and the other analog blocks are schematics with junction areas and estimated wire loads; the controller is the RTL in d_cosim.
+Every figure here comes from one sign-off run (`signoff run signoff/ldo.toml` and `signoff run signoff/ldo_array.toml`, commit c3da8d0, 2026-12-25 06:59 UTC), written out by `make datasheet`. In the whole-circuit benches the switch array is the extracted layout and the other analog blocks are schematics with junction areas and estimated wire loads; the controller is the RTL in d_cosim.
 
 ## Ports
 
@@ -31,23 +31,23 @@ Each corner's entry is the value closest to the limit at that corner; the margin
 
 | row | limit | tt | slow | fast | margin | status | from |
 |---|---|---|---|---|---|---|---|
-| mean output minus VREF at 200 uA, typical corner alone | >= -20 and <= 20 mV | 1.327 |  |  | 18.67 | met | transistors, extracted array |
-| mean output minus VREF at 200 uA | >= -20 and <= 20 mV | 1.327 | 1.004 | 1.468 | 18.53 | met | transistors, extracted array |
-| time from reset release at 40 uA until the output stays within VREF +-20 mV | <= 50 us | 4.959 | 5.708 | 3.61 | 44.29 | met | transistors, extracted array |
-| mean output minus VREF at 40 and 400 uA, VREF 0.70 V, 10 MHz clock | >= -20 and <= 20 mV | 1.309 | 1.018 | 1.678 | 18.32 | met | transistors, extracted array |
+| mean output minus VREF at 200 uA, typical corner alone | >= -20 and <= 20 mV | 1.312 |  |  | 18.69 | met | transistors, extracted array |
+| mean output minus VREF at 200 uA | >= -20 and <= 20 mV | 1.312 | 1.007 | 1.476 | 18.52 | met | transistors, extracted array |
+| time from reset release at 40 uA until the output stays within VREF +-20 mV | <= 50 us | 4.959 | 5.708 | 7.301 | 42.7 | met | transistors, extracted array |
+| mean output minus VREF at 40 and 400 uA, VREF 0.70 V, 10 MHz clock | >= -20 and <= 20 mV | 1.298 | 1.028 | 1.691 | 18.31 | met | transistors, extracted array |
 | comparator input offset under mismatch, untrimmed, at the 0.70 V common mode | <= 8 mV | -6.338 | -5.763 | -6.892 | 1.108 | met | schematic comparator, 30 mismatch samples |
-| steady-state output ripple, peak to peak, at 200 uA | <= 6 mV | 0.7855 | 0.7115 | 3.936 | 2.064 | met | transistors, extracted array |
-| largest output deviation from its mean before the step, for an input step from 0.85 to 0.80 V with 1 ns edges at 200 uA | <= 25 mV | 1.742 | 0.5735 | 0.9428 | 23.26 | met | transistors, extracted array |
-| undershoot below the mean before the step, for a load step from 100 to 300 uA with 1 ns edges | <= 60 mV | 8.353 | 15.29 | 3.918 | 44.71 | met | transistors, extracted array |
+| steady-state output ripple, peak to peak, at 200 uA | <= 6 mV | 1.312 | 0.712 | 3.937 | 2.063 | met | transistors, extracted array |
+| largest output deviation from its mean before the step, for an input step from 0.85 to 0.80 V with 1 ns edges at 200 uA | <= 25 mV | 1.695 | 0.5861 | 2.95 | 22.05 | met | transistors, extracted array |
+| undershoot below the mean before the step, for a load step from 100 to 300 uA with 1 ns edges | <= 60 mV | 11.62 | 14.19 | 5.841 | 45.81 | met | transistors, extracted array |
 | clock cycles from the load edge until the output is back within VREF +-20 mV for good | <= 80 cycles | 0 | 0 | 0 | 80 | met | transistors, extracted array |
-| input current not delivered to the load (ngspice) plus controller power from OpenSTA divided by 0.80 V, at 0.80 V and 40 uA | <= 20 uA | 14.62 |  |  | 5.384 | met | transistors, extracted array, and OpenSTA on the routed controller |
-| real-number model's mean output minus the transistors' mean output at 200 uA, same corner | >= -5 and <= 5 mV | -0.1829 | -0.04304 | -0.382 | 4.618 | met | model against transistors, extracted array |
+| input current not delivered to the load (ngspice) plus controller power from OpenSTA divided by 0.80 V, at 0.80 V and 40 uA | <= 20 uA | 14.64 |  |  | 5.363 | met | transistors, extracted array, and OpenSTA on the routed controller |
+| real-number model's mean output minus the transistors' mean output at 200 uA, same corner | >= -5 and <= 5 mV | -0.1562 | -0.03442 | -0.3745 | 4.626 | met | model against transistors, extracted array |
 | failed checks of the controller's self-checking bench around the model | <= 0 | 0 |  |  | 0 | met | RTL in the model's loop (Icarus) |
 | unknown output bits after reset in Icarus | <= 0 | 0 |  |  | 0 | met | RTL and synthesised netlist (Icarus) |
-| worst setup slack of the routed controller at the slow and fast kit corners with 5% derate | >= 0 ns | 9.646 |  |  | 9.646 | met | routed controller (OpenROAD) |
-| worst hold slack of the routed controller at the slow and fast kit corners with 5% derate | >= 0 ns | 0.1542 |  |  | 0.1542 | met | routed controller (OpenROAD) |
+| worst setup slack of the routed controller at the slow and fast kit corners with 5% derate | >= 0 ns | 9.649 |  |  | 9.649 | met | routed controller (OpenROAD) |
+| worst hold slack of the routed controller at the slow and fast kit corners with 5% derate | >= 0 ns | 0.117 |  |  | 0.117 | met | routed controller (OpenROAD) |
 | routing and DRC violations left by the controller's flow | <= 0 | 0 |  |  | 0 | met | routed controller (OpenROAD) |
-| slack of the controller's worst flop-to-flop path at 10 MHz, simulated from the kit's cell netlists | >= 0 ns |  | 2.339 |  | 2.339 | met | kit cell netlists with routed wire loads (ngspice) |
+| slack of the controller's worst flop-to-flop path at 10 MHz, simulated from the kit's cell netlists | >= 0 ns |  | 2.518 |  | 2.518 | met | kit cell netlists with routed wire loads (ngspice) |
 
 ## Model agreement
 
@@ -55,37 +55,37 @@ The real-number model is fitted at each corner from block simulations of that co
 
 | corner | model minus transistors (mV) | model mean (mV) | transistor mean (mV) | model ripple (mV) | transistor ripple (mV) | model undershoot (mV) | model recovery (cycles) |
 |---|---|---|---|---|---|---|---|
-| tt | -0.1829 | 1.144 | 1.327 | 0.8929 | 0.7855 | 11.07 | 0 |
-| slow | -0.04304 | 0.961 | 1.004 | 0.5517 | 0.7115 | 14.16 | 0 |
-| fast | -0.382 | 1.086 | 1.468 | 1.499 | 3.936 | 1.526 | 0 |
+| tt | -0.1562 | 1.156 | 1.312 | 0.8928 | 1.312 | 7.902 | 0 |
+| slow | -0.03442 | 0.9728 | 1.007 | 0.5453 | 0.712 | 15.17 | 0 |
+| fast | -0.3745 | 1.101 | 1.476 | 1.549 | 3.937 | 3.4 | 0 |
 
 ## Current budget
 
 | part | current at 0.80 V, 40 uA, tt | budget |
 |---|---|---|
-| analog (comparator, drivers, leakage; ngspice) | 4.265 uA | 3 uA |
-| controller (OpenSTA power over 0.80 V) | 10.35 uA | 10 uA |
-| total | 14.62 uA | 20 uA (specification) |
+| analog (comparator, drivers, leakage; ngspice) | 4.268 uA | 3 uA |
+| controller (OpenSTA power at the kit's 1.2 V typical Liberty, divided by 0.80 V, about 2.25 times the switching power at 0.80 V) | 10.37 uA | 10 uA |
+| total | 14.64 uA | 20 uA (specification) |
 
 ## Layout
 
-The switch array is 10016 um2 (92.96 x 107.75 um, `signoff run signoff/ldo_array.toml`). With every unit on and VOUT held 60 mV below VIN it delivers 1038 uA at tt, 564 uA at slow, 3478 uA at fast on the extracted netlist.
+The switch array is 10016 um2 (92.96 x 107.75 um, `signoff run signoff/ldo_array.toml`). With every unit and the proportional cell on, VOUT held at 0.70 V and VIN at the corner's supply behind 0.5 ohm, it delivers 1038 uA at tt (100 mV of headroom), 564 uA at slow (60 mV of headroom), 3478 uA at fast (300 mV of headroom) on the extracted netlist.
 
 ![switch array](ldo_array.png)
 
 ## Plots
 
-![load step 100 to 300 uA at 20 us](plots/load_step.png)
+![load step 100 to 300 uA at 7.5 us](plots/load_step.png)
 
-Load step 100 to 300 ua at 20 us (same run).
+Load step 100 to 300 uA at 7.5 us (same run).
 
 ![start-up from reset release at 40 uA](plots/startup.png)
 
-Start-up from reset release at 40 ua (same run).
+Start-up from reset release at 40 uA (same run).
 
 ![steady-state ripple at 200 uA, typical](plots/ripple.png)
 
-Steady-state ripple at 200 ua, typical (same run).
+Steady-state ripple at 200 uA, typical (same run).
 
 ![comparator offset of the mismatch samples](plots/offset.png)
 

@@ -20,30 +20,42 @@ those marked as the model's (the real-number model in Icarus) or as OpenSTA's.
   the waveform VOUT first crosses VREF 3.7 us after release, the register clears, and VOUT peaks
   at 0.7191 V 0.2 us later, 0.9 mV inside the band; it then stays between 0.6999 and 0.7190 V
   to the end of the run.
-- The flag that ends the clear runs on CLK rise and the register on the gated CLK fall, so the
-  flag changes half a period after the edge that cleared the register and no skew between the
-  free and gated clocks can split the clear (DR-9). The gating enables do not depend on the
-  decision, and every group is clocked until the first crossing, so the clear reaches every flop.
+- The flag that ends the clear first ran on CLK rise while the clear itself reached the 64
+  next-state bits straight from `above`, with every group clocked (DR-9). A first decision that
+  settled within the skew of the `above` fan-out and the gated clocks at CLK fall (about 2 ns at
+  0.76 V) could then clear some groups and not others (DR-10). A request flop beside the flag now
+  takes the clear on CLK rise from the latched decision, and the register clears from it on the
+  next fall, 50 ns later. The flag's gate stays open while the request is high, and every group
+  is clocked until the request has dropped. The controller bench gives every second group the
+  opposite decision through the first-crossing fall and the clearing fall (case
+  late_first_decision); the register is empty after the clear and stays a thermometer code
+  (`python3 -m paildo.controller_bench`, model at typical, 0 failures). With the clear left
+  unregistered in each group, the same case left 00f0f0f0.
+- The registered clear lands one clock later. In the model at 1.0 V the start-up peak rose from
+  0.7134 to 0.7292 V and settling from 3.92 to 6.30 us; on the transistors at fast the start-up
+  row went from 3.61 to 7.30 us (`signoff sim signoff/ldo.toml startup --corner fast`, extracted
+  array), within the 50 us of the stretch row.
 - With a 64-bit register written in one always block per group, Verilator reported the
   register's output as driven by 16 blocks with different clocks (MULTIDRIVEN) and stopped the
   co-simulation build. Each group now holds its own 4-bit variable, and the output is assigned
   from the 16 of them.
-- An island of units far above the boundary heals slowly while the loop regulates. Fill and drain
-  move the island's top together with the base's, so the gap closes only as the island shrinks.
-  In runs of bench/controller_tb.sv with the model at typical (hand-typed parameters) and one
-  extra in-loop case, islands of 1, 2 and 4 units 20 above the boundary healed within 300 clocks
-  (one unit within 4), while an island of 8 units was still split after 300 clocks, down to 6.
-  The splits that a late decision can leave sit at the boundary and heal within 4 clocks in the
-  loop, and a far island heals one bit a clock under a held decision; the controller bench shows
-  both. Nothing in the design makes a far island, so we keep the neighbour rule, and the 8-unit
-  case stays as an expected failure in tests/test_controller.py, listed in signoff/pending.
-
-- In the steady-state decks VOUT starts at 0.70 V while the VREF filter charges from 0 V through
-  10 kOhm (0.2 us), so the first decision after release is above and spends the clear on an
-  empty register. Those benches therefore run as they did without the clear: the transistor run
-  of the model bench at fast repeated the earlier ripple run's VOUT to the last printed digit,
-  and a 3 us probe of that deck showed `above` high from 0.37 to 0.67 us and the count rising from
-  0.8 us with no clear. The startup bench starts from a discharged output and shows the clear.
+- An island of units far above the boundary did not heal while the loop regulated (DR-11). Fill
+  and drain moved the island's top together with the base's, so the gap closed only as the island
+  shrank, and an 8-unit island 20 units above the boundary was still split after 300 clocks.
+  Drain now keeps a bit only where both its neighbours are on, so an island erodes from both
+  edges. On a thermometer code both moves are still one-unit shifts that saturate without wrap,
+  and the gating enables, which clock every group where two adjacent bits differ, cover the new
+  lower edge too. In the controller bench an 8-unit island 20 units above the boundary healed in
+  4 clocks at 300 uA, and 46 islands of 1 to 16 units at 200 uA (near the boundary, far from it,
+  across group edges and at the top of the register) healed within 14 clocks, or within 27 when
+  the island's units were taken from the boundary (case islands_heal).
+- With the new rule and the request flop the flow gave 9.649 ns of setup slack, 0.117 ns of hold
+  slack and no violation, with 419 cells after synthesis (408 before) and one flop more (`make
+  flow`). The slow path bench gave 2.517 ns, and `signoff run signoff/ldo_paths.toml` passed with
+  0.427 ns of least hold slack.
+- The steady and step decks start VOUT 1.5 mV above VREF, above the comparator's trip point at
+  every corner, so the first decision after release is above and spends the clear on the empty
+  register. The startup bench starts from a discharged output and shows the clear.
 
 ## Controller flow and power
 
@@ -112,10 +124,16 @@ those marked as the model's (the real-number model in Icarus) or as OpenSTA's.
   acted and the first waveforms held unknown bits. The run top assigns 0 in an initial block.
 - ngspice opens a new plot at every `tran`, so the decision-delay loop could not see vectors of
   earlier runs ('RHS invalid'). The trip level is carried in a `set` variable.
-- Model bench figures at 200 uA (model bench, extracted array, schematic comparator):
-  error_mv -0.183 at tt, -0.043 at slow and -0.382 at fast. The model's ripple is 0.89, 0.55 and
-  1.50 mV against the transistors' 0.79, 0.71 and 3.94 mV. At fast the model misses most of the
-  ripple, so its ripple is not a stand-in for the transistors' at that corner.
+- Model bench figures at 200 uA (model bench, extracted array, schematic comparator, clean-clone
+  pass on c3da8d0): error_mv -0.156 at tt, -0.034 at slow and -0.374 at fast. The model's ripple
+  is 0.89, 0.55 and 1.55 mV against the transistors' 1.31, 0.71 and 3.94 mV. At fast the model
+  misses most of the ripple, so its ripple is not a stand-in for the transistors' at that corner.
+  The model runs the decks' load ramp and starts its output 1.5 mV high, as the transistor run does.
+- A model load step's undershoot moves by a quarter with the step's place in the limit cycle. The
+  model test held one step at 20 us to a difference equation of the loop, and agreed only while
+  both sat at the same phase; with the step at 7.5 us they differed by 30%. tests/test_model.py
+  now averages 16 steps half a clock apart on both sides (10.2 and 21.0 mV for 100 to 300 and
+  100 to 400 uA), against 5.0 and 10.4 mV for a unit of twice the current.
 
 ## Path bench
 
@@ -167,8 +185,9 @@ those marked as the model's (the real-number model in Icarus) or as OpenSTA's.
   | 3, kept | 9/2 um | 8/1 um | 4/0.5 um | -1.47 mV | 1.81 mV | -6.90 mV |
 
   The input pair carries most of the spread. The kept sizes raise the kick and the comparator
-  current (3.2 mV and 5.2 uA at fast, 2.4 mV and 3.8 uA at typical). The slowest decision for
-  10 uV is 24.3 ns at slow against the 35 ns budget. Figures are from the offset bench over the
+  current (3.2 mV and 5.2 uA at fast, 2.4 mV and 3.8 uA at typical). The slowest decision
+  of the bench then in use was 24.3 ns at slow against the 35 ns budget (but see the next-to-last
+  bullet of this section). Figures are from the offset bench over the
   30 locked samples at each corner (`signoff sim signoff/ldo.toml offset --corner C --samples 30`,
   schematic, after the bench fixes below).
 - The offset bench stopped with 'timestep too small' in 2 of 30 samples at slow, and in 7 of 30
@@ -192,6 +211,17 @@ those marked as the model's (the real-number model in Icarus) or as OpenSTA's.
   sigma 1.82 mV, so mean -+ 3 sigma of -5.76 / +5.17 mV against -5.87 / +5.25 mV from an
   earlier 30-sample run of the staircase bench at slow, at 21 s a sample.
 
+- The offset bench's "decision time for 10 uV" applied 10 uV against INN, not beyond each
+  sample's own trip point, so most samples decided on millivolts (DR-15). The first clock edge
+  after idle trips 141 uV below to 71 uV above the staircase's averaged trip point over the 90
+  samples, so the bench now finds that edge's own trip point by halving steps of 128 down to 1 uV
+  from offset_mv, then times one decision 10 uV above it and one 10 uV below. decision_ns is the
+  slower of the two. On the same 5 samples offset_mv came out the same to every digit, and the
+  slowest decision at slow went from 22.5 to 29.3 ns. Over 30 samples a corner the true figure is
+  12.2 to 14.2 ns at typical, 22.4 to 30.2 ns at slow and 5.8 to 6.1 ns at fast, against 8.4 to
+  13.2, 16.1 to 24.3 and 3.7 to 5.2 ns before, and the slowest still meets the 35 ns budget
+  (`signoff sim signoff/ldo.toml offset --corner C --samples 30`, schematic). The bench's CPU time
+  moved by -3 to +7% (old and new decks side by side on 5 samples).
 - Noise. ngspice's devices are silent in transient and it has no periodic noise analysis, so
   bench/comparator_noise.sp estimates the input-referred noise with .noise at a frozen point: the
   comparator with its clock high, its drains and outputs held by sources at their transient values
@@ -255,15 +285,30 @@ those marked as the model's (the real-number model in Icarus) or as OpenSTA's.
   its 65 rppd ends.
 - `signoff run signoff/ldo_array.toml` (DRC, LVS, extraction with "c", array bench on the extracted
   netlist) gives full_on_ua of 1038.26 uA at typical, 563.73 uA at slow and 3478.23 uA at fast
-  against at least 400 uA. The kit deck checks metal density only with density=true and has no
-  antenna rule here, and the extraction holds capacitance alone, so ldo_top keeps its two strap
-  resistors (0.15 ohm each) and the array's extracted EN and PEN tracks (3 to 29 fF with their
-  coupling) replace all but 6 fF of each EN estimate.
+  against at least 400 uA. The kit deck as signoff runs it checks metal density only with
+  density=true and no antennas, and the extraction holds capacitance alone, so ldo_top keeps its
+  two strap resistors (0.15 ohm each) and the array's extracted EN and PEN tracks (4 to 30 fF with
+  their coupling) replace all but 6 fF of each EN estimate.
 - layout/rules.py measures LU.b and the wide-line spacing on the GDS (`make rules`; CI runs it).
   On the array: 65 substrate ties, every N+ area within 1.35 um of one (LU.b asks 20 um); no wide
   line violates its spacing, and the nearest space beside a wide Metal2 line is 0.64 um. The kit
   deck's LU.b did not flag a test layout with an N+ area 20.1 um from its tie, which is why this
   measure is the project's own.
+
+- layout/rules.py also measures the gate antenna ratio of Ant.b and Ant.e (SG13G2 layout rules,
+  section 7.1) on the GDS (`make rules`). Each metal from Metal1 to TopMetal2 counts over the gate
+  area that it reaches once it is etched, and the layers are summed as in the rules' Figure 7.1. A
+  net that reaches more than 0.16 um2 of source or drain Activ is held to 20000 (Ant.e) instead of
+  200. The kit's own antenna deck, run by hand on the drawn test cases and on the array with its
+  limit set on either side of our figure, flagged the same gates.
+- A straight Metal2 track to the top row gave a ratio of 181.93 (EN7 and the other row-7 nets:
+  8.81 from Metal1, 173.11 from Metal2), less than 20% under the limit before the route from the
+  controller adds to it (DR-16). Each EN track now stops 0.56 um short of its driver input and
+  reaches it over a Metal4 bridge, with the VIN strap notched around the two Metal3 pads, so the
+  long Metal2 joins the gate only when Metal4 is etched. Every EN net now measures 12.73 (PEN
+  10.60), the array stays 92.96 x 107.75 um, and `signoff run signoff/ldo_array.toml` passes with
+  the same full-on currents. Each extracted EN net gained about 0.6 fF. Route metal from the
+  controller counts only from Metal4 up: it may add 19.1 um2 there and keep 20% of margin.
 
 ## Crossings
 
@@ -353,10 +398,120 @@ pass of the runs; the array there delivers 557.7 uA fully on against 400 uA.
   | signoff/ldo_array.toml, whole | 60.7 | 61.0 | |
 
   At 359 CPU minutes the ideal is 45 minutes on 8 cores. The start-up at slow took 30.4 minutes,
-  past signoff's 30 minute default, which the start-up and load step benches now raise to 45. The
+  past signoff's 30 minute default, which the start-up and load step benches then raised to 45; the sized runs (Run sizing) take under 7 minutes and keep the default. The
   supply and load steps start only after the 90 offset samples (the rows run in the locked order),
   and the planted fault reruns the 12 minute ripple bench after the whole spec group. The 30
   minute aim stays on the pending list with this timeline.
+
+## Run sizing
+
+Each whole-circuit run now simulates what its measurement needs, sized from its settling in the
+waveforms (DR-17). Old runs are `signoff sim signoff/ldo.toml BENCH --corner C` on the decks of
+6d86db3; new figures come from the clean-clone pass on c3da8d0 below. Both use the extracted array.
+The old ripple run at fast, regulation at slow and load step at slow ran on the array before its
+Metal4 bridges on the EN tracks (0.6 fF more on each EN net), the other old runs on the array as
+it is now.
+
+- The old decks set only VOUT and the 10 nF plate and held the whole load from the start. The
+  lead, the straps and the bank's plates started at 0 V, so the bank pulled VOUT to 0.18 V at the
+  first point, and the loop then rang while the register came up from empty. At 400 uA, slow,
+  VOUT fell 69 mV below VREF and reached its limit cycle only 12.5 us into the run; at 100 uA,
+  slow (the load step's first level) it settled at about 13 us.
+- A linear ramp of the load at 60 uA/us from reset release, with VOUT 3 mV high, settled the
+  400 uA run 1.3 us after the ramp. At 100 uA, slow, it rang by 4 mV until about 11 us. The ring
+  starts at the first crossing. VOUT has to fall 3 mV before the first decision turns, by when the
+  ramp has reached 50 uA with the register still empty, and at 8.6 uA a clock against 6 uA a clock
+  of ramp the register takes over 2 us to catch up. At light load the array's conductance damps
+  the loop least (C/G is about 6 us at 100 uA, slow), so the ring lasts. A raised-cosine ramp cut
+  the ring to 1 mV but took 10.5 us to reach 400 uA (prototype decks at slow, with the solver
+  settings that the decks keep).
+- board_load (bench/board.spice) now raises its slope over 1.5 us to 60 uA/us and lowers it again
+  over the last 1.5 us, and the decks start VOUT 1.5 mV above VREF, 0.5 mV above the slow corner's
+  trip point. In the pass below, moving every steady window 0.5 us or 1 us earlier changed no mean
+  by more than 0.03 mV and no ripple by more than 0.04 mV, at every corner and load, so the loop
+  is settled by the end of the ramp and SETTLE (1.5 us) is margin.
+- The windows and run lengths follow (paildo/post.py):
+
+  | bench | old run | new run | window |
+  |---|---|---|---|
+  | ripple, 200 uA | 30 us, mean and ripple over 20 to 30 us | 16.8 us | 100 clocks from 1.5 us after the ramp |
+  | regulation, quiescent, 40 / 400 uA | 30 us, 20 to 30 us | 10 / 15.2 us | 50 clocks from 1.5 us after the ramp |
+  | supply_step | 35 us, step at 25 us | 15 us, step at 9 us | mean over 2 us before, deviation over 6 us after |
+  | load_step | 40 us, step at 20 us | 18.5 us, step at 7.5 us | mean over 2 us before, 80 clocks and 3 us of hold after |
+  | startup | 70 us | 20 us | settling plus 10 us in band |
+  | model (transistor run) | 30 us | 16.8 us | as ripple |
+
+- The ripple window must hold the fast corner's long orbit. In the old 30 us run at fast the
+  decisions repeat every 90 clocks, with an episode of three to four equal decisions in a row
+  (1110000111 around 5.5, 14.5 and 23.5 us) that reaches 3.94 mV peak to peak and 2.3 to 2.5 mV
+  between the episodes, so a 50-clock window could read 2.3 mV. The ripple window is 100 clocks,
+  and the new run at fast holds one episode (0111000011 at 11.5 us, 3.94 mV).
+- Old and new at each bench's worst corner, and at the corners where they moved:
+
+  | bench, corner | old | new |
+  |---|---|---|
+  | ripple, fast: mean / ripple | 1.468 / 3.936 mV | 1.476 / 3.937 mV |
+  | regulation, fast, 40 uA | 1.672 mV | 1.691 mV |
+  | regulation, slow, 400 uA | 0.987 mV | 0.993 mV |
+  | startup, slow | 5.708 us | 5.708 us |
+  | supply_step, tt | 1.742 mV | 1.695 mV |
+  | load_step, slow: undershoot / recovery | 15.29 mV / 0 | 14.19 mV / 0 |
+  | ripple, tt | 0.79 mV (pass on d74fb3f) | 1.31 mV |
+  | supply_step, fast | 0.94 mV (pass on d74fb3f) | 2.95 mV |
+  | load_step, tt / fast | 8.35 / 3.92 mV (pass on d74fb3f) | 11.62 / 5.84 mV |
+
+  The means, the ripple at fast and the start-up agree within 0.02 mV and 5%. The step figures
+  do not, because they depend on where in the limit cycle the step falls. Eight steps 50 ns apart
+  (bench/load_step.sp and bench/supply_step.sp with the step moved, prototype runs with the decks'
+  solver settings) gave 0.65 to 2.95 mV for the supply step at fast, 6.72 to 11.62 mV for the load
+  step at tt and 12.94 to 17.19 mV at slow, and each old figure lies inside its new spread. A single
+  step's figure is therefore one draw from that spread, and the rows' limits (25 mV and 60 mV) are
+  far beyond it.
+- The loop holds more than one limit cycle at 200 uA, typical. The old start from an empty
+  register settled into an orbit of 0.79 mV, and the ramp leads into a 30-clock orbit with runs of
+  four equal decisions (0111000011 1100001111 0001100110) and 1.31 mV. The ripple row now reads the
+  larger one; the ripple bench's longest_equal_run is 4 at typical and at fast.
+- Solver options were timed against the default on two benches at two corners before any was
+  kept. xtrtol=7 keeps ngspice's default truncation tolerance beside the XSPICE bridges, and cut
+  the load step at slow from 311 to 223 CPU seconds and the ripple bench at fast from 352 to
+  241 s, with figures within 0.01 mV. reltol 2e-4 on top of it cut them to 165 and 195 s. Both
+  stopped runs with a timestep too small 5 to 15 ns after a rising clock edge, in the latch's
+  regeneration: reltol 2e-4 the quiescent run at 7.26 us, xtrtol=7 the regulation run at 40 uA,
+  fast at 6.45 us in a clean-clone pass. A 1 TOhm shunt on every node carried that run through,
+  but the load step at slow and the ripple bench at fast then stopped at 14.06 and 10.86 us, and
+  raising itl4 to 50 or 100 did not help. The decks keep gear at reltol 1e-4.
+- The two circuit faults stay on function_typical, one ripple run at typical each (5.3 CPU
+  minutes). It is the shortest row that judges the comparator in the loop: a fault on the offset
+  row would rerun its 90 mismatch samples, and one on the regulation row its six runs.
+- The path decks hold a bank of copies of the capture flop to read its setup or hold constraint,
+  three quarters of each deck's devices. Steps of 80 ps instead of 40 ps halve the copies and cut a
+  deck from about 115 to 75 s. The slow path bench gave 2.518 ns against 2.517 ns, and the hold
+  rows 0.446 ns at fast against 0.486 ns and 0.424 ns least under mismatch against 0.427 ns
+  (`signoff run signoff/ldo_paths.toml`); the constraint read off the last passing copy can only
+  come out larger.
+- The clean-clone pass of .ci/run on c3da8d0 (git clone of main beside a read-only copy of
+  shared/, HOME empty, nothing else running) took 32 min 2 s of wall time and 169 CPU minutes
+  (user 10,098 s and system 68 s of all its processes), and ended SIGNOFF PASS for ldo, ldo_array
+  and ldo_paths. Its timeline, in minutes from the first simulation, read from the run folders:
+
+  | runs | start | end | CPU minutes |
+  |---|---|---|---|
+  | apt, pip, build, extraction, flow, 271 tests, rule measures | -4.1 | 0 | about 6 |
+  | startup x3, ripple x3, regulation x6 | 0 | 10.7 | 58.4 |
+  | offset, 90 samples | 5.5 | 10.0 | 21.7 |
+  | supply_step x3, load_step x3, quiescent | 9.9 | 16.2 | 35.8 |
+  | model x3 | 10.7 | 20.7 | 17.2 |
+  | controller, flow, path | 14.9 | 18.3 | about 9 |
+  | three planted faults (two ripple runs at tt, the controller bench) | 20.7 | 25.3 | about 11 |
+  | signoff/ldo_array.toml | 25.3 | 25.5 | under 1 |
+  | signoff/ldo_paths.toml, 11 decks | 25.5 | 27.9 | 14.6 |
+
+  The whole-circuit runs are 122 of the 169 CPU minutes (24 runs of 3.3 to 6.3 minutes and the two
+  fault runs), at about 20 CPU seconds a simulated microsecond. The model runs start last, because
+  the rows run in the locked order, and end the spec group at 20.7 minutes. The 30-minute and
+  150-minute aims stay on the pending list (ci_time). On this pass the windows could still give up
+  about 6 CPU minutes (SETTLE of 1 us, 4 us after the supply step); a run-time saving beyond that
+  needs a solver setting that does not stop in the latch's regeneration, or fewer whole-circuit runs.
 
 ## Measurements and benches
 
@@ -403,3 +558,17 @@ run that now covers it.
   on a sub-ns edge. The difference has not been simulated; from these sizes we expect it to lie
   far below the step's figures of 0.6 to 2.3 mV (supply_step bench, schematic), which the row
   holds to 25 mV.
+- The datasheet writer left out a `name = value` line whose value did not parse, and an offset
+  sample without its figure. It now fails on a garbled, missing or repeated figure and on an
+  incomplete values.csv record (tests/test_datasheet.py).
+- The power replay did not look at OpenSTA's warnings. A replay whose clock stops half way prints
+  'Warning 1452: clock clk vcd period 200.000 differs from SDC clock period 100.000', as does a
+  window that runs past the end of the waves, and the replay now fails on any VCD warning
+  (tests/test_power.py).
+- The path bench's picks of the least slack had no test with unequal slacks in both orders, and
+  the model test's size check could not catch a unit current twice as large; tests/test_paths.py
+  and a known answer from a difference equation of the loop in tests/test_model.py cover both.
+- `make sim` ran the OpenROAD flow that the ripple bench does not need and printed nothing for
+  minutes. Each bench now builds only what it simulates, and the waveform benches end with a plot
+  of VOUT, with the load or the rail where the deck steps them, under build/sim
+  (tests/test_make.py, tests/test_waveplot.py).

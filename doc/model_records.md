@@ -16,30 +16,35 @@ staircases of bench/offset.sp with a shorter fine search and three decision runs
 
 Every figure below is a model figure unless it says transistors. All come from ngspice 45 with the
 kit's PSP models for the block runs, Icarus Verilog 13.0 for the model, and the extracted array.
-The transistors' runs are bench/steady_state.sp and bench/load_step.sp on the extracted array,
-with the comparator, bank and buffer as schematics.
+The transistors' runs are bench/ripple.sp and bench/load_step.sp on the extracted array, with the
+comparator, bank and buffer as schematics. The model runs the decks' load ramp from reset release
+and starts its output 1.5 mV above VREF, as they do.
 
 ## Agreement at the three corners
 
 The model bench runs at tt, slow and fast in every sign-off run. These figures come from the
-clean-clone sign-off pass on commit d74fb3f (`signoff run signoff/ldo.toml`), at 200 uA. The
+clean-clone sign-off pass on commit c3da8d0 (`signoff run signoff/ldo.toml`), at 200 uA. The
 model's load step is taken from 100 to 300 uA by the model bench, and the transistors' undershoot
 is the load-step bench's in the same pass.
 
 | Corner | Model minus transistors, mean (mV) | Model mean (mV) | Transistor mean (mV) | Model ripple (mV pp) | Transistor ripple (mV pp) | Model undershoot (mV) | Transistor undershoot (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | -0.18 | 1.144 | 1.327 | 0.89 | 0.79 | 11.07 | 8.35 |
-| slow | -0.04 | 0.961 | 1.004 | 0.55 | 0.71 | 14.16 | 15.29 |
-| fast | -0.38 | 1.086 | 1.468 | 1.50 | 3.94 | 1.53 | 3.92 |
+| tt | -0.16 | 1.156 | 1.312 | 0.89 | 1.31 | 7.90 | 11.62 |
+| slow | -0.03 | 0.973 | 1.007 | 0.55 | 0.71 | 15.17 | 14.19 |
+| fast | -0.37 | 1.101 | 1.476 | 1.55 | 3.94 | 3.40 | 5.84 |
 
 The means agree at every corner, as they must for a bang-bang loop, whose mean is its comparator's
-trip point. The ripple and the undershoot agree less well. At fast the model gives 1.50 mV of
-ripple against the transistors' 3.94 mV and under half their undershoot, so its figures are no
-stand-in for the transistors' at that corner.
+trip point. The ripple and the undershoot agree less well. At fast the model gives 1.55 mV of
+ripple against the transistors' 3.94 mV and under two thirds of their undershoot, so its figures
+are no stand-in for the transistors' at that corner. A single step's undershoot also moves with the
+step's place in the limit cycle (6.7 to 11.6 mV at tt in the transistors over eight steps 50 ns
+apart), so one step of each is no exact comparison at any corner. In the pass on d74fb3f, whose
+decks started from an empty register at full load, the model gave -0.18, -0.04 and -0.38 mV of
+mean error against the transistors and 0.89, 0.55 and 1.50 mV of ripple against 0.79, 0.71 and
+3.94 mV.
 
-The same bench was also run alone at two corners before that pass. At typical
-(`signoff sim signoff/ldo.toml model --corner tt`) it gave the same figures as the pass to the
-digits above (model.error_mv = -0.183 mV against 5 mV), and the whole bench took 11.5 minutes of
+The same bench, with the older decks, was also run alone at two corners before the pass on d74fb3f.
+At typical (`signoff sim signoff/ldo.toml model --corner tt`) it gave the same figures as that pass (model.error_mv = -0.183 mV against 5 mV), and the whole bench took 11.5 minutes of
 wall time, nearly all of it in the transistors' run. At slow (`make model-compare CORNER=slow`) it
 gave 0.961 mV and 0.552 mV pp against the transistors' 1.004 mV and 0.712 mV pp, so
 model.error_mv was -0.043 mV.
@@ -62,12 +67,13 @@ so the model takes its offset against the source.
 ## Long records
 
 The records below are too long for CI. They were run at typical alone, from the model fitted at
-that corner, and have not been run at slow or fast.
+that corner, and have not been run at slow or fast. They were run before the model took the decks'
+load ramp, with the load present from the start, and have not been run again since.
 
 ### Load sweep
 
-Run: `make model-load-sweep CORNER=tt`. Each load runs 30 us and is measured over 20 to 30 us,
-as the ripple bench is.
+Run: `make model-load-sweep CORNER=tt`. Each load ran 30 us and was measured over 20 to 30 us,
+as the ripple bench then was.
 
 | Load (uA) | Mean error (mV) | Ripple (mV pp) |
 |---|---|---|
@@ -83,7 +89,7 @@ cycle of small amplitude.
 
 ### Limit cycle spectrum
 
-Run: `make model-spectrum CORNER=tt`. Each load runs 420 us, and the spectrum of VOUT is taken over
+Run: `make model-spectrum CORNER=tt`. Each load ran 420 us, and the spectrum of VOUT was taken over
 20 to 420 us with a Hann window (2.5 kHz bins). The three strongest lines are given with the
 amplitude of the equivalent sine.
 
@@ -98,8 +104,8 @@ so the cycle repeats only every 4.2 us as the code walks over several units.
 
 ### Load steps
 
-Run: `make model-load-steps CORNER=tt`. The step comes at 20 us with a 1 ns edge, and each run
-ends at 40 us as the load-step bench does. Recovery counts clocks from the edge until VOUT is
+Run: `make model-load-steps CORNER=tt`. The step came at 20 us with a 1 ns edge, and each run
+ended at 40 us as the load-step bench then did. Recovery counts clocks from the edge until VOUT is
 within VREF +-20 mV for good, so 0 means that it never left the band.
 
 | Step (uA) | Undershoot (mV) | Recovery (cycles) |
