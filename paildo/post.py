@@ -108,8 +108,7 @@ def steady_window(waves, length):
     return start, stop
 
 
-def steady(waves, length=STEADY_WINDOW):
-    start, stop = steady_window(waves, length)
+def steady_figures(waves, start, stop):
     time, vout = waves["time"], waves["vout"]
     mean = measure.time_mean(time, vout, start, stop)
     return {
@@ -118,9 +117,13 @@ def steady(waves, length=STEADY_WINDOW):
     }
 
 
+def steady(waves, length=STEADY_WINDOW):
+    return steady_figures(waves, *steady_window(waves, length))
+
+
 def ripple(waves):
-    figures = steady(waves, RIPPLE_WINDOW)
     start, stop = steady_window(waves, RIPPLE_WINDOW)
+    figures = steady_figures(waves, start, stop)
     rail = float(waves["rail"][0])
     decisions = measure.decisions(waves["time"], waves["clk"], waves["above"], rail / 2, start, stop)
     figures["longest_equal_run"] = measure.longest_run(decisions)

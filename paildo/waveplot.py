@@ -25,7 +25,8 @@ def stepped(values):
 
 
 def plot(waves_path, out):
-    header = Path(waves_path).read_text().split("\n", 1)[0].split()
+    with open(waves_path) as handle:
+        header = handle.readline().split()
     names = [name for name in ("vout", "iload", "rail") if name in header]
     if "vout" not in names:
         raise measure.MeasurementError(f"{waves_path} has no vout column")
