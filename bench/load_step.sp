@@ -10,10 +10,7 @@ vload VOUT load 0
 xload load 0 board_load level=100u
 istep load 0 PWL(0 0 7.5u 0 7.501u 200u)
 
-* Started as bench/steady_body.spice
-.ic v(VOUT)=0.7015 v(load)=0.7015 v(xboard.xoutput.lead)=0.7015 v(xboard.xoutput.plate)=0.7015
-+ v(xdut.vout_core)=0.7015 v(xdut.vout_sense)=0.7015 v(VREF)=0.70 v(xdut.vref_core)=0.70
-+ v(VIN)={vdd} v(xdut.vin_core)={vdd}
+.include bench/regulated_start.spice
 .save v(VOUT) i(vload) v(rail) v(RST_N)
 
 .control

@@ -9,10 +9,7 @@ vload VOUT load 0
 * Ramp to 200 uA, settled by 6.9 us, and the supply step at 9 us
 xload load 0 board_load level=200u
 
-* Started as bench/steady_body.spice
-.ic v(VOUT)=0.7015 v(load)=0.7015 v(xboard.xoutput.lead)=0.7015 v(xboard.xoutput.plate)=0.7015
-+ v(xdut.vout_core)=0.7015 v(xdut.vout_sense)=0.7015 v(VREF)=0.70 v(xdut.vref_core)=0.70
-+ v(VIN)={vdd} v(xdut.vin_core)={vdd}
+.include bench/regulated_start.spice
 .save v(VOUT) i(vload) v(rail) v(RST_N)
 
 .control
