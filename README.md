@@ -197,4 +197,7 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every fail
 in signoff/pending with its reason, which CI prints. `signoff run signoff/ldo_paths.toml` holds the
 controller's own hold rows under mismatch. The last clean-clone CI pass (commit c3da8d0) ended
 SIGNOFF PASS for all three and took 32 min 2 s of wall time and 169 CPU minutes on 8 cores,
-against the project's aim of 30 minutes and 150 CPU minutes (signoff/pending, ci_time).
+against the project's aim of 30 minutes and 150 CPU minutes (signoff/pending, ci_time). A second
+clean-clone pass on 278224f, after changes that leave the decks' netlists as they were, ended
+SIGNOFF PASS for all three with every figure the same to the printed digits, in 32 min 13 s and
+174 CPU minutes.

@@ -506,7 +506,9 @@ it is now.
   | signoff/ldo_array.toml | 25.3 | 25.5 | under 1 |
   | signoff/ldo_paths.toml, 11 decks | 25.5 | 27.9 | 14.6 |
 
-  The whole-circuit runs are 122 of the 169 CPU minutes (24 runs of 3.3 to 6.3 minutes and the two
+  A second clean-clone pass on 278224f, whose decks expand to the same netlists, ended SIGNOFF
+  PASS for all three with the same figures to every printed digit, in 32 min 13 s and 174 CPU
+  minutes. The whole-circuit runs are 122 of the 169 CPU minutes (24 runs of 3.3 to 6.3 minutes and the two
   fault runs), at about 20 CPU seconds a simulated microsecond. The model runs start last, because
   the rows run in the locked order, and end the spec group at 20.7 minutes. The 30-minute and
   150-minute aims stay on the pending list (ci_time). On this pass the windows could still give up
