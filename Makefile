@@ -25,6 +25,17 @@ with_unit  := ^[0-9]+([.][0-9]+)?[munp]?$$
 check_word  = $(if $(filter $(1),$(2)),,$(error $(3)=$(1) is not accepted; use one of: $(2)))
 check_match = $(if $(1),$(if $(shell echo '$(1)' | grep -E '$(2)'),,$(error $(3)=$(1) is malformed; $(4))))
 
+# RANGES
+# VIN from VREF, below which the array has no headroom, to the 1.32 V top of the kit's lv cell
+# corners; TEMP over the kit's -40 to 125 C; ILOAD up to 1 mA, about the array's full-on current
+# at typical. A slip such as ILOAD=5 (amperes) would otherwise start a whole-circuit run.
+VIN_RANGE   := 0.70 1.32
+TEMP_RANGE  := -40 125
+ILOAD_RANGE := 1e-6 1e-3
+amperes     = $(shell echo '$(1)' | sed -e 's/m$$/e-3/' -e 's/u$$/e-6/' -e 's/n$$/e-9/' -e 's/p$$/e-12/')
+in_range    = $(shell awk 'BEGIN { exit !($(1) >= $(word 1,$(2)) && $(1) <= $(word 2,$(2))) }' && echo yes)
+check_range = $(if $(1),$(if $(call in_range,$(2),$(3)),,$(error $(4)=$(1) is out of range; $(5))))
+
 AT := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VIN),--at vdd=$(VIN)) $(if $(ILOAD),--at iload=$(ILOAD))
 
 .DELETE_ON_ERROR:
@@ -40,6 +51,9 @@ arguments:
 	$(call check_match,$(TEMP),$(number),TEMP,give degrees Celsius as a plain number such as 27 or -10)
 	$(call check_match,$(VIN),$(number),VIN,give volts as a plain number such as 0.80)
 	$(call check_match,$(ILOAD),$(with_unit),ILOAD,give amperes as a number with an optional m u n or p such as 200u)
+	$(call check_range,$(TEMP),$(TEMP),$(TEMP_RANGE),TEMP,give -40 to 125 degrees Celsius)
+	$(call check_range,$(VIN),$(VIN),$(VIN_RANGE),VIN,give 0.70 to 1.32 volts)
+	$(call check_range,$(ILOAD),$(call amperes,$(ILOAD)),$(ILOAD_RANGE),ILOAD,give 1u to 1m amperes)
 	$(if $(ILOAD),$(if $(filter $(BENCH),$(TAKES_ILOAD)),,$(error BENCH=$(BENCH) takes no ILOAD; the benches that do are: $(TAKES_ILOAD))))
 	$(call check_match,$(SAMPLES),^[0-9]+$$,SAMPLES,give a whole number such as 30)
 	@true

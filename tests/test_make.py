@@ -55,3 +55,26 @@ def test_sim_plots_the_waveform_benches(bench, plotted):
     assert run.returncode == 0, run.stderr
     assert f"--out build/sim/{bench}_slow" in run.stdout
     assert (f"paildo.waveplot build/sim/{bench}_slow build/sim/{bench}_slow/vout.png" in run.stdout) == plotted
+
+
+@pytest.mark.parametrize("argument, accepted", [
+    ("VIN=0.69", False), ("VIN=0.70", True), ("VIN=1.32", True), ("VIN=1.33", False), ("VIN=-1", False),
+    ("TEMP=-41", False), ("TEMP=-40", True), ("TEMP=125", True), ("TEMP=126", False),
+    ("ILOAD=0.9u", False), ("ILOAD=1u", True), ("ILOAD=1m", True), ("ILOAD=1001u", False), ("ILOAD=5", False),
+    ("ILOAD=500n", False),
+])
+def test_arguments_out_of_range_refused(argument, accepted):
+    run = dry_run("sim", argument)
+    name = argument.split("=")[0]
+    assert (run.returncode == 0) == accepted, run.stderr
+    if accepted:
+        assert "signoff sim signoff/ldo.toml ripple" in run.stdout
+    else:
+        assert f"{argument} is out of range" in run.stderr
+        assert "signoff sim" not in run.stdout
+
+
+def test_mc_refuses_temperature_out_of_range():
+    run = dry_run("mc", "TEMP=150")
+    assert run.returncode != 0
+    assert "TEMP=150 is out of range; give -40 to 125 degrees Celsius" in run.stderr

@@ -151,10 +151,12 @@ them with the Debian packages it needs. `make sim` and `make mc` take these argu
 |---|---|---|
 | BENCH | ripple regulation quiescent supply_step load_step startup offset unit_iv comparator_noise model path controller flow | ripple |
 | CORNER | tt slow fast | tt |
-| TEMP | degrees Celsius, a plain number | the corner's |
-| VIN | volts, a plain number | the corner's |
-| ILOAD | amperes with an optional m, u, n or p; only for ripple, regulation, quiescent and startup | the bench's |
+| TEMP | degrees Celsius, a plain number from -40 to 125 (the kit's model range) | the corner's |
+| VIN | volts, a plain number from 0.70 (VREF) to 1.32 (the top of the kit's lv corners) | the corner's |
+| ILOAD | amperes with an optional m, u, n or p, from 1u to 1m; only for ripple, regulation, quiescent and startup | the bench's |
 | SAMPLES | mismatch samples for `make mc` (offset bench) | 30 |
+
+An argument out of its range stops make at once, with the range in the message.
 
 One run of a whole-circuit bench takes 3 to 6 CPU minutes on one core, measured in that CI pass:
 
