@@ -7,7 +7,7 @@
 
 CONFIG  := signoff/ldo.toml
 CORNERS := tt slow fast
-BENCHES := ripple regulation quiescent supply_step load_step startup offset unit_iv comparator_noise model path controller flow
+BENCHES := ripple regulation quiescent supply_step load_step startup offset unit_iv comparator_noise path controller flow
 TAKES_ILOAD := ripple regulation quiescent startup
 BENCH   ?= ripple
 CORNER  ?= tt
@@ -100,7 +100,6 @@ NEEDS_regulation       := $(WHOLE)
 NEEDS_supply_step      := $(WHOLE)
 NEEDS_load_step        := $(WHOLE)
 NEEDS_startup          := $(WHOLE)
-NEEDS_model            := $(WHOLE)
 NEEDS_quiescent        := $(WHOLE) $(FLOWED)
 NEEDS_path             := $(FLOWED)
 NEEDS_controller       := $(FLOWED)
@@ -132,21 +131,21 @@ datasheet: $(PACKAGES)
 	$(PYTHON) -m paildo.datasheet --run $(RUN) --array-run $(ARRAY_RUN) --out doc/datasheet.md --plots doc/plots
 
 # MODEL
-# The model bench at one corner, against the transistors (about 6 minutes).
+# The ripple bench at one corner: transistors and model side by side (about 10 minutes).
 MODEL_OUT = build/model/$(CORNER)
-MODEL_RUN = $(MODEL_OUT)/fit/spec/model/$(CORNER)
+MODEL_RUN = $(MODEL_OUT)/fit/spec/ripple/$(CORNER)
 
 model-compare: arguments $(PACKAGES) $(COSIM) $(MERGED)
-	signoff sim $(CONFIG) model --corner $(CORNER) --out $(MODEL_OUT)/compare
-	$(PYTHON) -m paildo.model_compare $(MODEL_OUT)/compare/spec/model/$(CORNER)/command.log --corner $(CORNER)
+	signoff sim $(CONFIG) ripple --corner $(CORNER) --out $(MODEL_OUT)/compare
+	$(PYTHON) -m paildo.model_compare $(MODEL_OUT)/compare/spec/ripple/$(CORNER)/command.log --corner $(CORNER)
 
-# Records too long for CI, from the model fitted at CORNER by the same bench without its
+# Records too long for CI, from the model fitted at CORNER by the ripple bench without its
 # whole-circuit run. Each prints a Markdown table for doc/model_records.md.
-# signoff reports the model row as unmeasured without the whole-circuit run and exits 1, so the
-# fit is judged by the bench's own last figure instead.
+# signoff reports the ripple rows as unmeasured without the whole-circuit run and exits 1, so the
+# fit is judged by the bench's own last model figure instead.
 model-fit: arguments $(PACKAGES) $(MERGED)
-	-PAILDO_MODEL_ONLY=1 signoff sim $(CONFIG) model --corner $(CORNER) --out $(MODEL_OUT)/fit
-	grep -q '^recovery_cycles = ' $(MODEL_RUN)/command.log
+	-PAILDO_MODEL_ONLY=1 signoff sim $(CONFIG) ripple --corner $(CORNER) --out $(MODEL_OUT)/fit
+	grep -q '^model_fit_pcell_ratio_60mv = ' $(MODEL_RUN)/command.log
 
 model-load-sweep: model-fit
 	$(PYTHON) -m paildo.model_records load-sweep $(MODEL_RUN)

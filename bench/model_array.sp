@@ -1,5 +1,5 @@
 Unit and proportional cell current against headroom on ldo_array, for the loop model
-* paildo/model_bench.py puts the corner's header and the bench's cells after the title line.
+* paildo/ripple_bench.py puts the corner's header and the bench's cells after the title line.
 
 * SUPPLY AND ENABLES
 * Sixteen units carry the model's unit current, about the number on at 200 uA. The enables

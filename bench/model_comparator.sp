@@ -1,6 +1,7 @@
 Trip point and decision delay of ldo_comparator, for the loop model
-* paildo/model_bench.py puts the corner's header and the bench's cells after the title line.
-* One sample, nominal devices. The staircases follow bench/offset.sp with a shorter fine search.
+* paildo/ripple_bench.py puts the corner's header and the bench's cells after the title line.
+* One sample, nominal devices. A 15 mV staircase finds a trip point that a fault has moved far from
+* VREF, and the 1 mV and 0.2 mV staircases of bench/offset.sp, with a shorter fine search, refine it.
 
 .options method=gear reltol=1e-4 abstol=1e-14 vntol=1e-7 gmin=1e-10
 .csparam vdd_half={vdd/2}
@@ -23,8 +24,8 @@ xreference inn 0 board_vref
 * INPUT
 * A staircase that steps at CLK fall, up until turn and back down after it. With hold at 1 the
 * input sits at level for the decision runs.
-vstart start 0 0.69
-vrate rate 0 1m
+vstart start 0 0.53
+vrate rate 0 15m
 vturn turn 0 1
 vhold hold 0 0
 vlevel level 0 0.70
@@ -46,10 +47,10 @@ xload above_buffered above logic 0 sg13g2_buf_2
 set num_threads=1
 
 * COARSE STAIRCASE
-* 1 mV a clock from VREF - 10 mV
-tran 1n 2.2u
+* 15 mV a clock from VREF - 170 mV, which finds a trip point up to 150 mV from VREF either way
+tran 1n 2.5u
 let t_coarse = -1
-meas tran t_coarse when v(above)=$&vdd_half rise=1 from=0.15u to=2.2u
+meas tran t_coarse when v(above)=$&vdd_half rise=1 from=0.15u to=2.5u
 if t_coarse < 0
   quit 1
 end
@@ -60,9 +61,27 @@ if inp_coarse < 0
   quit 1
 end
 
+* MEDIUM STAIRCASE
+* 1 mV a clock from 19 mV below the coarse trip, which lies within one coarse step of it
+let medium_start = inp_coarse - 19m
+alter vstart dc = $&medium_start
+alter vrate dc = 1m
+tran 1n 2.5u
+let t_medium = -1
+meas tran t_medium when v(above)=$&vdd_half rise=1 from=0.15u to=2.5u
+if t_medium < 0
+  quit 1
+end
+let edge_medium = 49.5n + 100n*floor((t_medium - 50.5n)/100n)
+let inp_medium = -1
+meas tran inp_medium find v(inp) at=$&edge_medium
+if inp_medium < 0
+  quit 1
+end
+
 * FINE STAIRCASE
-* 0.2 mV a clock from 2 mV below the coarse trip for 20 clocks, then back
-let fine_start = inp_coarse - 2m
+* 0.2 mV a clock from 2 mV below the medium trip for 20 clocks, then back
+let fine_start = inp_medium - 2m
 alter vstart dc = $&fine_start
 alter vrate dc = 0.2m
 alter vturn dc = 2u

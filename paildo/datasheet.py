@@ -24,8 +24,9 @@ LIMITS = ROOT / "signoff" / "ldo.limits.toml"
 CORNERS = ("tt", "slow", "fast")
 ARRAY_VOUT_V = 0.70   # VOUT of bench/array_iv.sp
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
-MODEL_FIGURES = ("error_mv", "model_vout_error_mv", "transistor_vout_error_mv", "ripple_pp_mv",
-                 "transistor_ripple_pp_mv", "undershoot_mv", "recovery_cycles")
+# The ripple bench prints the transistors' figures and the model's beside them.
+MODEL_FIGURES = ("model_error_mv", "model_vout_error_mv", "vout_error_mv", "model_ripple_pp_mv",
+                 "ripple_pp_mv", "model_undershoot_mv")
 QUIESCENT_FIGURES = ("iq_analog_ua", "iq_controller_ua", "iq_ua")
 
 # Where each row's figure comes from, in the project's terms.
@@ -110,6 +111,11 @@ def read_figures(log, names):
     if missing:
         raise DatasheetError(f"{path} does not print {', '.join(missing)}")
     return figures
+
+
+def ripple_folder(run, corner):
+    """The ripple bench's folder at CORNER, which holds its waves, its block fits and command.log."""
+    return Path(run) / "spec" / "ripple" / corner
 
 
 def corner_of(where):
@@ -204,7 +210,7 @@ def plot_waves(run, bench, folders, window, path, title):
 
 def plot_ripple(run, path):
     pyplot = _pyplot()
-    waves = measure.read_waves(Path(run) / "spec" / "ripple" / "tt" / "waves.txt", ["vout"])
+    waves = measure.read_waves(ripple_folder(run, "tt") / "waves.txt", ["vout"])
     time, vout = waves["time"], waves["vout"]
     keep = time >= time[-1] - 2e-6
     figure, axes = pyplot.subplots(figsize=(6.4, 3.0), dpi=100)
@@ -241,10 +247,10 @@ def plot_offsets(samples, path):
 
 
 def unit_curves(run):
-    """Unit and proportional-cell current against headroom from the model bench's array sweep."""
+    """Unit and proportional-cell current against headroom from the array sweep of the ripple bench's fit."""
     curves = {}
     for corner in CORNERS:
-        path = Path(run) / "spec" / "model" / corner / "array_iv.txt"
+        path = ripple_folder(run, corner) / "array_iv.txt"
         sweep = fit.read_sweep(path, ["headroom", "units", "pcell", "off"])
         tables = fit.array_tables(sweep["headroom"], sweep["units"], sweep["pcell"], sweep["off"])
         curves[corner] = {"headroom_v": sweep["headroom"], "unit_a": tables["unit_a"], "pcell_a": tables["pcell_a"]}
@@ -333,7 +339,7 @@ def build(run, array_run, out, plots):
                            + [number(least), status, SOURCE.get(row["name"], "")])
 
     # MODEL AND CURRENT
-    model = {corner: read_figures(run / "spec" / "model" / corner / "command.log", MODEL_FIGURES) for corner in CORNERS}
+    model = {corner: read_figures(ripple_folder(run, corner) / "command.log", MODEL_FIGURES) for corner in CORNERS}
     quiescent_logs = sorted((run / "spec" / "quiescent").glob("tt*/post.log"))
     if len(quiescent_logs) != 1:
         raise DatasheetError(f"{len(quiescent_logs)} quiescent logs at tt in {run}, expected one")
@@ -414,10 +420,10 @@ def build(run, array_run, out, plots):
     text += [
         "The real-number model is fitted at each corner from block simulations of that corner (unit and "
         "proportional-cell current on the extracted array, the comparator's offset and decision delay) "
-        "and run beside the transistors at 200 uA (model bench). Means are VOUT minus VREF.",
+        "and run beside the transistors at 200 uA on the same load ramp (ripple bench). Means are VOUT minus VREF.",
         "",
         table(["corner", "model minus transistors (mV)", "model mean (mV)", "transistor mean (mV)",
-               "model ripple (mV)", "transistor ripple (mV)", "model undershoot (mV)", "model recovery (cycles)"],
+               "model ripple (mV)", "transistor ripple (mV)", "model undershoot, 100 to 300 uA (mV)"],
               model_rows),
         "",
         "## Current budget",

@@ -1,4 +1,4 @@
-"""Long records of the loop model, fitted at one corner by the model bench: load sweep, spectrum, load steps.
+"""Long records of the loop model, fitted at one corner by the ripple bench: load sweep, spectrum, load steps.
 
 `python3 -m paildo.model_records RECORD FIT_FOLDER` runs in FIT_FOLDER, which holds the bench's
 model_parameters.txt and header.spice, and prints a Markdown table.
@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from paildo import measure, model_bench, post
+from paildo import measure, post, ripple_bench
 
 SWEEP_LOADS_UA = (40, 100, 200, 300, 400)
 STEPS_UA = ((100, 150), (100, 200), (100, 300), (100, 400), (40, 400))
@@ -58,7 +58,7 @@ def corner_vdd(folder):
 def load_sweep(binary, folder, parameters, vdd):
     rows = ["| Load (uA) | Mean error (mV) | Ripple (mV pp) |", "|---|---|---|"]
     for load in SWEEP_LOADS_UA:
-        figures = model_bench.model_steady(binary, folder, parameters, vdd, load * 1e-6, name=f"sweep_{load}u.txt")
+        figures = ripple_bench.model_steady(binary, folder, parameters, vdd, load * 1e-6, name=f"sweep_{load}u.txt")
         rows.append(f"| {load} | {figures['vout_error_mv']:.3f} | {figures['ripple_pp_mv']:.3f} |")
     return rows
 
@@ -68,8 +68,8 @@ def spectrum(binary, folder, parameters, vdd):
     for load in SPECTRUM_LOAD_UA:
         start = post.load_ramp(0.0, load * 1e-6)[1] + post.SETTLE
         stop = start + SPECTRUM_US * 1e-6
-        waves = model_bench.run_model(binary, folder, f"spectrum_{load}u.txt", parameters, vdd, load * 1e-6,
-                                      stop * 1e6)
+        waves = ripple_bench.run_model(binary, folder, f"spectrum_{load}u.txt", parameters, vdd, load * 1e-6,
+                                       stop * 1e6)
         data = measure.read_waves(waves, ["vout"])
         lines = tones(data["time"], data["vout"], start, stop)
         cells = [f"{frequency / 1e6:.4f}, {1e3 * amplitude:.3f}" for frequency, amplitude in lines]
@@ -80,8 +80,8 @@ def spectrum(binary, folder, parameters, vdd):
 def load_steps(binary, folder, parameters, vdd):
     rows = ["| Step (uA) | Undershoot (mV) | Recovery (cycles) |", "|---|---|---|"]
     for low, high in STEPS_UA:
-        figures = model_bench.model_load_step(binary, folder, parameters, vdd, low * 1e-6, high * 1e-6,
-                                              name=f"step_{low}u_{high}u.txt")
+        figures = ripple_bench.model_load_step(binary, folder, parameters, vdd, low * 1e-6, high * 1e-6,
+                                               name=f"step_{low}u_{high}u.txt")
         rows.append(f"| {low} to {high} | {figures['undershoot_mv']:.3f} | {figures['recovery_cycles']:g} |")
     return rows
 
@@ -92,7 +92,7 @@ RECORDS = {"load-sweep": load_sweep, "spectrum": spectrum, "load-steps": load_st
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m paildo.model_records")
     parser.add_argument("record", choices=sorted(RECORDS))
-    parser.add_argument("folder", type=Path, help="run folder of the model bench at one corner")
+    parser.add_argument("folder", type=Path, help="run folder of the ripple bench at one corner")
     arguments = parser.parse_args(argv)
     folder = arguments.folder.resolve()
     parameters = folder / "model_parameters.txt"
@@ -100,9 +100,9 @@ def main(argv=None):
         if not parameters.is_file():
             raise measure.MeasurementError(f"no fit in {folder}")
         vdd = corner_vdd(folder)
-        binary = model_bench.build_model(folder)
+        binary = ripple_bench.build_model(folder)
         rows = RECORDS[arguments.record](binary, folder, parameters, vdd)
-    except (model_bench.BenchError, measure.MeasurementError, OSError) as error:
+    except (ripple_bench.BenchError, measure.MeasurementError, OSError) as error:
         print(f"model records: {error}", file=sys.stderr)
         return 1
     print("\n".join(rows))

@@ -110,3 +110,15 @@ def test_controller_row_names_its_liberty():
     assert [row[1] for row in rows] == ["4.27 uA", "10.35 uA", "14.62 uA"]
     assert "1.2 V typical Liberty, divided by 0.80 V" in rows[1][0]
     assert "2.25 times" in rows[1][0]
+
+
+def test_model_figures_come_from_the_ripple_bench(tmp_path):
+    folder = datasheet.ripple_folder(tmp_path, "slow")
+    assert folder == tmp_path / "spec" / "ripple" / "slow"
+    folder.mkdir(parents=True)
+    printed = {"vout_error_mv": 1.007, "ripple_pp_mv": 0.71, "longest_equal_run": 4, "model_error_mv": -0.034,
+               "model_vout_error_mv": 0.973, "model_ripple_pp_mv": 0.55, "model_undershoot_mv": 15.17,
+               "model_fit_offset_mv": 0.98}
+    (folder / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in printed.items()))
+    figures = datasheet.read_figures(folder / "command.log", datasheet.MODEL_FIGURES)
+    assert figures == {name: printed[name] for name in datasheet.MODEL_FIGURES}

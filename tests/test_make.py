@@ -55,3 +55,19 @@ def test_sim_plots_the_waveform_benches(bench, plotted):
     assert run.returncode == 0, run.stderr
     assert f"--out build/sim/{bench}_slow" in run.stdout
     assert (f"paildo.waveplot build/sim/{bench}_slow build/sim/{bench}_slow/vout.png" in run.stdout) == plotted
+
+
+def test_model_targets_run_the_ripple_bench():
+    run = dry_run("model-load-sweep", "CORNER=slow")
+    assert run.returncode == 0, run.stderr
+    assert "PAILDO_MODEL_ONLY=1 signoff sim signoff/ldo.toml ripple --corner slow" in run.stdout
+    assert "paildo.model_records load-sweep build/model/slow/fit/spec/ripple/slow" in run.stdout
+    run = dry_run("model-compare")
+    assert run.returncode == 0, run.stderr
+    assert "paildo.model_compare build/model/tt/compare/spec/ripple/tt/command.log" in run.stdout
+
+
+def test_model_bench_is_gone():
+    run = dry_run("sim", "BENCH=model")
+    assert run.returncode != 0
+    assert "BENCH=model is not accepted" in run.stderr
