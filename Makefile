@@ -131,7 +131,7 @@ datasheet: $(PACKAGES)
 	$(PYTHON) -m paildo.datasheet --run $(RUN) --array-run $(ARRAY_RUN) --out doc/datasheet.md --plots doc/plots
 
 # MODEL
-# The ripple bench at one corner: transistors and model side by side (about 10 minutes).
+# The ripple bench at one corner: transistors and model side by side (about 7 minutes).
 MODEL_OUT = build/model/$(CORNER)
 MODEL_RUN = $(MODEL_OUT)/fit/spec/ripple/$(CORNER)
 

@@ -46,7 +46,7 @@ same pass.
 | load step undershoot | load_step | 60 mV | 11.62 mV | 14.19 mV | 5.84 mV |
 | load step recovery | load_step | 80 cycles | 0 | 0 | 0 |
 | quiescent current at 40 uA (analog + controller) | quiescent | 20 uA | 14.64 uA (4.27 + 10.37) | | |
-| model minus transistors, mean at 200 uA | model | within 5 mV | -0.16 mV | -0.03 mV | -0.37 mV |
+| model minus transistors, mean at 200 uA | ripple | within 5 mV | -0.16 mV | -0.03 mV | -0.37 mV |
 | controller bench failures / unknown bits after reset | controller | 0 | 0 / 0 | | |
 | flow setup / hold slack (slow and fast Liberty, 5% derate), violations | flow | 0 | 9.65 / 0.117 ns, 0 | | |
 | worst path slack at 0.76 V, 0 C (kit cell netlists) | path | 0 | | 2.52 ns | |
@@ -129,7 +129,7 @@ driver over a Metal4 bridge) on the same GDS.
 | model/ | the real-number SystemVerilog model of the loop, around the controller RTL |
 | flow/ | the controller's run through the kit's OpenROAD flow (flow/run.sh) and its constraints |
 | bench/ | ngspice testbenches; bench/board.spice models the board around the macro and its load ramp, bench/regulator.spice places the macro on it and bench/regulated_start.spice gives its regulated initial state; bench/crossings.py runs the crossings; the controller's loop, reset and power testbenches in SystemVerilog |
-| paildo/ | waveform measurements (numpy, scipy) that print the benches' figures, the model bench and its fit, the path bench, the flow report, the power replay, the datasheet writer and the plot that `make sim` draws |
+| paildo/ | waveform measurements (numpy, scipy) that print the benches' figures, the ripple bench with the model's fit, the path bench, the flow report, the power replay, the datasheet writer and the plot that `make sim` draws |
 | tests/ | pytest tests of the measurements, the co-simulation interface, the rule measures and the finger merge; tests/faults holds the planted faults |
 | signoff/ | the sign-off configurations of the regulator (ldo.toml), the drawn array (ldo_array.toml) and the controller's hold paths under mismatch (ldo_paths.toml), the locked limits and the pending list |
 | doc/ | the datasheet and its plots, design review findings, design notes, the crossing runs, the model records and the layout plot |
@@ -149,7 +149,7 @@ them with the Debian packages it needs. `make sim` and `make mc` take these argu
 
 | argument | accepted | default |
 |---|---|---|
-| BENCH | ripple regulation quiescent supply_step load_step startup offset unit_iv comparator_noise model path controller flow | ripple |
+| BENCH | ripple regulation quiescent supply_step load_step startup offset unit_iv comparator_noise path controller flow | ripple |
 | CORNER | tt slow fast | tt |
 | TEMP | degrees Celsius, a plain number | the corner's |
 | VIN | volts, a plain number | the corner's |
@@ -160,13 +160,12 @@ One run of a whole-circuit bench takes 3 to 6 CPU minutes on one core, measured 
 
 | bench | simulated | tt | slow | fast |
 |---|---|---|---|---|
-| ripple | 16.8 us | 5.3 min | 5.5 min | 5.8 min |
+| ripple | 16.8 us, with the model's block fits beside it | 5.3 min | 5.5 min | 5.8 min |
 | regulation 40 / 400 uA | 10 / 15.2 us | 3.3 / 4.9 min | 3.3 / 5.1 min | 3.3 / 5.2 min |
 | quiescent | 10 us | 3.4 min | | |
 | supply_step | 15 us | 4.9 min | 5.1 min | 5.1 min |
 | load_step | 18.5 us | 5.4 min | 5.7 min | 6.3 min |
 | startup | 20 us | 5.7 min | 5.6 min | 5.5 min |
-| model | 16.8 us and the block fits | 5.5 min | 5.7 min | 6.0 min |
 
 The offset bench takes about 15 s a mismatch sample, the path bench 3 minutes on 2 cores, the flow
 1.5 minutes on 2 cores, and the controller bench under a minute. `make sim` writes a plot of VOUT,
@@ -183,7 +182,7 @@ Other targets:
 | make rules | measures LU.b and the wide-line spacing on the GDS (layout/rules.py) |
 | make crossings | runs the crossings once, outside CI, and writes doc/crossings.md |
 | make flow | runs the controller through the kit's OpenROAD flow into build/flow (flow/run.sh) |
-| make model-compare [CORNER=tt] | runs the model bench at one corner and prints the model's and the transistors' figures side by side |
+| make model-compare [CORNER=tt] | runs the ripple bench at one corner and prints the model's and the transistors' figures side by side |
 | make model-load-sweep, model-spectrum, model-load-steps [CORNER=tt] | the records too long for CI, on the model fitted at that corner (doc/model_records.md) |
 | make datasheet [RUN=build/signoff/ldo] | writes doc/datasheet.md and doc/plots/ from the folders of a finished sign-off run |
 

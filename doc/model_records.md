@@ -7,10 +7,11 @@ with the log of the overdrive. The array carries one unit current and one propor
 against headroom as tables. The output network holds the on-chip bank, the straps, the 10 nF part
 with its ESR and lead, and VIN behind 0.5 ohm, integrated by backward Euler in 0.1 ns steps.
 
-The model bench (`model` in signoff/ldo.toml, paildo/model_bench.py) fits it at each corner from
-its own block runs. These are the extracted array swept over headroom with 16 units on and with
-the cell alone on (bench/model_array.sp), and one nominal sample of the comparator on the
-staircases of bench/offset.sp with a shorter fine search and three decision runs
+The ripple bench (`ripple` in signoff/ldo.toml, paildo/ripple_bench.py) fits it at each corner
+from its own block runs, beside the transistors' run, and runs it on the same load ramp. The block
+runs are the extracted array swept over headroom with 16 units on and with the cell alone on
+(bench/model_array.sp), and one nominal sample of the comparator on a 15 mV staircase, then on the
+staircases of bench/offset.sp with a shorter fine search, and three decision runs
 (bench/model_comparator.sp). The bank is not fitted and keeps its typical values (30.2 pF behind
 8.25 ohm).
 
@@ -126,4 +127,4 @@ the deficit discharges 10 nF. The limits (60 mV and 80 cycles) hold for every st
   Its 30 us run at hand-typed parameters gave the same figures as Icarus to every printed digit,
   in 0.2 s against 3.7 s.
 - The record targets fit through signoff with the whole-circuit run left out, so signoff reports
-  the model row as unmeasured there. Each target then checks the bench's own last figure.
+  the ripple bench's rows as unmeasured there. Each target then checks the bench's own last figure.
