@@ -65,7 +65,6 @@ def test_sim_plots_the_waveform_benches(bench, plotted):
 ])
 def test_arguments_out_of_range_refused(argument, accepted):
     run = dry_run("sim", argument)
-    name = argument.split("=")[0]
     assert (run.returncode == 0) == accepted, run.stderr
     if accepted:
         assert "signoff sim signoff/ldo.toml ripple" in run.stdout
@@ -78,3 +77,19 @@ def test_mc_refuses_temperature_out_of_range():
     run = dry_run("mc", "TEMP=150")
     assert run.returncode != 0
     assert "TEMP=150 is out of range; give -40 to 125 degrees Celsius" in run.stderr
+
+
+def test_model_targets_run_the_ripple_bench():
+    run = dry_run("model-load-sweep", "CORNER=slow")
+    assert run.returncode == 0, run.stderr
+    assert "PAILDO_MODEL_ONLY=1 signoff sim signoff/ldo.toml ripple --corner slow" in run.stdout
+    assert "paildo.model_records load-sweep build/model/slow/fit/spec/ripple/slow" in run.stdout
+    run = dry_run("model-compare")
+    assert run.returncode == 0, run.stderr
+    assert "paildo.model_compare build/model/tt/compare/spec/ripple/tt/command.log" in run.stdout
+
+
+def test_model_bench_is_gone():
+    run = dry_run("sim", "BENCH=model")
+    assert run.returncode != 0
+    assert "BENCH=model is not accepted" in run.stderr
