@@ -17,7 +17,7 @@ istep load 0 PWL(0 0 7.5u 0 7.501u 200u)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5n 18.5u uic
+tran 5n 18.5u
 let vout = v(VOUT)
 let iload = i(vload)
 let rail = v(rail)

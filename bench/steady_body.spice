@@ -22,7 +22,7 @@ xload load 0 board_load level={iload}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5n $&tstop uic
+tran 5n $&tstop
 let vout = v(VOUT)
 let isupply = -i(vsupply)
 let iload = i(vload)

@@ -67,7 +67,7 @@ def edges(time, level, threshold):
 
 def activity_events(time, signals, threshold):
     """Lines of `ns signal level`, sorted by time, with every signal's level at time zero."""
-    # ngspice's first point after uic lies a step past zero; its levels are taken as those at zero.
+    # A run from uic writes its first point a step past zero; its levels are taken as those at zero.
     if time[0] > START_TOLERANCE:
         raise PowerError(f"the waves start at {time[0]:g} s, not at zero")
     events = []
