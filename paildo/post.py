@@ -51,6 +51,13 @@ LOAD_LEVELS = (100e-6, 300e-6)
 SUPPLY_LOAD = 200e-6
 SUPPLY_DROP = 0.05
 
+# START
+# Every deck starts from its operating point, so VOUT holds its first sample until the loop acts.
+# Under uic a discharged plate pulled it to 0.2 V at the first step.
+START_SPAN = 10e-9
+START_DRIFT = 1e-3
+START_SAMPLES = 3        # the decks' 5 ns step limit leaves at least three in START_SPAN
+
 
 def check_edge(name, time, value, before, after, expected):
     edge = measure.step_time(time, value, before, after, expected, STIMULUS_WINDOW)
@@ -58,6 +65,27 @@ def check_edge(name, time, value, before, after, expected):
         raise measure.MeasurementError(
             f"{name} steps at {edge:.9g} s, expected {expected:g} s within {EDGE_TOLERANCE:g} s")
     return edge
+
+
+def check_start(waves):
+    """VOUT stays within START_DRIFT of its first sample over the first START_SPAN of the run."""
+    time, vout = waves["time"], waves["vout"]
+    if time[0] > EDGE_TOLERANCE:
+        raise measure.MeasurementError(f"the waves start at {time[0]:g} s, not at zero")
+    if time[-1] < START_SPAN:
+        raise measure.MeasurementError(f"the run ends at {time[-1]:g} s, within its first {1e9 * START_SPAN:g} ns")
+    first = time <= START_SPAN
+    if np.count_nonzero(first) < START_SAMPLES:
+        raise measure.MeasurementError(
+            f"the first {1e9 * START_SPAN:g} ns of the run hold {np.count_nonzero(first)} of the {START_SAMPLES} "
+            f"samples that the start check needs")
+    drift = vout[first] - vout[0]
+    worst = int(np.argmax(np.abs(drift)))
+    if abs(drift[worst]) > START_DRIFT:
+        raise measure.MeasurementError(
+            f"VOUT moves {1e3 * drift[worst]:+.3g} mV from its start at {vout[0]:.5g} V by {1e9 * time[worst]:.3g} ns, "
+            f"more than {1e3 * START_DRIFT:g} mV within {1e9 * START_SPAN:g} ns; the run did not start "
+            f"from a consistent state")
 
 
 def check_release(waves):
@@ -108,6 +136,36 @@ def steady_window(waves, length):
     return start, stop
 
 
+def check_settled(waves, level, step):
+    """Release and load ramp as in every deck, with the loop settled before the mean ahead of STEP."""
+    check_release(waves)
+    settled = check_ramp(waves["time"], waves["iload"], level) + SETTLE
+    if step - BEFORE_STEP < settled:
+        raise measure.MeasurementError(f"the step at {step:g} s comes before the loop settles at {settled:g} s")
+
+
+def window(bench, waves):
+    """Start and stop of the span that BENCH measures, after the checks of release and load ramp."""
+    if bench == "ripple":
+        return steady_window(waves, RIPPLE_WINDOW)
+    if bench in ("steady", "quiescent"):
+        return steady_window(waves, STEADY_WINDOW)
+    if bench == "supply_step":
+        check_settled(waves, SUPPLY_LOAD, SUPPLY_STEP)
+        start, stop = SUPPLY_STEP - BEFORE_STEP, SUPPLY_END
+    elif bench == "load_step":
+        check_settled(waves, LOAD_LEVELS[0], LOAD_STEP)
+        start, stop = LOAD_STEP - BEFORE_STEP, LOAD_END
+    elif bench == "startup":
+        check_release(waves)
+        start, stop = RELEASE, STARTUP_END
+    else:
+        raise measure.MeasurementError(f"no measured window for the bench {bench}")
+    if waves["time"][-1] < stop - EDGE_TOLERANCE:
+        raise measure.MeasurementError(f"the run ends at {waves['time'][-1]:g} s, before its window ends at {stop:g} s")
+    return start, stop
+
+
 def steady_figures(waves, start, stop):
     time, vout = waves["time"], waves["vout"]
     mean = measure.time_mean(time, vout, start, stop)
@@ -118,11 +176,13 @@ def steady_figures(waves, start, stop):
 
 
 def steady(waves, length=STEADY_WINDOW):
+    check_start(waves)
     return steady_figures(waves, *steady_window(waves, length))
 
 
 def ripple(waves):
-    start, stop = steady_window(waves, RIPPLE_WINDOW)
+    check_start(waves)
+    start, stop = window("ripple", waves)
     figures = steady_figures(waves, start, stop)
     rail = float(waves["rail"][0])
     decisions = measure.decisions(waves["time"], waves["clk"], waves["above"], rail / 2, start, stop)
@@ -131,7 +191,8 @@ def ripple(waves):
 
 
 def quiescent(waves):
-    start, stop = steady_window(waves, STEADY_WINDOW)
+    check_start(waves)
+    start, stop = window("quiescent", waves)
     time = waves["time"]
     analog = measure.quiescent_current(
         time, waves["isupply"], waves["iload"], waves["vout"], OUTPUT_CAPACITANCE, start, stop)
@@ -151,44 +212,39 @@ def quiescent(waves):
     }
 
 
-def check_settled(waves, level, step):
-    """Release and load ramp as in every deck, with the loop settled before the mean ahead of STEP."""
-    check_release(waves)
-    settled = check_ramp(waves["time"], waves["iload"], level) + SETTLE
-    if step - BEFORE_STEP < settled:
-        raise measure.MeasurementError(f"the step at {step:g} s comes before the loop settles at {settled:g} s")
-
-
 def supply_step(waves):
+    check_start(waves)
+    start, stop = window("supply_step", waves)
     time, vout = waves["time"], waves["vout"]
-    check_settled(waves, SUPPLY_LOAD, SUPPLY_STEP)
     before_step = float(np.interp(SUPPLY_STEP - STIMULUS_WINDOW, time, waves["rail"]))
     check_edge("supply", time, waves["rail"], before_step, before_step - SUPPLY_DROP, SUPPLY_STEP)
-    before = measure.time_mean(time, vout, SUPPLY_STEP - BEFORE_STEP, SUPPLY_STEP)
-    deviation = measure.largest_deviation(time, vout, before, SUPPLY_STEP, SUPPLY_END)
+    before = measure.time_mean(time, vout, start, SUPPLY_STEP)
+    deviation = measure.largest_deviation(time, vout, before, SUPPLY_STEP, stop)
     return {"deviation_mv": 1e3 * deviation}
 
 
 def load_step(waves):
+    check_start(waves)
+    start, stop = window("load_step", waves)
     time, vout = waves["time"], waves["vout"]
-    check_settled(waves, LOAD_LEVELS[0], LOAD_STEP)
     check_edge("load", time, waves["iload"], *LOAD_LEVELS, LOAD_STEP)
-    before = measure.time_mean(time, vout, LOAD_STEP - BEFORE_STEP, LOAD_STEP)
-    drop = measure.undershoot(time, vout, before, LOAD_STEP, LOAD_END)
-    back = measure.settle_time(time, vout, VREF - BAND, VREF + BAND, LOAD_STEP, LOAD_END, RECOVERED_HOLD)
+    before = measure.time_mean(time, vout, start, LOAD_STEP)
+    drop = measure.undershoot(time, vout, before, LOAD_STEP, stop)
+    back = measure.settle_time(time, vout, VREF - BAND, VREF + BAND, LOAD_STEP, stop, RECOVERED_HOLD)
     return {"undershoot_mv": 1e3 * drop, "recovery_cycles": measure.cycles(back, PERIOD)}
 
 
 def startup(waves):
-    check_release(waves)
+    check_start(waves)
+    start, stop = window("startup", waves)
     time, vout = waves["time"], waves["vout"]
     # A run that starts inside the band would report settling it never did.
-    at_release = float(np.interp(RELEASE, time, vout))
+    at_release = float(np.interp(start, time, vout))
     if at_release >= VREF - BAND:
         raise measure.MeasurementError(
             f"VOUT is {at_release:.4g} V at reset release, not below the band; the output was not discharged")
     try:
-        settle = measure.settle_time(time, vout, VREF - BAND, VREF + BAND, RELEASE, STARTUP_END, SETTLED_HOLD)
+        settle = measure.settle_time(time, vout, VREF - BAND, VREF + BAND, start, stop, SETTLED_HOLD)
     except measure.MeasurementError as error:
         raise measure.MeasurementError(f"not settled in a run that ends at {1e6 * time[-1]:.4g} us: {error}") from None
     return {"settle_us": 1e6 * settle}

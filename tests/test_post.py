@@ -372,3 +372,91 @@ def test_startup_too_slow_for_the_run_fails(tmp_path, monkeypatch, capsys):
     status, figures, error = run_post(tmp_path, monkeypatch, capsys, "startup", startup_columns(tau=3e-6))
     assert status == 1 and not figures
     assert f"ends at {1e6 * post.STARTUP_END:.4g} us" in error
+
+
+# INITIAL STATE
+
+def whole_circuit_columns(bench, monkeypatch):
+    """A run of BENCH that passes, with VOUT flat over its first 10 ns."""
+    if bench == "steady":
+        return steady_columns()
+    if bench == "ripple":
+        return ripple_columns([1, 0])
+    if bench == "quiescent":
+        monkeypatch.setattr(post.power, "controller_power", lambda *arguments: 4.0e-6)
+        level = 40e-6
+        time = with_edge_points(uneven_time(steady_start(level) + post.STEADY_WINDOW, 16001), post.RELEASE)
+        load = ramp(time, level)
+        return {"time": time, "vout": np.full_like(time, 0.70), "isupply": load + 4e-6, "iload": load,
+                **reset_columns(time), **quiescent_columns(time)}
+    if bench == "supply_step":
+        time = with_edge_points(uneven_time(post.SUPPLY_END, 30001), post.RELEASE, post.SUPPLY_STEP)
+        return {**supply_columns(time, edge(time, post.SUPPLY_STEP, 0.85, 0.80)), "vout": np.full_like(time, 0.70)}
+    if bench == "load_step":
+        return load_step_columns()
+    return startup_columns()
+
+
+WHOLE_CIRCUIT = ["steady", "ripple", "quiescent", "supply_step", "load_step", "startup"]
+
+
+@pytest.mark.parametrize("bench", WHOLE_CIRCUIT)
+@pytest.mark.parametrize("drift, passes", [(0.9e-3, True), (-0.9e-3, True), (1.1e-3, False), (-1.1e-3, False)],
+                         ids=["up_0.9mV", "down_0.9mV", "up_1.1mV", "down_1.1mV"])
+def test_vout_held_over_the_first_10ns(tmp_path, monkeypatch, capsys, bench, drift, passes):
+    columns = whole_circuit_columns(bench, monkeypatch)
+    time = columns["time"]
+    columns["vout"][(time > 4e-9) & (time < 8e-9)] += drift
+    status, figures, error = run_post(tmp_path, monkeypatch, capsys, bench, columns)
+    if passes:
+        assert status == 0 and figures
+    else:
+        assert status == 1 and not figures
+        assert f"VOUT moves {1e3 * drift:+.3g} mV" in error and "more than 1 mV within 10 ns" in error
+
+
+def test_drift_after_the_first_10ns_passes(tmp_path, monkeypatch, capsys):
+    columns = steady_columns()
+    time = columns["time"]
+    columns["vout"][(time > 11e-9) & (time < 20e-9)] += 5e-3
+    status, _, _ = run_post(tmp_path, monkeypatch, capsys, "steady", columns)
+    assert status == 0
+
+
+@pytest.mark.parametrize("first", [0.0, 50e-12], ids=["dip_after_start", "first_point_in_the_dip"])
+def test_discharged_plate_fails(tmp_path, monkeypatch, capsys, first):
+    # as under uic: the bank's plates start at 0 V and pull VOUT to 0.2 V at 50 ps, and the 10 nF
+    # part lifts it back within a few ns
+    columns = steady_columns(mean=0.7015, up=0.0, down=0.0)
+    # ngspice's first steps after t = 0
+    time = np.union1d(columns["time"], [50e-12, 100e-12, 200e-12, 400e-12, 800e-12])
+    columns = {name: np.interp(time, columns["time"], values) for name, values in columns.items()}
+    recovering = time >= 50e-12
+    columns["vout"][recovering] = 0.6995 - 0.5035 * np.exp(-(time[recovering] - 50e-12) / 1e-9)
+    keep = time >= first
+    columns = {name: values[keep] for name, values in columns.items()}
+    status, figures, error = run_post(tmp_path, monkeypatch, capsys, "steady", columns)
+    assert status == 1 and not figures
+    assert "did not start from a consistent state" in error
+
+
+@pytest.mark.parametrize("keep, message", [
+    (lambda time: (time == 0.0) | (time > 10e-9), "the first 10 ns of the run hold 1 of the 3 samples"),
+    (lambda time: time > 2e-9, "not at zero"),
+], ids=["one_sample", "late_first_sample"])
+def test_start_not_sampled_fails(tmp_path, monkeypatch, capsys, keep, message):
+    columns = steady_columns()
+    kept = keep(columns["time"])
+    columns = {name: values[kept] for name, values in columns.items()}
+    status, figures, error = run_post(tmp_path, monkeypatch, capsys, "steady", columns)
+    assert status == 1 and not figures
+    assert message in error
+
+
+@pytest.mark.parametrize("bench", WHOLE_CIRCUIT)
+def test_start_without_vout_fails(tmp_path, monkeypatch, capsys, bench):
+    columns = whole_circuit_columns(bench, monkeypatch)
+    del columns["vout"]
+    status, figures, error = run_post(tmp_path, monkeypatch, capsys, bench, columns)
+    assert status == 1 and not figures
+    assert "no column vout" in error
