@@ -1,14 +1,17 @@
-"""A small plot of VOUT from the run folder of one bench, with the load or the rail where the deck steps them.
+"""A small plot of VOUT - VREF over the window that one bench measures, with its load or rail below.
 
-Run as `python3 -m paildo.waveplot RUN_FOLDER OUT.png` (make sim). It fails when the folder holds no waveform.
+Run as `python3 -m paildo.waveplot RUN_FOLDER OUT.png` (make sim). It fails when the folder holds no
+waveform, or when the run does not show the window that the bench's figures are taken over.
 """
 import argparse
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from paildo import measure, post
+
+MEASUREMENT = {"regulation": "steady"}              # bench name to paildo.post measurement, where they differ
+STIMULUS = {"supply_step": "rail", "startup": "rail"}  # drawn below VOUT; the load elsewhere
+SCALE = {"iload": (1e6, "load (uA)"), "rail": (1.0, "rail (V)")}
 
 
 def waves_in(folder):
@@ -18,40 +21,50 @@ def waves_in(folder):
     return found
 
 
-def stepped(values):
-    """True where a stimulus changes by more than 2% of its largest value over the run."""
-    span = float(np.max(np.abs(values))) or 1.0
-    return float(np.ptp(values)) > 0.02 * span
+def bench_of(waves_path):
+    """The measurement of paildo.post that the run folder's bench takes, from spec/BENCH/CORNER."""
+    bench = Path(waves_path).parent.parent.name
+    measurement = MEASUREMENT.get(bench, bench)
+    if measurement not in post.BENCHES:
+        raise measure.MeasurementError(f"{waves_path}: no measured window for the bench {bench}")
+    return measurement
+
+
+def series(waves_path):
+    """Time, VOUT - VREF in mV and the stimulus over the bench's measured window, and the stimulus's name."""
+    measurement = bench_of(waves_path)
+    stimulus = STIMULUS.get(measurement, "iload")
+    waves = measure.read_waves(waves_path, sorted(set(post.BENCHES[measurement][1]) | {stimulus}))
+    start, stop = post.window(measurement, waves)
+    inside = (waves["time"] >= start) & (waves["time"] <= stop)
+    return waves["time"][inside], 1e3 * (waves["vout"][inside] - post.VREF), waves[stimulus][inside], stimulus
 
 
 def plot(waves_path, out):
-    with open(waves_path) as handle:
-        header = handle.readline().split()
-    names = [name for name in ("vout", "iload", "rail") if name in header]
-    if "vout" not in names:
-        raise measure.MeasurementError(f"{waves_path} has no vout column")
-    waves = measure.read_waves(waves_path, names)
-    stimulus = [name for name in ("iload", "rail") if name in waves and stepped(waves[name])]
+    time, error_mv, shown, stimulus = series(waves_path)
 
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
 
-    rows = 1 + len(stimulus)
-    figure, axes = pyplot.subplots(rows, 1, figsize=(6.4, 2.2 + 1.3 * len(stimulus)), dpi=100, sharex=True,
-                                   squeeze=False, gridspec_kw={"height_ratios": [3] + [1] * len(stimulus)})
-    time_us = waves["time"] * 1e6
-    top = axes[0][0]
-    top.plot(time_us, waves["vout"], linewidth=0.7)
-    top.axhspan(post.VREF - post.BAND, post.VREF + post.BAND, color="0.92", zorder=0)
-    top.set_ylabel("VOUT (V)")
+    figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(6.4, 3.8), dpi=100, sharex=True,
+                                            gridspec_kw={"height_ratios": [3, 1]})
+    time_us = time * 1e6
+    top.plot(time_us, error_mv, linewidth=0.7)
+    top.margins(y=0.1)
+    view = top.get_ylim()
+    top.axhline(0.0, color="0.6", linewidth=0.5)
+    for edge in (-1e3 * post.BAND, 1e3 * post.BAND):
+        top.axhline(edge, color="C3", linewidth=0.8, linestyle="--")
+    top.set_ylim(view)
+    top.set_ylabel("VOUT - VREF (mV)")
     top.set_title(f"{Path(waves_path).parent.parent.name}, {Path(waves_path).parent.name}", fontsize=9)
-    scale = {"iload": (1e6, "load (uA)"), "rail": (1.0, "rail (V)")}
-    for row, name in enumerate(stimulus, start=1):
-        factor, label = scale[name]
-        axes[row][0].plot(time_us, waves[name] * factor, linewidth=0.8, color="C1")
-        axes[row][0].set_ylabel(label)
-    axes[-1][0].set_xlabel("time (us)")
+
+    factor, label = SCALE[stimulus]
+    bottom.plot(time_us, shown * factor, linewidth=0.8, color="C1")
+    bottom.set_ylabel(label)
+    bottom.set_xlabel("time (us)")
+    bottom.set_xlim(time_us[0], time_us[-1])
     figure.tight_layout()
     figure.savefig(out)
     pyplot.close(figure)

@@ -169,9 +169,10 @@ One run of a whole-circuit bench takes 3 to 6 CPU minutes on one core, measured 
 | model | 16.8 us and the block fits | 5.5 min | 5.7 min | 6.0 min |
 
 The offset bench takes about 15 s a mismatch sample, the path bench 3 minutes on 2 cores, the flow
-1.5 minutes on 2 cores, and the controller bench under a minute. `make sim` writes a plot of VOUT,
-with the load or the rail where the bench steps them, to build/sim/BENCH_CORNER/vout.png and prints
-its path.
+1.5 minutes on 2 cores, and the controller bench under a minute. `make sim` plots VOUT - VREF in mV
+over the window that the bench measures (the steady window, the span around a step, or from reset
+release for the start-up), with the load or the rail below it, to build/sim/BENCH_CORNER/vout.png
+and prints its path.
 
 Other targets:
 
