@@ -19,7 +19,8 @@ iload VOUT 0 {iload}
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5n 20u
+* 15 us: settling within about 8.3 us of the start and 5 us in band after it (paildo/post.py)
+tran 5n 15u
 let vout = v(VOUT)
 let rail = v(rail)
 let rst_n = v(RST_N)

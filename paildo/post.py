@@ -38,8 +38,8 @@ SUPPLY_STEP = 9e-6
 SUPPLY_END = 15e-6
 LOAD_STEP = 7.5e-6
 LOAD_END = 18.5e-6
-STARTUP_END = 20e-6
-SETTLED_HOLD = 10e-6
+STARTUP_END = 15e-6     # settling (4.96 to 8.30 us at the corners and crossings) and the hold
+SETTLED_HOLD = 5e-6     # 50 clocks in band; the ring after the first crossing is over within 2 us
 RECOVERED_HOLD = 3e-6
 BEFORE_STEP = 2e-6       # mean before a step, 20 clocks
 

@@ -368,7 +368,7 @@ def test_startup_in_band_at_release_fails(tmp_path, monkeypatch, capsys):
 
 
 def test_startup_too_slow_for_the_run_fails(tmp_path, monkeypatch, capsys):
-    # settles 10.7 us after release, so it is in band for less than the 10 us hold before the end
+    # settles 10.7 us after release, so it is in band for less than the 5 us hold before the end
     status, figures, error = run_post(tmp_path, monkeypatch, capsys, "startup", startup_columns(tau=3e-6))
     assert status == 1 and not figures
     assert f"ends at {1e6 * post.STARTUP_END:.4g} us" in error

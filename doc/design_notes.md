@@ -135,6 +135,35 @@ those marked as the model's (the real-number model in Icarus) or as OpenSTA's.
   now averages 16 steps half a clock apart on both sides (10.2 and 21.0 mV for 100 to 300 and
   100 to 400 uA), against 5.0 and 10.4 mV for a unit of twice the current.
 
+- The ripple bench carries the model (DR-24, DR-30). A separate model bench repeated the
+  transistors' ripple run at every corner, 17 CPU minutes of a pass. paildo/ripple_bench.py now
+  runs bench/ripple.sp on the transistors beside the model's block runs, fits the model at the
+  corner and runs it on the same load ramp. Every figure of the model carries a model_ prefix
+  (model_vout_error_mv, model_ripple_pp_mv, model_undershoot_mv, model_fit_*), because the locked
+  ripple row would otherwise read the model's ripple under the same name as the transistors';
+  tests/test_ripple_bench.py checks that each name is printed once.
+- The model's comparator fit searched only 0.69 to 0.711 V, so under a comparator fault that moves
+  the trip by 66 to 80 mV the fit stopped with an error and the bench gave no figure, which
+  signoff counts as no catch (DR-13, DR-28). bench/model_comparator.sp now starts with a 15 mV
+  staircase from 170 mV below VREF, which finds a trip up to 150 mV from VREF either way, and
+  refines it on a 1 mV and a 0.2 mV staircase; the three staircases take 17.2 CPU seconds at
+  typical against 14.0 for the two before.
+- The two circuit faults on the model (ripple bench at tt, `signoff sim signoff/ldo.toml ripple
+  --corner tt` on copies of the project with each fault's patch applied, on the decks of 135e52a,
+  which started from uic):
+
+  | fault | model_fit_offset_mv | model_vout_error_mv | vout_error_mv (transistors) |
+  |---|---|---|---|
+  | none | +1.248 | +1.290 | +1.312 |
+  | vref_filter_on_inp | -68.88 | -68.91 | -65.72 |
+  | comparator_hold_cap_copied | +113.05 | +79.99 | +79.98 |
+
+  The bench ran to its end and printed every figure under both faults, and function_typical
+  failed on each. With the hold capacitor copied, the fitted trip lies above what the array can
+  reach: every unit is on, and the model and the transistors both stop at +80 mV. The model's
+  own ripple moved from 0.89 to 0.44 mV between fitted offsets of 1.20 and 1.25 mV at typical, so
+  model_ripple_pp_mv is not a stable figure and no row reads it.
+
 ## Path bench
 
 - OpenSTA prints only output pins in a path unless `-fields {input_pin}` is given, and the bench
@@ -339,6 +368,21 @@ pass of the runs; the array there delivers 557.7 uA fully on against 400 uA.
   in gmin stepping, reporting a singular matrix inside a unit resistor. Every whole-circuit deck now
   starts the transient from initial conditions (`uic`), with VOUT and the output capacitor set by
   `.ic`, and the register held in reset for the first 0.5 us.
+- Initial state (DR-23). Under uic the kit's cap_cmim keeps its charge on an inner node behind
+  55 mOhm, which starts at 0 V, and every switch gate of the array starts at 0 V, whatever the
+  `.ic` sets on the named nodes. In the ripple run at tt on the decks of 135e52a (`signoff sim
+  signoff/ldo.toml ripple --corner tt`, extracted array) VOUT's first point was 0.196 V with VIN
+  sourcing 6.8 mA, it swung up to 0.888 V within the first 10 ns, and it sat at 0.6995 V from
+  10 ns to reset release at 0.5 us, 2.0 mV below its 0.7015 V start and below the comparator's
+  trip point. The decks now start from the operating point with the `.ic` nodes held (no uic),
+  and hold the output latch at the first decision's state, since with both of its inputs high it
+  keeps whatever state gmin stepping leaves. The operating point now converges at once (no gmin
+  or source stepping in the logs of the runs timed in Run sizing), unlike the first whole-circuit
+  deck above. The same run on the new decks starts at 0.70150 V, is at 0.70150 V at 10 ns and at
+  0.70149 V at reset release, and VIN sources at most 11 nA over the first nanosecond.
+  paildo/post.py fails any whole-circuit measurement whose VOUT moves more than 1 mV from its
+  first sample within the first 10 ns (tests/test_post.py: 0.9 and 1.1 mV either way on every
+  whole-circuit bench, a discharged plate, and too few samples).
 - The first typical run took 63 CPU seconds for each microsecond simulated (16-segment resistors,
   reltol of 1e-4, 1 ns maximum step). Almost all of the time is spent evaluating the PSP devices
   (1.6 ms an iteration for about 230 of them; the rppd instances take 7%), and the steps crowd
@@ -514,6 +558,37 @@ it is now.
   150-minute aims stay on the pending list (ci_time). On this pass the windows could still give up
   about 6 CPU minutes (SETTLE of 1 us, 4 us after the supply step); a run-time saving beyond that
   needs a solver setting that does not stop in the latch's regeneration, or fewer whole-circuit runs.
+- The start from an operating point (Whole circuit, Initial state) made every run slower on
+  Sparse 1.3, and the solver settings were timed again on it. Each run below is `signoff sim` of
+  one bench at one corner on a copy of the project, pinned to one core, with up to five such runs
+  at once on the 8 cores; CPU seconds are those of the whole bench (the ripple bench includes the
+  model's block runs, about 40 s), and the figures are mean error / ripple for the ripple bench
+  and the undershoot for the load step:
+
+  | run | uic, Sparse (135e52a) | operating point, Sparse | operating point, KLU | KLU, xtrtol=3 | Sparse, xtrtol=3 | KLU, xtrtol=2 |
+  |---|---|---|---|---|---|---|
+  | ripple, tt | 398 s, 1.312 / 1.312 mV | 493 s, 1.327 / 1.306 mV | 390 s, 1.327 / 1.311 mV | 296 s, 1.327 / 1.302 mV | 375 s, 1.327 / 1.302 mV | 328 s, 1.327 / 1.309 mV |
+  | load_step, slow | 426 s, 14.19 mV | 522 s, 15.31 mV | 400 s, 15.32 mV | 325 s, 15.47 mV | | stopped at 3.07 us |
+  | ripple, ss, 0.76 V, 70 C | | 522 s, 1.070 / 0.696 mV | 425 s, 1.070 / 0.697 mV | stopped at 14.46 us | 404 s, 1.070 / 0.698 mV | 329 s, 1.070 / 0.695 mV |
+  | ripple, fast | | | | 383 s, 1.475 / 3.936 mV | 453 s, 1.476 / 3.937 mV | |
+
+  The start moved the load step at slow from 14.19 to 15.31 mV, which lies inside the 12.9 to
+  17.2 mV that the step's place in the limit cycle gives, and the ripple at tt by 0.01 mV.
+  KLU takes back what the operating point cost on Sparse. A truncation tolerance above 1 on KLU
+  stopped runs with a timestep too small 14 and 17 ns after a rising clock edge, in the latch's
+  regeneration: xtrtol=3 the ripple bench at ss, 0.76 V, 70 C (bench/crossings.toml) at 14.46 us,
+  one of eleven runs of the whole-circuit benches at the crossings, all others of which ran to
+  their end; xtrtol=2 the load step at slow, a run of the sign-off itself, at 3.07 us. A gmin of
+  1e-10 (which carries the offset bench through its regenerations) left both stops at the same
+  time point and every figure the same to the printed digits, so the kit's devices do not take
+  gmin there. xtrtol=3 on Sparse saves only what the operating point costs there. The decks run
+  on KLU at ngspice's truncation tolerance: on these benches it gives back 2 to 6% of CPU time
+  against the uic decks, not the 25% that xtrtol=3 promised.
+- The start-up bench ran 20 us and failed unless VOUT had held the band for 10 us before the end.
+  It now runs 15 us with a 5 us hold (50 clocks). Start-up settles in 4.96 to 7.30 us at the
+  three corners and 8.30 us at ff, 1.0 V, 0 C (start-up runs of the set above), and the ring
+  after the first crossing is over within 2 us, so the hold still sees the limit cycle; the row
+  it feeds is the specification's stretch row of 50 us.
 
 ## Measurements and benches
 
