@@ -4,9 +4,10 @@ Design review findings
 The plan was reviewed before any circuit was drawn, by reviewers who had only the specification and
 the plan. They worked concrete cases by hand and with small loop models; nothing was simulated in
 the review. A second reading of the plan added two cases on the controller (DR-8, DR-9). A review
-of the built regulator, by reading with small hand calculations, added DR-10 to DR-17; DR-12 to
-DR-14 belong to the model and the drawn comparator and are still open. Each row names the run or
-test that covers it now, and says so where the fix belongs to a part that is not built yet.
+of the built regulator, by reading with small hand calculations, added DR-10 to DR-17; DR-12 and
+DR-14 belong to the model and the drawn comparator and are still open, and DR-13 is closed. Each
+row names the run or test that covers it now, and says so where the fix belongs to a part that is
+not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -131,8 +132,11 @@ test that covers it now, and says so where the fix belongs to a part that is not
      - The planted comparator fault is said to move a model figure, but the model's comparator fit
        searches only 0.69 to 0.71 V and stops with an error under that fault.
      - serious (the specification's fault set)
-     - Open: a fit range that covers the fault, and a recorded model-bench run on the patched copy.
-     - not built yet
+     - Closed: the model's comparator fit starts with a 15 mV staircase that finds a trip up to
+       150 mV from VREF either way (bench/model_comparator.sp), and the ripple bench carries the
+       model, so each circuit fault's run fits and runs the model at its own moved trip.
+     - the faults check of signoff/ldo.toml (both circuit faults on function_typical); the model's
+       figures under each fault in the design notes, Real-number model
    * - DR-14
      - Ripple margin at fast: 3.94 mV at fast and 4.07 mV at ff, 1.0 V, 0 C against 1.5 mV from the
        model and a loop calculation; the noise estimate can add about 1.5 mV.

@@ -128,7 +128,7 @@ driver over a Metal4 bridge) on the same GDS.
 | sim/ | the simulation-only d_cosim wrapper, the script that builds it with Verilator, and the behavioural model of the kit's clock gate |
 | model/ | the real-number SystemVerilog model of the loop, around the controller RTL |
 | flow/ | the controller's run through the kit's OpenROAD flow (flow/run.sh) and its constraints |
-| bench/ | ngspice testbenches; bench/board.spice models the board around the macro and its load ramp, bench/regulator.spice places the macro on it and bench/regulated_start.spice gives its regulated initial state; bench/crossings.py runs the crossings; the controller's loop, reset and power testbenches in SystemVerilog |
+| bench/ | ngspice testbenches; bench/board.spice models the board around the macro and its load ramp, bench/regulator.spice places the macro on it and bench/regulated_start.spice gives the nodes that its operating point holds at their regulated levels; bench/crossings.py runs the crossings; the controller's loop, reset and power testbenches in SystemVerilog |
 | paildo/ | waveform measurements (numpy, scipy) that print the benches' figures, the ripple bench with the model's fit, the path bench, the flow report, the power replay, the datasheet writer and the plot that `make sim` draws |
 | tests/ | pytest tests of the measurements, the co-simulation interface, the rule measures and the finger merge; tests/faults holds the planted faults |
 | signoff/ | the sign-off configurations of the regulator (ldo.toml), the drawn array (ldo_array.toml) and the controller's hold paths under mismatch (ldo_paths.toml), the locked limits and the pending list |
