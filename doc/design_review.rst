@@ -126,7 +126,7 @@ not built yet.
      - serious
      - Open: project rows on the model's ripple and undershoot against the transistors at each
        corner, with the fast ripple mechanism put into the model.
-     - not built yet; the model bench prints both ripples, and the model's load-step undershoot is
+     - not built yet; the ripple bench prints both ripples, and the model's load-step undershoot is
        held to a loop calculation in tests/test_model.py
    * - DR-13
      - The planted comparator fault is said to move a model figure, but the model's comparator fit
@@ -211,3 +211,65 @@ The same review sent these repairs along with the findings above. Each is covere
        minutes, and left no waveform to look at.
      - test_sim_builds_only_what_the_bench_needs, test_sim_plots_the_waveform_benches,
        tests/test_waveplot.py; the README's table of run times
+
+Two reviews of the plan beyond the specification and of its first steps added DR-18 to DR-30, by
+reading, with a half-clock difference equation of the loop as a calculator and the figures of
+finished runs. The rows below are
+those that the CI step covers; DR-18 to DR-22 and DR-25 to DR-27 belong to the comparator, the bank
+and the adaptive mode, which are not built yet, and DR-29 is here only for its CI part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR-23
+     - Every whole-circuit run's first nanoseconds. Under uic the kit's cap_cmim kept its charge on
+       an inner node behind 55 mOhm that started at 0 V, and every switch gate started at 0 V, so
+       VOUT fell to 0.196 V at the first step with VIN sourcing 6.8 mA, and sat about 2 mV below
+       its 0.7015 V start at reset release, below the trip point.
+     - minor
+     - Every whole-circuit deck starts from its operating point with the `.ic` nodes held (no uic)
+       and the output latch held at the first decision's state; the decks run on KLU. Every
+       whole-circuit measurement fails when VOUT moves more than 1 mV from its start in the first
+       10 ns.
+     - paildo/post.py's start check in every whole-circuit run of CI; tests/test_post.py (0.9 and
+       1.1 mV either way on every whole-circuit bench, a discharged plate, too few samples);
+       before and after in the design notes, Whole circuit
+   * - DR-24
+     - CI on a 2-core machine. A pass cost 169 to 184 CPU minutes on 8 cores and 118 minutes
+       pinned to two cores, 2 minutes inside CI's 120; the model bench repeated the ripple bench's
+       whole-circuit run at every corner.
+     - serious
+     - The ripple bench carries the model, which removes three whole-circuit runs; the start-up
+       bench runs 15 us with a 5 us hold. A truncation tolerance of 3 (and of 2) beside the XSPICE
+       bridges stopped runs on KLU and is not used.
+     - the timed clean-clone pass in the design notes, Run sizing, timed back to back with a pass
+       of 072fded; signoff/pending (ci_time) while a pass is over 150 CPU minutes
+   * - DR-28
+     - With the model in the ripple bench, a comparator fault that moves the trip by 66 to 80 mV
+       made the model's comparator fit (0.69 to 0.711 V) stop, so the bench gave no figure and
+       signoff counted no catch.
+     - serious
+     - The fit starts with a 15 mV staircase that finds a trip up to 150 mV from VREF either way.
+     - the faults check of signoff/ldo.toml; the model's figures under both circuit faults in the
+       design notes, Real-number model
+   * - DR-29
+     - (CI part) Identical netlists spread from 169 to 184 CPU minutes between passes, so a fixed
+       ceiling can fail on noise.
+     - serious (CI)
+     - Each pass is timed back to back with a pass of the previous commit on the same machine,
+       under a fixed ceiling of 150 CPU minutes. The offset goal row and the extracted comparator
+       belong to the comparator's steps.
+     - the two timed passes in the design notes, Run sizing
+   * - DR-30
+     - The model bench printed the model's ripple as ripple_pp_mv; folded into the ripple bench,
+       the name would be printed twice, and the locked ripple row would read the larger.
+     - minor now, serious after the fast ripple is mended
+     - Every model figure carries a ``model_`` prefix.
+     - tests/test_ripple_bench.py (each figure name printed once, the model's figures under their
+       prefix)

@@ -24,29 +24,32 @@ proportional cell follows the latched decision directly and damps the loop.
 
 ## Results
 
-Every figure below comes from one clean-clone pass of .ci/run on commit c3da8d0
+Every figure below comes from one clean-clone pass of .ci/run on commit 3e79ecb
 (`signoff run signoff/ldo.toml`, ngspice 45, the controller co-simulated through d_cosim), which
-ended SIGNOFF PASS for the regulator, for the drawn array and for the controller's hold rows. In
+ended SIGNOFF PASS for the regulator, for the drawn array and for the controller's hold rows.
+Every whole-circuit run starts from its operating point with the output network's nodes held at
+their levels, and its measurement fails if VOUT moves more than 1 mV in the first 10 ns. In
 the whole-circuit benches the switch array is the extracted layout (Magic's extraction with
 parasitic capacitance, its multi-finger transistors merged by layout/merge_fingers.py), while the
 comparator, the decoupling bank and the buffer stay schematics with junction areas and estimated
 wire loads; signoff therefore marks the rows "met on the schematic". The offset row uses the
 comparator alone (schematic) and gives mean minus and plus 3 sigma over the 30 locked mismatch
-samples at each corner. The model row compares the real-number model with the transistors.
+samples at each corner. The model row compares the real-number model, fitted at each corner inside
+the ripple bench, with the transistors' run of the same bench.
 doc/datasheet.md holds every row with its margin and plots, written by `make datasheet` from the
 same pass.
 
 | row | bench | limit | tt (0.80 V, 27 C) | slow (0.76 V, 0 C) | fast (1.0 V, 70 C) |
 |---|---|---|---|---|---|
-| mean output error at 200 uA | ripple | within 20 mV | 1.31 mV | 1.01 mV | 1.48 mV |
-| mean output error at 40 / 400 uA | regulation | within 20 mV | 1.30 / 1.26 mV | 1.03 / 0.99 mV | 1.69 / 1.40 mV |
+| mean output error at 200 uA | ripple | within 20 mV | 1.33 mV | 1.00 mV | 1.48 mV |
+| mean output error at 40 / 400 uA | regulation | within 20 mV | 1.29 / 1.27 mV | 0.99 / 0.98 mV | 1.67 / 1.40 mV |
 | comparator offset, mean -+ 3 sigma | offset | 8 mV | -6.34 / +5.11 mV | -5.76 / +5.17 mV | -6.89 / +3.93 mV |
 | ripple at 200 uA | ripple | 6 mV | 1.31 mV | 0.71 mV | 3.94 mV |
-| supply step 0.85 to 0.80 V | supply_step | 25 mV | 1.70 mV | 0.59 mV | 2.95 mV |
-| load step undershoot | load_step | 60 mV | 11.62 mV | 14.19 mV | 5.84 mV |
+| supply step 0.85 to 0.80 V | supply_step | 25 mV | 1.15 mV | 1.08 mV | 0.83 mV |
+| load step undershoot | load_step | 60 mV | 9.60 mV | 15.32 mV | 3.84 mV |
 | load step recovery | load_step | 80 cycles | 0 | 0 | 0 |
-| quiescent current at 40 uA (analog + controller) | quiescent | 20 uA | 14.64 uA (4.27 + 10.37) | | |
-| model minus transistors, mean at 200 uA | ripple | within 5 mV | -0.16 mV | -0.03 mV | -0.37 mV |
+| quiescent current at 40 uA (analog + controller) | quiescent | 20 uA | 14.53 uA (4.26 + 10.27) | | |
+| model minus transistors, mean at 200 uA | ripple | within 5 mV | -0.04 mV | -0.03 mV | -0.37 mV |
 | controller bench failures / unknown bits after reset | controller | 0 | 0 / 0 | | |
 | flow setup / hold slack (slow and fast Liberty, 5% derate), violations | flow | 0 | 9.65 / 0.117 ns, 0 | | |
 | worst path slack at 0.76 V, 0 C (kit cell netlists) | path | 0 | | 2.52 ns | |
@@ -60,8 +63,10 @@ in the limit cycle the step falls, and the limit cycle at typical is one of at l
 loop holds (1.31 mV here, 0.79 mV after the older start from an empty register). The ripple
 bench's longest run of equal decisions is 4 at every corner. The load step at slow gave 12.9 to
 17.2 mV over eight steps 50 ns apart, so a figure of a single step carries that spread (design
-notes, Run sizing). The same pass ran the project's own hold rows (signoff/ldo_paths.toml, 10 mismatch samples), which
-ended SIGNOFF PASS. Open items are listed in signoff/pending.
+notes, Run sizing). The start from the operating point moved it from 14.19 to 15.32 mV, inside
+that spread, and the other step figures by up to 2.1 mV, for the same reason. The same pass ran
+the project's own hold rows (signoff/ldo_paths.toml, 10 mismatch samples), which ended SIGNOFF
+PASS. Open items are listed in signoff/pending.
 
 In the same pass the comparator decided 10 uV beyond its own trip point in 12.2 to 14.2 ns at
 typical, 22.4 to 30.2 ns at slow and 5.8 to 6.1 ns at fast, drew 3.8, 3.4 and 5.4 uA, and kicked
@@ -158,18 +163,19 @@ them with the Debian packages it needs. `make sim` and `make mc` take these argu
 
 An argument out of its range stops make at once, with the range in the message.
 
-One run of a whole-circuit bench takes 3 to 6 CPU minutes on one core, measured in that CI pass:
+One run of a whole-circuit bench takes 3.5 to 7.5 minutes of one core, measured in that CI pass
+with up to eight runs at once on 8 cores (the span of each run folder):
 
 | bench | simulated | tt | slow | fast |
 |---|---|---|---|---|
-| ripple | 16.8 us, with the model's block fits beside it | 5.3 min | 5.5 min | 5.8 min |
-| regulation 40 / 400 uA | 10 / 15.2 us | 3.3 / 4.9 min | 3.3 / 5.1 min | 3.3 / 5.2 min |
-| quiescent | 10 us | 3.4 min | | |
-| supply_step | 15 us | 4.9 min | 5.1 min | 5.1 min |
-| load_step | 18.5 us | 5.4 min | 5.7 min | 6.3 min |
-| startup | 20 us | 5.7 min | 5.6 min | 5.5 min |
+| ripple | 16.8 us, with the model's block fits and runs beside it | 6.6 min | 6.9 min | 7.2 min |
+| regulation 40 / 400 uA | 10 / 15.2 us | 4.5 / 6.0 min | 3.5 / 5.5 min | 3.5 / 5.5 min |
+| quiescent | 10 us | 4.1 min | | |
+| supply_step | 15 us | 5.9 min | 6.0 min | 6.1 min |
+| load_step | 18.5 us | 6.8 min | 6.3 min | 7.5 min |
+| startup | 15 us | 5.1 min | 5.1 min | 5.0 min |
 
-The offset bench takes about 15 s a mismatch sample, the path bench 3 minutes on 2 cores, the flow
+The offset bench takes about 16 s a mismatch sample, the path bench 4 minutes on 2 cores, the flow
 1.5 minutes on 2 cores, and the controller bench under a minute. `make sim` plots VOUT - VREF in mV
 over the window that the bench measures (the steady window, the span around a step, or from reset
 release for the start-up), with the load or the rail below it, to build/sim/BENCH_CORNER/vout.png
@@ -197,9 +203,10 @@ fast corners and compares the limits with the locked copy; `signoff run signoff/
 checks the drawn array alone (DRC, LVS, extraction and its full-on current). Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
 in signoff/pending with its reason, which CI prints. `signoff run signoff/ldo_paths.toml` holds the
-controller's own hold rows under mismatch. The last clean-clone CI pass (commit c3da8d0) ended
-SIGNOFF PASS for all three and took 32 min 2 s of wall time and 169 CPU minutes on 8 cores,
-against the project's aim of 30 minutes and 150 CPU minutes (signoff/pending, ci_time). A second
-clean-clone pass on 278224f, after changes that leave the decks' netlists as they were, ended
-SIGNOFF PASS for all three with every figure the same to the printed digits, in 32 min 13 s and
-174 CPU minutes.
+controller's own hold rows under mismatch. The last clean-clone CI pass (commit 3e79ecb) ended
+SIGNOFF PASS for all three and took 32 min 18 s of wall time and 175 CPU minutes on 8 cores. A
+clean-clone pass of 072fded, before the ripple bench carried the model, run right after it on the
+same machine, ended SIGNOFF PASS for all three in 41 min 43 s and 227 CPU minutes (it took 184 CPU
+minutes on an earlier day), so a pass now costs 23% less, but it is still over the project's aim
+of 30 minutes and 150 CPU minutes on 8 cores (signoff/pending, ci_time; design notes, Run
+sizing).

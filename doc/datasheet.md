@@ -2,7 +2,7 @@
 
 Paildo is a digital low-dropout regulator hard macro on IHP SG13G2. It holds VOUT at VREF (0.70 V) within 20 mV for a near-threshold logic load of 40 to 400 uA, from a 0.76 to 1.0 V rail at 0 to 70 C. A clocked StrongARM comparator decides once a clock whether VOUT is above VREF, a bidirectional shift register turns one of 64 unit pMOS switches on or off at each falling clock edge, and a proportional cell follows the latched decision to damp the loop.
 
-Every figure here comes from one sign-off run (`signoff run signoff/ldo.toml` and `signoff run signoff/ldo_array.toml`, commit c3da8d0, 2026-12-25 06:59 UTC), written out by `make datasheet`. In the whole-circuit benches the switch array is the extracted layout and the other analog blocks are schematics with junction areas and estimated wire loads; the controller is the RTL in d_cosim.
+Every figure here comes from one sign-off run (`signoff run signoff/ldo.toml` and `signoff run signoff/ldo_array.toml`, commit 3e79ecb, 2026-12-25 14:37 UTC), written out by `make datasheet`. In the whole-circuit benches the switch array is the extracted layout and the other analog blocks are schematics with junction areas and estimated wire loads; the controller is the RTL in d_cosim.
 
 ## Ports
 
@@ -31,17 +31,17 @@ Each corner's entry is the value closest to the limit at that corner; the margin
 
 | row | limit | tt | slow | fast | margin | status | from |
 |---|---|---|---|---|---|---|---|
-| mean output minus VREF at 200 uA, typical corner alone | >= -20 and <= 20 mV | 1.312 |  |  | 18.69 | met | transistors, extracted array |
-| mean output minus VREF at 200 uA | >= -20 and <= 20 mV | 1.312 | 1.007 | 1.476 | 18.52 | met | transistors, extracted array |
-| time from reset release at 40 uA until the output stays within VREF +-20 mV | <= 50 us | 4.959 | 5.708 | 7.301 | 42.7 | met | transistors, extracted array |
-| mean output minus VREF at 40 and 400 uA, VREF 0.70 V, 10 MHz clock | >= -20 and <= 20 mV | 1.298 | 1.028 | 1.691 | 18.31 | met | transistors, extracted array |
+| mean output minus VREF at 200 uA, typical corner alone | >= -20 and <= 20 mV | 1.327 |  |  | 18.67 | met | transistors, extracted array |
+| mean output minus VREF at 200 uA | >= -20 and <= 20 mV | 1.327 | 1.003 | 1.477 | 18.52 | met | transistors, extracted array |
+| time from reset release at 40 uA until the output stays within VREF +-20 mV | <= 50 us | 4.96 | 5.708 | 7.301 | 42.7 | met | transistors, extracted array |
+| mean output minus VREF at 40 and 400 uA, VREF 0.70 V, 10 MHz clock | >= -20 and <= 20 mV | 1.294 | 0.9922 | 1.665 | 18.33 | met | transistors, extracted array |
 | comparator input offset under mismatch, untrimmed, at the 0.70 V common mode | <= 8 mV | -6.338 | -5.763 | -6.892 | 1.108 | met | schematic comparator, 30 mismatch samples |
-| steady-state output ripple, peak to peak, at 200 uA | <= 6 mV | 1.312 | 0.712 | 3.937 | 2.063 | met | transistors, extracted array |
-| largest output deviation from its mean before the step, for an input step from 0.85 to 0.80 V with 1 ns edges at 200 uA | <= 25 mV | 1.695 | 0.5861 | 2.95 | 22.05 | met | transistors, extracted array |
-| undershoot below the mean before the step, for a load step from 100 to 300 uA with 1 ns edges | <= 60 mV | 11.62 | 14.19 | 5.841 | 45.81 | met | transistors, extracted array |
+| steady-state output ripple, peak to peak, at 200 uA | <= 6 mV | 1.311 | 0.7108 | 3.937 | 2.063 | met | transistors, extracted array |
+| largest output deviation from its mean before the step, for an input step from 0.85 to 0.80 V with 1 ns edges at 200 uA | <= 25 mV | 1.147 | 1.083 | 0.8284 | 23.85 | met | transistors, extracted array |
+| undershoot below the mean before the step, for a load step from 100 to 300 uA with 1 ns edges | <= 60 mV | 9.604 | 15.32 | 3.838 | 44.68 | met | transistors, extracted array |
 | clock cycles from the load edge until the output is back within VREF +-20 mV for good | <= 80 cycles | 0 | 0 | 0 | 80 | met | transistors, extracted array |
-| input current not delivered to the load (ngspice) plus controller power from OpenSTA divided by 0.80 V, at 0.80 V and 40 uA | <= 20 uA | 14.64 |  |  | 5.363 | met | transistors, extracted array, and OpenSTA on the routed controller |
-| real-number model's mean output minus the transistors' mean output at 200 uA, same corner | >= -5 and <= 5 mV | -0.1562 | -0.03442 | -0.3745 | 4.626 | met | model against transistors, extracted array |
+| input current not delivered to the load (ngspice) plus controller power from OpenSTA divided by 0.80 V, at 0.80 V and 40 uA | <= 20 uA | 14.53 |  |  | 5.473 | met | transistors, extracted array, and OpenSTA on the routed controller |
+| real-number model's mean output minus the transistors' mean output at 200 uA, same corner, from the same bench as the ripple rows | >= -5 and <= 5 mV | -0.03716 | -0.02839 | -0.3666 | 4.633 | met | model against transistors, extracted array |
 | failed checks of the controller's self-checking bench around the model | <= 0 | 0 |  |  | 0 | met | RTL in the model's loop (Icarus) |
 | unknown output bits after reset in Icarus | <= 0 | 0 |  |  | 0 | met | RTL and synthesised netlist (Icarus) |
 | worst setup slack of the routed controller at the slow and fast kit corners with 5% derate | >= 0 ns | 9.649 |  |  | 9.649 | met | routed controller (OpenROAD) |
@@ -51,21 +51,21 @@ Each corner's entry is the value closest to the limit at that corner; the margin
 
 ## Model agreement
 
-The real-number model is fitted at each corner from block simulations of that corner (unit and proportional-cell current on the extracted array, the comparator's offset and decision delay) and run beside the transistors at 200 uA (model bench). Means are VOUT minus VREF.
+The real-number model is fitted at each corner from block simulations of that corner (unit and proportional-cell current on the extracted array, the comparator's offset and decision delay) and run beside the transistors at 200 uA on the same load ramp (ripple bench). Means are VOUT minus VREF.
 
-| corner | model minus transistors (mV) | model mean (mV) | transistor mean (mV) | model ripple (mV) | transistor ripple (mV) | model undershoot (mV) | model recovery (cycles) |
-|---|---|---|---|---|---|---|---|
-| tt | -0.1562 | 1.156 | 1.312 | 0.8928 | 1.312 | 7.902 | 0 |
-| slow | -0.03442 | 0.9728 | 1.007 | 0.5453 | 0.712 | 15.17 | 0 |
-| fast | -0.3745 | 1.101 | 1.476 | 1.549 | 3.937 | 3.4 | 0 |
+| corner | model minus transistors (mV) | model mean (mV) | transistor mean (mV) | model ripple (mV) | transistor ripple (mV) | model undershoot, 100 to 300 uA (mV) |
+|---|---|---|---|---|---|---|
+| tt | -0.03716 | 1.289 | 1.327 | 0.4377 | 1.311 | 9.558 |
+| slow | -0.02839 | 0.975 | 1.003 | 0.5452 | 0.7108 | 15.17 |
+| fast | -0.3666 | 1.11 | 1.477 | 1.546 | 3.937 | 3.4 |
 
 ## Current budget
 
 | part | current at 0.80 V, 40 uA, tt | budget |
 |---|---|---|
-| analog (comparator, drivers, leakage; ngspice) | 4.268 uA | 3 uA |
-| controller (OpenSTA power at the kit's 1.2 V typical Liberty, divided by 0.80 V, about 2.25 times the switching power at 0.80 V) | 10.37 uA | 10 uA |
-| total | 14.64 uA | 20 uA (specification) |
+| analog (comparator, drivers, leakage; ngspice) | 4.26 uA | 3 uA |
+| controller (OpenSTA power at the kit's 1.2 V typical Liberty, divided by 0.80 V, about 2.25 times the switching power at 0.80 V) | 10.27 uA | 10 uA |
+| total | 14.53 uA | 20 uA (specification) |
 
 ## Layout
 

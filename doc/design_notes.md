@@ -148,21 +148,24 @@ those marked as the model's (the real-number model in Icarus) or as OpenSTA's.
   staircase from 170 mV below VREF, which finds a trip up to 150 mV from VREF either way, and
   refines it on a 1 mV and a 0.2 mV staircase; the three staircases take 17.2 CPU seconds at
   typical against 14.0 for the two before.
-- The two circuit faults on the model (ripple bench at tt, `signoff sim signoff/ldo.toml ripple
-  --corner tt` on copies of the project with each fault's patch applied, on the decks of 135e52a,
-  which started from uic):
+- The two circuit faults on the model, from the faults check of the clean-clone pass on 3e79ecb
+  (`signoff run signoff/ldo.toml`, each fault's patch on a copy, the ripple bench at tt; the
+  clean row is the same pass's own ripple run at tt):
 
-  | fault | model_fit_offset_mv | model_vout_error_mv | vout_error_mv (transistors) |
-  |---|---|---|---|
-  | none | +1.248 | +1.290 | +1.312 |
-  | vref_filter_on_inp | -68.88 | -68.91 | -65.72 |
-  | comparator_hold_cap_copied | +113.05 | +79.99 | +79.98 |
+  | fault | model_fit_offset_mv | model_vout_error_mv | vout_error_mv (transistors) | model_error_mv |
+  |---|---|---|---|---|
+  | none | +1.248 | +1.289 | +1.327 | -0.037 |
+  | vref_filter_on_inp | -68.88 | -68.91 | -65.49 | -3.42 |
+  | comparator_hold_cap_copied | +113.05 | +79.99 | +79.99 | +0.004 |
 
   The bench ran to its end and printed every figure under both faults, and function_typical
-  failed on each. With the hold capacitor copied, the fitted trip lies above what the array can
-  reach: every unit is on, and the model and the transistors both stop at +80 mV. The model's
-  own ripple moved from 0.89 to 0.44 mV between fitted offsets of 1.20 and 1.25 mV at typical, so
-  model_ripple_pp_mv is not a stable figure and no row reads it.
+  failed on each. Both faults move the model's fitted offset and its mean with the transistors'.
+  With the hold capacitor copied, the fitted trip lies above what the array can reach: every unit
+  is on, and the model and the transistors both stop at +80 mV. The same runs on the decks of
+  135e52a, which started from uic, gave the same fitted offsets and -65.72 mV for the
+  transistors under the filter fault. The model's own ripple moved from 0.89 to 0.44 mV between
+  fitted offsets of 1.20 and 1.25 mV at typical (0.44 mV in this pass), so model_ripple_pp_mv is
+  not a stable figure and no row reads it.
 
 ## Path bench
 
@@ -589,6 +592,40 @@ it is now.
   three corners and 8.30 us at ff, 1.0 V, 0 C (start-up runs of the set above), and the ring
   after the first crossing is over within 2 us, so the hold still sees the limit cycle; the row
   it feeds is the specification's stretch row of 50 us.
+- The clean-clone pass of .ci/run on 3e79ecb (git clone of main beside a copy of shared/, HOME
+  empty, nothing else running, 8 cores) took 32 min 18 s of wall time and 175 CPU minutes (user
+  10,404 s and system 80 s of all its processes) and ended SIGNOFF PASS for ldo, ldo_array and
+  ldo_paths. A clean-clone pass of 072fded, started as soon as it ended, on the same machine and in
+  the same way (with the lock as it was at 072fded beside it), took 41 min 43 s and 227 CPU minutes
+  (user 13,524 s, system 95 s) and ended SIGNOFF PASS for all three; the same commit had taken
+  184 CPU minutes on an earlier day, so the machine's speed moves a pass by a fifth. The pass is
+  23% cheaper than its predecessor here, and still over 150 CPU minutes and 30 minutes. Its
+  timeline, in minutes from the first simulation (5.3 minutes after the start), read from the run
+  folders; a whole-circuit run is one thread, so its span is its share of the CPU time, and the
+  072fded column gives the same runs there:
+
+  | runs | start | end | sum of spans (min) | 072fded (min) |
+  |---|---|---|---|---|
+  | apt, pip, build, extraction, flow, 345 tests, rule measures | -5.3 | 0 | | |
+  | ripple x3, with the model | 0 | 7.2 | 20.6 | 21.2, and 22.6 for the model bench x3 |
+  | startup x3 | 0 | 5.1 | 15.2 | 21.5 |
+  | regulation x6 | 0 | 10.6 | 28.5 | 33.6 |
+  | offset, 90 samples | 6.0 | 11.1 | 23.6 | 29.3 |
+  | supply_step x3, load_step x3, quiescent | 10.9 | 18.6 | 42.8 | 51.2 |
+  | controller, flow, path | 11.1 | 17.3 | 6.2 | 7.2 |
+  | three planted faults (two ripple runs at tt, the controller bench) | 18.6 | 23.4 | 9.9 | 12.4 |
+  | signoff/ldo_array.toml | 23.4 | 23.6 | under 1 | under 1 |
+  | signoff/ldo_paths.toml | 23.6 | 27.0 | 3.4 of wall time | 3.2 of wall time |
+
+  The runs of the same decks took longer in the 072fded pass (regulation 33.6 against 28.5
+  minutes for six runs of the same length), because more of them ran at once. The whole-circuit
+  runs are 116 of the 175 CPU minutes, at about 22 CPU seconds a simulated microsecond. What is
+  left to reach 150: a truncation tolerance that stops no run (on KLU, 2 and 3 each stopped one),
+  or a start as consistent as the operating point's at the cost of a uic run on Sparse 1.3;
+  shorter windows after the supply and load steps would give some 4 CPU minutes by calculation
+  (2 us less after each of six steps at 22 CPU seconds a microsecond, without a run). An early
+  end of the offset bench's coarse staircase at its trip gave the same figures at slow and cut that
+  bench by 5% (486 against 513 CPU seconds for 30 samples), and was not kept.
 
 ## Measurements and benches
 

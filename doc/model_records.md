@@ -23,26 +23,28 @@ and starts its output 1.5 mV above VREF, as they do.
 
 ## Agreement at the three corners
 
-The model bench runs at tt, slow and fast in every sign-off run. These figures come from the
-clean-clone sign-off pass on commit c3da8d0 (`signoff run signoff/ldo.toml`), at 200 uA. The
-model's load step is taken from 100 to 300 uA by the model bench, and the transistors' undershoot
-is the load-step bench's in the same pass.
+The ripple bench fits and runs the model at tt, slow and fast in every sign-off run. These figures
+come from the clean-clone sign-off pass on commit 3e79ecb (`signoff run signoff/ldo.toml`), at
+200 uA. The model's load step is taken from 100 to 300 uA by the ripple bench, and the
+transistors' undershoot is the load-step bench's in the same pass.
 
 | Corner | Model minus transistors, mean (mV) | Model mean (mV) | Transistor mean (mV) | Model ripple (mV pp) | Transistor ripple (mV pp) | Model undershoot (mV) | Transistor undershoot (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | -0.16 | 1.156 | 1.312 | 0.89 | 1.31 | 7.90 | 11.62 |
-| slow | -0.03 | 0.973 | 1.007 | 0.55 | 0.71 | 15.17 | 14.19 |
-| fast | -0.37 | 1.101 | 1.476 | 1.55 | 3.94 | 3.40 | 5.84 |
+| tt | -0.04 | 1.289 | 1.327 | 0.44 | 1.31 | 9.56 | 9.60 |
+| slow | -0.03 | 0.975 | 1.003 | 0.55 | 0.71 | 15.17 | 15.32 |
+| fast | -0.37 | 1.110 | 1.477 | 1.55 | 3.94 | 3.40 | 3.84 |
 
 The means agree at every corner, as they must for a bang-bang loop, whose mean is its comparator's
 trip point. The ripple and the undershoot agree less well. At fast the model gives 1.55 mV of
-ripple against the transistors' 3.94 mV and under two thirds of their undershoot, so its figures
-are no stand-in for the transistors' at that corner. A single step's undershoot also moves with the
-step's place in the limit cycle (6.7 to 11.6 mV at tt in the transistors over eight steps 50 ns
-apart), so one step of each is no exact comparison at any corner. In the pass on d74fb3f, whose
-decks started from an empty register at full load, the model gave -0.18, -0.04 and -0.38 mV of
-mean error against the transistors and 0.89, 0.55 and 1.50 mV of ripple against 0.79, 0.71 and
-3.94 mV.
+ripple against the transistors' 3.94 mV, so its figures are no stand-in for the transistors' at
+that corner. A single step's undershoot also moves with the step's place in the limit cycle (6.7
+to 11.6 mV at tt in the transistors over eight steps 50 ns apart), so one step of each is no exact
+comparison at any corner: in the pass on c3da8d0, whose decks started from uic, the transistors
+gave 11.62, 14.19 and 5.84 mV against the same model figures but 7.90 mV at tt, and the model
+0.89 mV of ripple at tt, which moves between 0.44 and 0.89 mV with its fitted offset. In the pass
+on d74fb3f, whose decks started from an empty register at full load, the model gave -0.18, -0.04
+and -0.38 mV of mean error against the transistors and 0.89, 0.55 and 1.50 mV of ripple against
+0.79, 0.71 and 3.94 mV.
 
 The same bench, with the older decks, was also run alone at two corners before the pass on d74fb3f.
 At typical (`signoff sim signoff/ldo.toml model --corner tt`) it gave the same figures as that pass (model.error_mv = -0.183 mV against 5 mV), and the whole bench took 11.5 minutes of
