@@ -11,5 +11,5 @@ xboard VOUT VREF CLK RST_N rail 0 board
 * On KLU, xtrtol=3 and xtrtol=2 each stopped a run there too, so the truncation tolerance beside
 * the XSPICE bridges stays at the 1 that ngspice sets. KLU, because the decks start from an
 * operating point, and a run on Sparse 1.3 then takes about a quarter more CPU time than from uic
-* (timed on the ripple bench at tt and the load step at slow; doc/design_notes.md, Run sizing).
+* (timed on the ripple bench at tt and the load step at slow; design notes, Run sizing).
 .options method=gear reltol=1e-4 klu
