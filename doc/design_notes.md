@@ -625,7 +625,10 @@ it is now.
   shorter windows after the supply and load steps would give some 4 CPU minutes by calculation
   (2 us less after each of six steps at 22 CPU seconds a microsecond, without a run). An early
   end of the offset bench's coarse staircase at its trip gave the same figures at slow and cut that
-  bench by 5% (486 against 513 CPU seconds for 30 samples), and was not kept.
+  bench by 5% (486 against 513 CPU seconds for 30 samples), and was not kept. Its first form, a
+  `stop when` on a flag set once the output crossed half the rail, failed 16 of the 30 samples at
+  slow: the run ended without a kept point past the crossing, so the measure of the trip found
+  none. A 1 ns RC lag on the flag carried every sample through.
 
 ## Measurements and benches
 
