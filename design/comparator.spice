@@ -10,8 +10,8 @@ xclock_p clock clock_n VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.
 xtail tail clock VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ starves the pair toward weak inversion, so it keeps headroom
 xinput_p drain_p INP tail VSS sg13_lv_nmos w=9u l=2u as=3.06p ad=3.06p ps=18.68u pd=18.68u $ 18 um2 keeps 3 sigma under 8 mV at fast, long L for a low VTN
 xinput_n drain_n INN tail VSS sg13_lv_nmos w=9u l=2u as=3.06p ad=3.06p ps=18.68u pd=18.68u $ 18 um2 keeps 3 sigma under 8 mV at fast, long L for a low VTN
-xlatch_p_n out_p out_n drain_p VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 8 um2, the input stage divides its offset by about 2
-xlatch_n_n out_n out_p drain_n VSS sg13_lv_nmos w=8u l=1u as=2.72p ad=2.72p ps=16.68u pd=16.68u $ 8 um2, the input stage divides its offset by about 2
+xlatch_p_n out_p out_n drain_p VSS sg13_lv_nmos w=14u l=1u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ 14 um2: at 0.76 V the pair gains least, and 8 um2 left sigma at 2.30 mV (ff, 70 C)
+xlatch_n_n out_n out_p drain_n VSS sg13_lv_nmos w=14u l=1u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ 14 um2: at 0.76 V the pair gains least, and 8 um2 left sigma at 2.30 mV (ff, 70 C)
 xlatch_p_p out_p out_n VDD VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 um2 for a smaller PMOS share
 xlatch_n_p out_n out_p VDD VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 um2 for a smaller PMOS share
 xreset_out_p out_p clock VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ precharge has 50 ns, so small
@@ -20,6 +20,17 @@ xreset_drain_p drain_p clock VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.1
 xreset_drain_n drain_n clock VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ precharge has 50 ns, so small
 xhold_p drain_p VSS cap_cmim w=5u l=5u $ 38 fF lets the drains integrate before the latch NMOS conduct
 xhold_n drain_n VSS cap_cmim w=5u l=5u $ 38 fF lets the drains integrate before the latch NMOS conduct
+
+* KICK CANCELLER
+* The INN device's channel forms as the tail and drains fall, and its gate charge comes from the
+* 20 pF on INN alone, since INP sits on the 10 nF. A copy of that device with source and drain on
+* cancel holds the same channel while CLK is low and gives it back as cancel rises, so the two
+* charges cancel on INN whatever the corner. Weak drivers spread cancel's edges over the 5 to 20 ns
+* in which the pair's channel fills and empties; a strong edge gave the charge back before the pair
+* took it and moved the offset by +2 to +3 mV.
+xcancel_drive_n cancel clock_n VSS VSS sg13_lv_nmos w=0.3u l=0.6u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak, so the copy refills its channel as the pair's empties in reset
+xcancel_drive_p cancel clock_n VDD VDD sg13_lv_pmos w=0.7u l=0.4u as=0.238p ad=0.238p ps=2.08u pd=2.08u $ weak, so the copy empties its channel as the pair's fills
+xcancel cancel INN cancel VSS sg13_lv_nmos w=9u l=2u as=3.06p ad=3.06p ps=18.68u pd=18.68u $ the size of xinput_n, so its channel charge tracks the pair's
 
 * DECISION GATING
 * The inverters switch low (weak PMOS) and the NANDs high (series NMOS), so a pair of
