@@ -7,7 +7,7 @@
 
 CONFIG  := signoff/ldo.toml
 CORNERS := tt slow fast
-BENCHES := ripple regulation quiescent supply_step load_step startup offset unit_iv comparator_noise path controller flow
+BENCHES := ripple regulation quiescent supply_step load_step startup offset kick unit_iv comparator_noise path controller flow
 TAKES_ILOAD := ripple regulation quiescent startup
 BENCH   ?= ripple
 CORNER  ?= tt

@@ -143,7 +143,9 @@ end
 * 1 uV from offset_mv leave it within 1 uV, over a span of +-255 uV. A trip point outside that
 * span gives both timed runs the same decision, so no decision_ns is printed.
 * The edge moves from 50 to 5 ns to cut the idle lead-in, and each run stops once an SR input
-* falls. Vectors die with their run's plot, so the levels are carried in variables.
+* falls. Vectors die with their run's plot, so the levels are carried in variables. An SR input
+* that never falls (a comparator that cannot decide) is not measured, since a failed measure stops
+* the run, and leaves no decision_ns.
 if offset_found > 0
   let center_uv = 1000*offset_mv
   set center_uv = "$&center_uv"
@@ -178,7 +180,9 @@ if offset_found > 0
   let inp_edge = -1
   let inn_edge = -1
   meas tran t_clock when v(clk)=$&vdd_half rise=1
-  meas tran t_set when v(xcmp.set_n)=$&vdd_half fall=1 from=5n
+  if vecmin(v(xcmp.set_n)) < vdd_half
+    meas tran t_set when v(xcmp.set_n)=$&vdd_half fall=1 from=5n
+  end
   meas tran inp_edge find v(inp) at=3.5n
   meas tran inn_edge find v(inn) at=3.5n
   let above_ns = -1
@@ -198,7 +202,9 @@ if offset_found > 0
   let t_clock = -1
   let t_reset = -1
   meas tran t_clock when v(clk)=$&vdd_half rise=1
-  meas tran t_reset when v(xcmp.reset_n)=$&vdd_half fall=1 from=5n
+  if vecmin(v(xcmp.reset_n)) < vdd_half
+    meas tran t_reset when v(xcmp.reset_n)=$&vdd_half fall=1 from=5n
+  end
   let below_ns = -1
   if t_clock > 0 & t_reset > t_clock
     let below_ns = 1e9*(t_reset - t_clock)

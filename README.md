@@ -154,7 +154,7 @@ them with the Debian packages it needs. `make sim` and `make mc` take these argu
 
 | argument | accepted | default |
 |---|---|---|
-| BENCH | ripple regulation quiescent supply_step load_step startup offset unit_iv comparator_noise path controller flow | ripple |
+| BENCH | ripple regulation quiescent supply_step load_step startup offset kick unit_iv comparator_noise path controller flow | ripple |
 | CORNER | tt slow fast | tt |
 | TEMP | degrees Celsius, a plain number from -40 to 125 (the kit's model range) | the corner's |
 | VIN | volts, a plain number from 0.70 (VREF) to 1.32 (the top of the kit's lv corners) | the corner's |
