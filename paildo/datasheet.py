@@ -28,6 +28,9 @@ FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$", re.M)
 MODEL_FIGURES = ("model_error_mv", "model_vout_error_mv", "vout_error_mv", "model_ripple_pp_mv",
                  "ripple_pp_mv", "model_undershoot_mv")
 QUIESCENT_FIGURES = ("iq_analog_ua", "iq_controller_ua", "iq_ua")
+COMPARATOR_FIGURES = ("offset_mv", "kick_mv", "decision_ns")
+# The path bench's three kinds of path at slow; path.slack_ns is the least of them.
+PATH_FIGURES = ("flop_slack_ns", "half_slack_ns", "hold_slack_ns")
 
 # Where each row's figure comes from, in the project's terms.
 SOURCE = {
@@ -232,6 +235,45 @@ def offset_samples(run):
     return samples
 
 
+def comparator_samples(run):
+    """Offset, kick and decision time of every mismatch sample of the offset bench, by corner."""
+    samples = {}
+    for corner in CORNERS:
+        logs = sorted((Path(run) / "spec" / "offset").glob(f"{corner}_sample_*/run.log"))
+        if not logs:
+            raise DatasheetError(f"no offset samples at {corner} in {run}")
+        figures = [read_figures(log, COMPARATOR_FIGURES) for log in logs]
+        samples[corner] = {name: [entry[name] for entry in figures] for name in COMPARATOR_FIGURES}
+    return samples
+
+
+def comparator_rows(samples, kicks):
+    """One row a corner: offset mean, sigma and mean -+ 3 sigma over the samples, the kick bench's
+    kick at nominal devices, and the samples' kick and decision time from least to most."""
+    rows = []
+    for corner in CORNERS:
+        offsets = np.array(samples[corner]["offset_mv"])
+        mean = float(np.mean(offsets))
+        sigma = float(np.std(offsets, ddof=1)) if len(offsets) > 1 else float("nan")
+        kick = samples[corner]["kick_mv"]
+        decision = samples[corner]["decision_ns"]
+        rows.append([corner, str(len(offsets)), f"{mean:.2f}", f"{sigma:.2f}",
+                     f"{mean - 3 * sigma:.2f} / {mean + 3 * sigma:+.2f}", f"{kicks[corner]:.2f}",
+                     f"{min(kick):.2f} to {max(kick):.2f}", f"{min(decision):.1f} to {max(decision):.1f}"])
+    return rows
+
+
+def kick_nominal(run):
+    """The kick bench's kick_mv at each corner (nominal devices)."""
+    return {corner: read_figures(Path(run) / "spec" / "kick" / corner / "run.log", ["kick_mv"])["kick_mv"]
+            for corner in CORNERS}
+
+
+def path_slacks(run):
+    """The path bench's flop-to-flop setup, half-period and least hold slack at slow."""
+    return read_figures(Path(run) / "spec" / "path" / "slow" / "command.log", PATH_FIGURES)
+
+
 def plot_offsets(samples, path):
     pyplot = _pyplot()
     figure, axes = pyplot.subplots(figsize=(6.4, 3.0), dpi=100)
@@ -344,6 +386,8 @@ def build(run, array_run, out, plots):
     if len(quiescent_logs) != 1:
         raise DatasheetError(f"{len(quiescent_logs)} quiescent logs at tt in {run}, expected one")
     quiescent = read_figures(quiescent_logs[0], QUIESCENT_FIGURES)
+    comparator = comparator_rows(comparator_samples(run), kick_nominal(run))
+    slacks = path_slacks(run)
 
     # PLOTS
     plots.mkdir(parents=True, exist_ok=True)
@@ -425,6 +469,22 @@ def build(run, array_run, out, plots):
         table(["corner", "model minus transistors (mV)", "model mean (mV)", "transistor mean (mV)",
                "model ripple (mV)", "transistor ripple (mV)", "model undershoot, 100 to 300 uA (mV)"],
               model_rows),
+        "",
+        "## Comparator",
+        "",
+        "Offset bench over the locked mismatch samples (schematic comparator): the offset is the input "
+        "against INN at which the decision changes; the kick is INN's mean less its lowest value through "
+        "the 10 kOhm reference source; the decision time is the slower of two decisions 10 uV either "
+        "side of the sample's own trip point. The kick at nominal devices is the kick bench's, with "
+        "INP held 2 mV either side of VREF. Sigma is the samples' standard deviation.",
+        "",
+        table(["corner", "samples", "offset mean (mV)", "sigma (mV)", "mean -+ 3 sigma (mV)",
+               "kick, nominal (mV)", "kick, samples (mV)", "decision, samples (ns)"], comparator),
+        "",
+        f"The path row's figure is the least of three slacks at 0.76 V, slow, 0 C (path bench): the "
+        f"worst flop-to-flop setup path {slacks['flop_slack_ns']:.2f} ns, the half-period path from "
+        f"the comparator's decision to the register {slacks['half_slack_ns']:.2f} ns, and the tightest "
+        f"hold path between clock branches {slacks['hold_slack_ns']:.2f} ns.",
         "",
         "## Current budget",
         "",

@@ -122,3 +122,49 @@ def test_model_figures_come_from_the_ripple_bench(tmp_path):
     (folder / "command.log").write_text("".join(f"{name} = {value}\n" for name, value in printed.items()))
     figures = datasheet.read_figures(folder / "command.log", datasheet.MODEL_FIGURES)
     assert figures == {name: printed[name] for name in datasheet.MODEL_FIGURES}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_comparator_rows_known_answer(order):
+    samples = {corner: {"offset_mv": [-1.0, 1.0, 3.0][::order], "kick_mv": [0.5, 0.3, 0.9][::order],
+                        "decision_ns": [20.0, 12.0, 31.0][::order]} for corner in datasheet.CORNERS}
+    kicks = {"tt": 0.33, "slow": 0.5, "fast": 0.8}
+    rows = datasheet.comparator_rows(samples, kicks)
+    assert rows[1] == ["slow", "3", "1.00", "2.00", "-5.00 / +7.00", "0.50", "0.30 to 0.90", "12.0 to 31.0"]
+    assert [row[5] for row in rows] == ["0.33", "0.50", "0.80"]
+
+
+def write_sample(folder, text):
+    folder.mkdir(parents=True)
+    (folder / "run.log").write_text(text)
+
+
+def test_comparator_sample_without_decision_fails(tmp_path):
+    for corner in datasheet.CORNERS:
+        write_sample(tmp_path / "spec" / "offset" / f"{corner}_sample_1",
+                     "offset_mv = -1.25\nkick_mv = 0.4\ndecision_ns = 13.1\n")
+    assert datasheet.comparator_samples(tmp_path)["fast"] == {"offset_mv": [-1.25], "kick_mv": [0.4],
+                                                              "decision_ns": [13.1]}
+    write_sample(tmp_path / "spec" / "offset" / "fast_sample_2", "offset_mv = -1.25\nkick_mv = 0.4\n")
+    with pytest.raises(datasheet.DatasheetError, match="decision_ns"):
+        datasheet.comparator_samples(tmp_path)
+
+
+def test_kick_bench_missing_at_a_corner_fails(tmp_path):
+    for corner in ("tt", "slow"):
+        write_sample(tmp_path / "spec" / "kick" / corner, "kick_mv = 0.42\n")
+    with pytest.raises(datasheet.DatasheetError, match="no log"):
+        datasheet.kick_nominal(tmp_path)
+    write_sample(tmp_path / "spec" / "kick" / "fast", "kick_mv = 0.81\n")
+    assert datasheet.kick_nominal(tmp_path) == {"tt": 0.42, "slow": 0.42, "fast": 0.81}
+
+
+def test_path_slacks_need_all_three(tmp_path):
+    folder = tmp_path / "spec" / "path" / "slow"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("flop_slack_ns = 44.05\nhalf_slack_ns = 18.67\nslack_ns = 2.52\n")
+    with pytest.raises(datasheet.DatasheetError, match="hold_slack_ns"):
+        datasheet.path_slacks(tmp_path)
+    (folder / "command.log").write_text("flop_slack_ns = 44.05\nhalf_slack_ns = 18.67\nhold_slack_ns = 2.52\n")
+    assert datasheet.path_slacks(tmp_path) == {"flop_slack_ns": 44.05, "half_slack_ns": 18.67,
+                                               "hold_slack_ns": 2.52}
