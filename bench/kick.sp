@@ -47,13 +47,15 @@ foreach side 1 2
   if run_end < 2.99u
     quit 1
   end
+  * A failed measure keeps the value set here. ABOVE's mean sits at 0 V, a few nV either side,
+  * when the comparator decides below at every edge, so its mark is far below any level it takes.
   let inn_mean = -1
   let inn_lowest = -1
-  let above_mean = -1
+  let above_mean = -100
   meas tran inn_mean avg v(inn) from=2u to=3u
   meas tran inn_lowest min v(inn) from=2u to=3u
   meas tran above_mean avg v(above) from=2u to=3u
-  if inn_mean < 0 | inn_lowest < 0 | above_mean < 0
+  if inn_mean < 0 | inn_lowest < 0 | above_mean < -10
     quit 1
   end
   let kick_run_mv = 1000*(inn_mean - inn_lowest)
