@@ -24,7 +24,7 @@ proportional cell follows the latched decision directly and damps the loop.
 
 ## Results
 
-Every figure below comes from one clean-clone pass of .ci/run on commit 3e79ecb
+Every figure below comes from one clean-clone pass of .ci/run on commit 83d9947
 (`signoff run signoff/ldo.toml`, ngspice 45, the controller co-simulated through d_cosim), which
 ended SIGNOFF PASS for the regulator, for the drawn array and for the controller's hold rows.
 Every whole-circuit run starts from its operating point with the output network's nodes held at
@@ -34,25 +34,27 @@ parasitic capacitance, its multi-finger transistors merged by layout/merge_finge
 comparator, the decoupling bank and the buffer stay schematics with junction areas and estimated
 wire loads; signoff therefore marks the rows "met on the schematic". The offset row uses the
 comparator alone (schematic) and gives mean minus and plus 3 sigma over the 30 locked mismatch
-samples at each corner. The model row compares the real-number model, fitted at each corner inside
+samples at each corner; the project's own rows hold the same samples to +-7 mV (offset_goal) and
+the kick at nominal devices to the plan's 1 mV (kick bench). The model row compares the real-number model, fitted at each corner inside
 the ripple bench, with the transistors' run of the same bench.
 doc/datasheet.md holds every row with its margin and plots, written by `make datasheet` from the
 same pass.
 
 | row | bench | limit | tt (0.80 V, 27 C) | slow (0.76 V, 0 C) | fast (1.0 V, 70 C) |
 |---|---|---|---|---|---|
-| mean output error at 200 uA | ripple | within 20 mV | 1.33 mV | 1.00 mV | 1.48 mV |
-| mean output error at 40 / 400 uA | regulation | within 20 mV | 1.29 / 1.27 mV | 0.99 / 0.98 mV | 1.67 / 1.40 mV |
-| comparator offset, mean -+ 3 sigma | offset | 8 mV | -6.34 / +5.11 mV | -5.76 / +5.17 mV | -6.89 / +3.93 mV |
-| ripple at 200 uA | ripple | 6 mV | 1.31 mV | 0.71 mV | 3.94 mV |
-| supply step 0.85 to 0.80 V | supply_step | 25 mV | 1.15 mV | 1.08 mV | 0.83 mV |
-| load step undershoot | load_step | 60 mV | 9.60 mV | 15.32 mV | 3.84 mV |
+| mean output error at 200 uA | ripple | within 20 mV | -0.01 mV | 0.27 mV | -0.21 mV |
+| mean output error at 40 / 400 uA | regulation | within 20 mV | 0.04 / 0.05 mV | 0.31 / 0.24 mV | 0.02 / -0.16 mV |
+| comparator offset, mean -+ 3 sigma | offset | 8 mV (project goal 7 mV) | -4.98 / +5.40 mV | -4.49 / +5.77 mV | -5.76 / +4.83 mV |
+| comparator kick on INN, nominal devices (project row) | kick | 1 mV | 0.32 mV | 0.49 mV | 0.76 mV |
+| ripple at 200 uA | ripple | 6 mV | 1.68 mV | 0.51 mV | 3.97 mV |
+| supply step 0.85 to 0.80 V | supply_step | 25 mV | 1.21 mV | 1.37 mV | 1.13 mV |
+| load step undershoot | load_step | 60 mV | 11.21 mV | 13.93 mV | 3.22 mV |
 | load step recovery | load_step | 80 cycles | 0 | 0 | 0 |
-| quiescent current at 40 uA (analog + controller) | quiescent | 20 uA | 14.53 uA (4.26 + 10.27) | | |
-| model minus transistors, mean at 200 uA | ripple | within 5 mV | -0.04 mV | -0.03 mV | -0.37 mV |
+| quiescent current at 40 uA (analog + controller) | quiescent | 20 uA | 16.51 uA (6.07 + 10.43) | | |
+| model minus transistors, mean at 200 uA | ripple | within 5 mV | -0.19 mV | -0.01 mV | -0.32 mV |
 | controller bench failures / unknown bits after reset | controller | 0 | 0 / 0 | | |
 | flow setup / hold slack (slow and fast Liberty, 5% derate), violations | flow | 0 | 9.65 / 0.117 ns, 0 | | |
-| worst path slack at 0.76 V, 0 C (kit cell netlists) | path | 0 | | 2.52 ns | |
+| path slack at 0.76 V, 0 C (kit cell netlists): least of flop-to-flop setup, half period, hold | path | 0 | | 2.52 ns (44.05, 18.65, 2.52 ns) | |
 | start-up settling (stretch) | startup | 50 us | 4.96 us | 5.71 us | 7.30 us |
 
 The load step never takes the output out of the 20 mV band, so its recovery count is zero. The
@@ -60,18 +62,25 @@ supply step at slow is taken at 0.85 V as the row requires, not at the corner's 
 controller's share of the quiescent row is OpenSTA's power at the kit's 1.2 V typical Liberty
 divided by 0.80 V, about 2.25 times its switching power at 0.80 V. The step rows depend on where
 in the limit cycle the step falls, and the limit cycle at typical is one of at least two that the
-loop holds (1.31 mV here, 0.79 mV after the older start from an empty register). The ripple
-bench's longest run of equal decisions is 4 at every corner. The load step at slow gave 12.9 to
+loop holds (1.68 mV here, 1.31 mV before the kick was cancelled). The ripple bench's longest run
+of equal decisions is 5 at typical, 3 at slow and 4 at fast. The load step at slow gave 12.9 to
 17.2 mV over eight steps 50 ns apart, so a figure of a single step carries that spread (design
-notes, Run sizing). The start from the operating point moved it from 14.19 to 15.32 mV, inside
-that spread, and the other step figures by up to 2.1 mV, for the same reason. The same pass ran
+notes, Run sizing). With the kick cancelled INN no longer sits above VREF before each decision,
+so every mean error is within 0.32 mV, against 1.0 to 1.7 mV before. The path row's figure is the least of
+three slacks: the flop-to-flop setup path has 44.05 ns, the half-period path from the comparator's
+decision to the register 18.65 ns, and the tightest hold path 2.52 ns, so the row's 2.52 ns is a
+hold margin, not a setup margin. The same pass ran
 the project's own hold rows (signoff/ldo_paths.toml, 10 mismatch samples), which ended SIGNOFF
 PASS. Open items are listed in signoff/pending.
 
-In the same pass the comparator decided 10 uV beyond its own trip point in 12.2 to 14.2 ns at
-typical, 22.4 to 30.2 ns at slow and 5.8 to 6.1 ns at fast, drew 3.8, 3.4 and 5.4 uA, and kicked
-INN by 2.4, 1.9 and 3.2 mV through the 10 kOhm reference source (offset bench, 30 samples at each
-corner). The sign-off run leaves out the two benches that no row uses. From their own runs, the
+In the same pass the comparator decided 10 uV beyond its own trip point in 13.4 to 15.6 ns at
+typical, 24.4 to 32.2 ns at slow and 6.8 to 7.1 ns at fast (the plan allows 35 ns), drew 5.5, 4.8
+and 8.0 uA, and kicked INN by 0.30 to 0.36, 0.34 to 0.70 and 0.68 to 0.83 mV through the 10 kOhm
+reference source (offset bench, 30 samples at each corner); its offset's mean and sigma were
++0.21 and 1.73, +0.64 and 1.71, and -0.47 and 1.76 mV. A copy of the INN input device on weak
+drivers cancels the pair's channel charge on INN, which had kicked it by 2.4, 1.9 and 3.2 mV, and
+14 um2 latch NMOS bring the offset at ff, 0.76 V, 70 C from -8.04 to -6.44 mV (design notes,
+Comparator). The sign-off run leaves out the two benches that no row uses. From their own runs, the
 comparator's input-referred noise is estimated at 139 to 161 uV rms over the three corners from a
 .noise run (comparator_noise bench, schematic; an estimate, since ngspice has no periodic noise
 analysis), and one unit carries 9.5 uA at 60 mV of headroom at typical and 8.6 uA at slow, and
@@ -79,8 +88,10 @@ analysis), and one unit carries 9.5 uA at 60 mV of headroom at typical and 8.6 u
 
 The crossings of the specification's ranges outside the three corners (ss at 0.76 V and 70 C,
 ff at 0.76 V and 70 C, ff at 1.0 V and 0 C, and passives against transistors) are recorded in
-doc/crossings.md, with two misses listed in signoff/pending. They were run on the benches as they
-were before the runs were sized, and have not been run again.
+doc/crossings.md. They were run on the benches as they were before the runs were sized, and
+have not been run again, except the offset bench: with 30 samples at each crossing it gives mean
+-+ 3 sigma within -6.44 and +5.88 mV on the mended comparator (design notes, Comparator). The unit
+current at fast stays listed in signoff/pending.
 
 ## Layout
 
@@ -203,10 +214,14 @@ fast corners and compares the limits with the locked copy; `signoff run signoff/
 checks the drawn array alone (DRC, LVS, extraction and its full-on current). Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
 in signoff/pending with its reason, which CI prints. `signoff run signoff/ldo_paths.toml` holds the
-controller's own hold rows under mismatch. The last clean-clone CI pass (commit 3e79ecb) ended
-SIGNOFF PASS for all three and took 32 min 18 s of wall time and 175 CPU minutes on 8 cores. A
-clean-clone pass of 072fded, before the ripple bench carried the model, run right after it on the
-same machine, ended SIGNOFF PASS for all three in 41 min 43 s and 227 CPU minutes (it took 184 CPU
-minutes on an earlier day), so a pass now costs 23% less, but it is still over the project's aim
-of 30 minutes and 150 CPU minutes on 8 cores (signoff/pending, ci_time; design notes, Run
-sizing).
+controller's own hold rows under mismatch. Beside the specification's rows, signoff/ldo.toml holds
+the project's own: the kick row (kick bench, at most 1 mV at nominal devices) and offset_goal (the
+offset row's 30 samples held to +-7 mV, one set of runs for both rows). Its planted faults are the
+VREF filter plates wired to INP, which the kick row catches (22 to 67 mV), the StrongARM's second
+hold capacitor on the wrong drain, which moves the mean to +80 mV and the model's fitted offset to
++100 mV (function_typical), and a gating slip in the controller (controller bench). The last
+clean-clone CI pass (commit 83d9947) ended SIGNOFF PASS for all three and took 29 min 8 s of wall
+time and 160 CPU minutes on 8 cores. A clean-clone pass of 9d17747, before the comparator was
+mended, run just before it on the same machine, ended SIGNOFF PASS for all three in 32 min 58 s
+and 191 CPU minutes (175 on an earlier day); a pass is within the 30 minutes, but still over the
+project's aim of 150 CPU minutes on 8 cores (signoff/pending, ci_time; design notes, Run sizing).

@@ -2,7 +2,7 @@
 
 Paildo is a digital low-dropout regulator hard macro on IHP SG13G2. It holds VOUT at VREF (0.70 V) within 20 mV for a near-threshold logic load of 40 to 400 uA, from a 0.76 to 1.0 V rail at 0 to 70 C. A clocked StrongARM comparator decides once a clock whether VOUT is above VREF, a bidirectional shift register turns one of 64 unit pMOS switches on or off at each falling clock edge, and a proportional cell follows the latched decision to damp the loop.
 
-Every figure here comes from one sign-off run (`signoff run signoff/ldo.toml` and `signoff run signoff/ldo_array.toml`, commit 3e79ecb, 2026-12-25 14:37 UTC), written out by `make datasheet`. In the whole-circuit benches the switch array is the extracted layout and the other analog blocks are schematics with junction areas and estimated wire loads; the controller is the RTL in d_cosim.
+Every figure here comes from one sign-off run (`signoff run signoff/ldo.toml` and `signoff run signoff/ldo_array.toml`, commit 83d9947, 2026-12-25 18:52 UTC), written out by `make datasheet`. In the whole-circuit benches the switch array is the extracted layout and the other analog blocks are schematics with junction areas and estimated wire loads; the controller is the RTL in d_cosim.
 
 ## Ports
 
@@ -31,17 +31,17 @@ Each corner's entry is the value closest to the limit at that corner; the margin
 
 | row | limit | tt | slow | fast | margin | status | from |
 |---|---|---|---|---|---|---|---|
-| mean output minus VREF at 200 uA, typical corner alone | >= -20 and <= 20 mV | 1.327 |  |  | 18.67 | met | transistors, extracted array |
-| mean output minus VREF at 200 uA | >= -20 and <= 20 mV | 1.327 | 1.003 | 1.477 | 18.52 | met | transistors, extracted array |
-| time from reset release at 40 uA until the output stays within VREF +-20 mV | <= 50 us | 4.96 | 5.708 | 7.301 | 42.7 | met | transistors, extracted array |
-| mean output minus VREF at 40 and 400 uA, VREF 0.70 V, 10 MHz clock | >= -20 and <= 20 mV | 1.294 | 0.9922 | 1.665 | 18.33 | met | transistors, extracted array |
-| comparator input offset under mismatch, untrimmed, at the 0.70 V common mode | <= 8 mV | -6.338 | -5.763 | -6.892 | 1.108 | met | schematic comparator, 30 mismatch samples |
-| steady-state output ripple, peak to peak, at 200 uA | <= 6 mV | 1.311 | 0.7108 | 3.937 | 2.063 | met | transistors, extracted array |
-| largest output deviation from its mean before the step, for an input step from 0.85 to 0.80 V with 1 ns edges at 200 uA | <= 25 mV | 1.147 | 1.083 | 0.8284 | 23.85 | met | transistors, extracted array |
-| undershoot below the mean before the step, for a load step from 100 to 300 uA with 1 ns edges | <= 60 mV | 9.604 | 15.32 | 3.838 | 44.68 | met | transistors, extracted array |
+| mean output minus VREF at 200 uA, typical corner alone | >= -20 and <= 20 mV | -0.0141 |  |  | 19.99 | met | transistors, extracted array |
+| mean output minus VREF at 200 uA | >= -20 and <= 20 mV | -0.0141 | 0.2719 | -0.2055 | 19.73 | met | transistors, extracted array |
+| time from reset release at 40 uA until the output stays within VREF +-20 mV | <= 50 us | 4.959 | 5.708 | 7.301 | 42.7 | met | transistors, extracted array |
+| mean output minus VREF at 40 and 400 uA, VREF 0.70 V, 10 MHz clock | >= -20 and <= 20 mV | 0.04611 | 0.3138 | -0.1604 | 19.69 | met | transistors, extracted array |
+| comparator input offset under mismatch, untrimmed, at the 0.70 V common mode | <= 8 mV | 5.396 | 5.771 | -5.759 | 2.229 | met | schematic comparator, 30 mismatch samples |
+| steady-state output ripple, peak to peak, at 200 uA | <= 6 mV | 1.677 | 0.5146 | 3.971 | 2.029 | met | transistors, extracted array |
+| largest output deviation from its mean before the step, for an input step from 0.85 to 0.80 V with 1 ns edges at 200 uA | <= 25 mV | 1.215 | 1.366 | 1.126 | 23.63 | met | transistors, extracted array |
+| undershoot below the mean before the step, for a load step from 100 to 300 uA with 1 ns edges | <= 60 mV | 11.21 | 13.93 | 3.223 | 46.07 | met | transistors, extracted array |
 | clock cycles from the load edge until the output is back within VREF +-20 mV for good | <= 80 cycles | 0 | 0 | 0 | 80 | met | transistors, extracted array |
-| input current not delivered to the load (ngspice) plus controller power from OpenSTA divided by 0.80 V, at 0.80 V and 40 uA | <= 20 uA | 14.53 |  |  | 5.473 | met | transistors, extracted array, and OpenSTA on the routed controller |
-| real-number model's mean output minus the transistors' mean output at 200 uA, same corner, from the same bench as the ripple rows | >= -5 and <= 5 mV | -0.03716 | -0.02839 | -0.3666 | 4.633 | met | model against transistors, extracted array |
+| input current not delivered to the load (ngspice) plus controller power from OpenSTA divided by 0.80 V, at 0.80 V and 40 uA | <= 20 uA | 16.51 |  |  | 3.494 | met | transistors, extracted array, and OpenSTA on the routed controller |
+| real-number model's mean output minus the transistors' mean output at 200 uA, same corner, from the same bench as the ripple rows | >= -5 and <= 5 mV | -0.1888 | -0.01327 | -0.3229 | 4.677 | met | model against transistors, extracted array |
 | failed checks of the controller's self-checking bench around the model | <= 0 | 0 |  |  | 0 | met | RTL in the model's loop (Icarus) |
 | unknown output bits after reset in Icarus | <= 0 | 0 |  |  | 0 | met | RTL and synthesised netlist (Icarus) |
 | worst setup slack of the routed controller at the slow and fast kit corners with 5% derate | >= 0 ns | 9.649 |  |  | 9.649 | met | routed controller (OpenROAD) |
@@ -55,17 +55,29 @@ The real-number model is fitted at each corner from block simulations of that co
 
 | corner | model minus transistors (mV) | model mean (mV) | transistor mean (mV) | model ripple (mV) | transistor ripple (mV) | model undershoot, 100 to 300 uA (mV) |
 |---|---|---|---|---|---|---|
-| tt | -0.03716 | 1.289 | 1.327 | 0.4377 | 1.311 | 9.558 |
-| slow | -0.02839 | 0.975 | 1.003 | 0.5452 | 0.7108 | 15.17 |
-| fast | -0.3666 | 1.11 | 1.477 | 1.546 | 3.937 | 3.4 |
+| tt | -0.1888 | -0.2029 | -0.0141 | 0.6905 | 1.677 | 9.256 |
+| slow | -0.01327 | 0.2586 | 0.2719 | 0.3317 | 0.5146 | 16.43 |
+| fast | -0.3229 | -0.5284 | -0.2055 | 3.062 | 3.971 | 3.314 |
+
+## Comparator
+
+Offset bench over the locked mismatch samples (schematic comparator): the offset is the input against INN at which the decision changes; the kick is INN's mean less its lowest value through the 10 kOhm reference source; the decision time is the slower of two decisions 10 uV either side of the sample's own trip point. The kick at nominal devices is the kick bench's, with INP held 2 mV either side of VREF. Sigma is the samples' standard deviation.
+
+| corner | samples | offset mean (mV) | sigma (mV) | mean -+ 3 sigma (mV) | kick, nominal (mV) | kick, samples (mV) | decision, samples (ns) |
+|---|---|---|---|---|---|---|---|
+| tt | 30 | 0.21 | 1.73 | -4.98 / +5.40 | 0.32 | 0.30 to 0.36 | 13.4 to 15.6 |
+| slow | 30 | 0.64 | 1.71 | -4.49 / +5.77 | 0.49 | 0.34 to 0.70 | 24.4 to 32.2 |
+| fast | 30 | -0.47 | 1.76 | -5.76 / +4.83 | 0.76 | 0.68 to 0.83 | 6.8 to 7.1 |
+
+The path row's figure is the least of three slacks at 0.76 V, slow, 0 C (path bench): the worst flop-to-flop setup path 44.05 ns, the half-period path from the comparator's decision to the register 18.65 ns, and the tightest hold path between clock branches 2.52 ns.
 
 ## Current budget
 
 | part | current at 0.80 V, 40 uA, tt | budget |
 |---|---|---|
-| analog (comparator, drivers, leakage; ngspice) | 4.26 uA | 3 uA |
-| controller (OpenSTA power at the kit's 1.2 V typical Liberty, divided by 0.80 V, about 2.25 times the switching power at 0.80 V) | 10.27 uA | 10 uA |
-| total | 14.53 uA | 20 uA (specification) |
+| analog (comparator, drivers, leakage; ngspice) | 6.073 uA | 3 uA |
+| controller (OpenSTA power at the kit's 1.2 V typical Liberty, divided by 0.80 V, about 2.25 times the switching power at 0.80 V) | 10.43 uA | 10 uA |
+| total | 16.51 uA | 20 uA (specification) |
 
 ## Layout
 
