@@ -215,8 +215,9 @@ The same review sent these repairs along with the findings above. Each is covere
 Two reviews of the plan beyond the specification and of its first steps added DR-18 to DR-30, by
 reading, with a half-clock difference equation of the loop as a calculator and the figures of
 finished runs. The rows below are
-those that the CI step covers; DR-18 to DR-22 and DR-25 to DR-27 belong to the comparator, the bank
-and the adaptive mode, which are not built yet, and DR-29 is here only for its CI part.
+those that the CI step and the comparator's kick and offset step cover; DR-19, DR-21, DR-22 and
+DR-25 to DR-27 belong to the drawn comparator, the bank and the adaptive mode, which are not built
+yet, and DR-29's extracted comparator belongs to the drawn comparator.
 
 .. list-table::
    :header-rows: 1
@@ -227,6 +228,33 @@ and the adaptive mode, which are not built yet, and DR-29 is here only for its C
      - severity
      - fix
      - covered by
+   * - DR-18
+     - CI budget spent by later steps. A pass of 364 CPU minutes cut to 200 would leave no room for
+       the extracted comparator and bank (15 to 30 CPU minutes) and the adaptive mode's rows (75 to
+       110), which could not finish on 2 cores within 120 minutes.
+     - serious
+     - The CI step aims at 150 CPU minutes on 8 cores (120 minutes on 2); no pass may exceed 240.
+       The comparator's step adds the kick bench (three nominal runs, 1.1 CPU minutes) and aims the
+       filter fault at it (1.0 CPU minute in place of a 4.1-minute ripple run), and its larger
+       comparator makes the 90 offset samples 25.9 CPU minutes against 23.6 on 3e79ecb.
+     - the timed clean-clone passes in the design notes, Run sizing (160 CPU minutes on 83d9947
+       back to back with 191 on 9d17747); signoff/pending (ci_time) while a pass is over 150 CPU
+       minutes
+   * - DR-20
+     - Offset sized before the kick. At ff, 0.76 V, 70 C the mean was -0.96 mV of the -8.04 mV and
+       the kick 3.1 mV; sizing alone for +-7 mV needed 1.8 to 2.35 times the input area, with a
+       kick of 6 to 7.5 mV, and a cross-coupled neutraliser cancels only the differential part of
+       a kick that lands on INN alone (INP sits on 10 nF).
+     - serious
+     - Kick first: the charge is the INN device's channel forming as its tail and drains fall, so a
+       copy of that device on INN, whose source and drain weak drivers raise while the pair takes
+       its channel and lower while the pair gives it back, cancels it at every corner. Offset
+       after: at 0.76 V the latch's share set the spread, so the latch NMOS went from 8 to 14 um2
+       and the input pair stayed 18 um2.
+     - kick row (kick bench, nominal devices, three corners) and offset and offset_goal rows (30
+       samples at three corners) in CI; the offset bench at the five crossings, and the decision
+       time and the path bench's half-period slack at slow, before and after, in the design notes
+       (Comparator, Kick and offset, mended)
    * - DR-23
      - Every whole-circuit run's first nanoseconds. Under uic the kit's cap_cmim kept its charge on
        an inner node behind 55 mOhm that started at 0 V, and every switch gate started at 0 V, so
@@ -259,13 +287,16 @@ and the adaptive mode, which are not built yet, and DR-29 is here only for its C
      - the faults check of signoff/ldo.toml; the model's figures under both circuit faults in the
        design notes, Real-number model
    * - DR-29
-     - (CI part) Identical netlists spread from 169 to 184 CPU minutes between passes, so a fixed
-       ceiling can fail on noise.
+     - The +-7 mV offset goal in a configuration of its own would rerun the 90 mismatch samples,
+       since configurations share no runs; identical netlists spread from 169 to 184 CPU minutes
+       between passes, so a fixed ceiling can fail on noise.
      - serious (CI)
-     - Each pass is timed back to back with a pass of the previous commit on the same machine,
-       under a fixed ceiling of 150 CPU minutes. The offset goal row and the extracted comparator
-       belong to the comparator's steps.
-     - the two timed passes in the design notes, Run sizing
+     - The goal is the project's row offset_goal in signoff/ldo.toml, beside the locked offset row,
+       and reads the same 30 samples a corner. Each pass is timed back to back with a pass of the
+       previous commit on the same machine, under a fixed ceiling of 150 CPU minutes. The
+       extracted comparator, with its fingers merged, belongs to the drawn comparator's step.
+     - the offset bench's 90 runs in a CI pass serving both rows (design notes, Run sizing); the
+       two timed passes in the design notes, Run sizing
    * - DR-30
      - The model bench printed the model's ripple as ripple_pp_mv; folded into the ripple bench,
        the name would be printed twice, and the locked ripple row would read the larger.

@@ -276,6 +276,117 @@ those marked as the model's (the real-number model in Icarus) or as OpenSTA's.
   proportional cell and one unit for 100 ns to the 10 nF: about 0.27 mV at typical (9.5 and 17 uA)
   and 1.5 mV at fast at 1.0 V (53 and 95 uA), against the ripple row's 6 mV.
 
+### Kick and offset, mended
+
+Runs named here: the offset bench over the 30 locked samples (`signoff sim signoff/ldo.toml
+offset --corner C --samples 30`, and `signoff sim bench/crossings.toml offset ... --samples 30` at
+the five crossings), its nominal run (`--samples 0`), and transients of the kick bench's circuit
+(the comparator alone, INP on the 10 nF, INN behind the board's 10 kOhm, the board's clock) with
+INN, the tail, the drains and the outputs written out. All on the schematic comparator.
+
+- Where the kick comes from. At tt, INN sat 1.8 mV above VREF before the rising edge, fell to
+  +0.1 mV 5 ns after it, -1.4 mV at 10 ns and -2.4 mV at 20 ns, and came back within 10 ns of
+  CLK falling: 4.5 mV peak to peak on 20.2 pF, about 90 fC. It follows the tail: below 0.33 V
+  INN fell 11 mV for each volt of tail, which is the INN device's whole gate capacitance in
+  inversion (about 220 fF for 18 um2). The charge is the channel of the INN device forming as
+  its tail and drains fall from about 0.6 and 0.8 V to 0 V; gate-drain overlap gives a few fC.
+  In a StrongARM every node discharges to ground after the decision, so input cascodes would
+  still see their sources pulled to 0 V and would not stop it; INP's share lands on the 10 nF.
+  A charge of this kind is common-mode, and only a device that gives the same charge back on
+  INN can cancel it.
+- The canceller is a copy of the INN device (9/2 um) with source and drain on a node, cancel,
+  that an inverter from the inner clock drives: the copy holds its channel while CLK is low and
+  gives it back as cancel rises. Being the same device at the same gate voltage, its charge
+  equals the pair's at every corner and supply; only the timing has to be set, by the driver's
+  strength. Attempts, each on the offset bench's nominal run at tt and fast (kick, then offset):
+
+  | canceller | kick tt / fast | offset tt / fast | what was wrong |
+  |---|---|---|---|
+  | none | 2.40 / 3.16 mV | -0.56 / -1.33 mV | |
+  | copy on a strong inverter (PMOS 1/0.13 um) | 0.94 / 0.95 mV | +2.03 / +3.02 mV | gave the charge back 2 ns after the edge, before the pair took it: INN stood 3 to 4 mV high while the pair integrated |
+  | copy on an inverter of the tail | 1.07 / 0.66 mV | +0.69 / +1.00 mV | still early in evaluation, and late in reset (+3 mV 5 to 10 ns after CLK fell) |
+  | copies on inverters of each drain | 1.68 mV at fast | -1.44 mV at fast | switched only once the drains crossed mid-rail, after most of the pair's charge |
+  | weak PMOS 0.5/0.4 um, NMOS 0.5/0.13 um | 0.77 / 0.85 mV | -0.10 / -0.58 mV | at ff, 0.76 V, 70 C the samples' kick spread from 0.35 to 1.25 mV: the strong NMOS refilled the copy 3 ns after CLK fell, before the pair emptied |
+  | kept: PMOS 0.7/0.4 um, NMOS 0.3/0.6 um | | | |
+
+  With the kept drivers INN stays between -0.33 and +1.20 mV of VREF through the cycle at tt,
+  against -2.40 and +2.16 mV without the copy; the copy still runs up to 1 mV ahead of the pair
+  5 to 10 ns after the edge. The copy adds its gate to INN, and charging cancel costs about 1 uA at
+  tt (C V f of the copy; 3.84 against 4.90 uA on the nominal run).
+- Offset. With the canceller and the 8 um2 latch NMOS, sigma at ff, 0.76 V, 70 C was 2.30 mV
+  (mean -0.46 mV, so mean - 3 sigma -7.36 mV against the goal of 7). A 24 um2 input pair
+  (12/2 um, with its copy) gave 2.29 mV, so at that crossing the latch's share sets the spread. 14 um2 latch NMOS (14/1 um) gave 2.04 mV
+  (mean -0.46 mV, -6.56 mV), and are kept; the input pair stays 18 um2, so its kick does not grow.
+- With the NMOS driver at 0.3/0.5 um, one sample of 30 at ff, 0.76 V, 70 C stopped with
+  'timestep too small' on the comparator's supply 8.7 ns after a rising edge, in the latch's
+  regeneration, as recorded above for earlier sizes; its deck ran to its end with a 0.3/0.4 um or
+  0.5/0.13 um driver, or 13 um latch NMOS. A retry inside the deck does not help: ngspice in batch
+  mode ends the control block when a transient aborts. The kept sizes ran every one of the 240
+  samples at the three corners and five crossings.
+- Before and after, 30 samples at each point (before: the three corners from the clean-clone
+  pass on 3e79ecb and the crossings from runs of 9d17747's comparator; after: the comparator of
+  97a270b). Mean, sigma and mean -+ 3 sigma of the offset in mV; kick as the samples' mean and
+  range in mV; decision time for 10 uV beyond each sample's trip point in ns; comparator supply
+  current in uA:
+
+  | point | mean | sigma | mean -+ 3 sigma | kick | decision | supply |
+  |---|---|---|---|---|---|---|
+  | tt, before | -0.62 | 1.91 | -6.34 / +5.11 | 2.41 (2.38 to 2.43) | 12.2 to 14.2 | 3.84 |
+  | tt, after | +0.21 | 1.73 | -4.98 / +5.40 | 0.33 (0.30 to 0.36) | 13.4 to 15.6 | 5.55 |
+  | slow, before | -0.30 | 1.82 | -5.76 / +5.17 | 1.92 (1.87 to 1.99) | 22.4 to 30.2 | 3.37 |
+  | slow, after | +0.64 | 1.71 | -4.49 / +5.77 | 0.50 (0.34 to 0.70) | 24.4 to 32.2 | 4.80 |
+  | fast, before | -1.48 | 1.80 | -6.89 / +3.93 | 3.17 (3.15 to 3.18) | 5.8 to 6.1 | 5.42 |
+  | fast, after | -0.47 | 1.76 | -5.76 / +4.83 | 0.76 (0.68 to 0.83) | 6.8 to 7.1 | 7.97 |
+  | ss, 0.76 V, 70 C, before | -0.45 | 1.98 | -6.40 / +5.49 | 2.05 (2.01 to 2.10) | 19.2 to 24.3 | 3.62 |
+  | ss, 0.76 V, 70 C, after | +0.34 | 1.80 | -5.06 / +5.74 | 0.34 (0.29 to 0.43) | 21.3 to 26.2 | 5.19 |
+  | ff, 0.76 V, 70 C, before | -0.96 | 2.36 | -8.04 / +6.12 | 3.09 (3.06 to 3.11) | 10.6 to 11.9 | 4.32 |
+  | ff, 0.76 V, 70 C, after | -0.29 | 2.05 | -6.44 / +5.85 | 0.51 (0.45 to 0.57) | 11.9 to 13.2 | 6.33 |
+  | ff, 1.0 V, 0 C, before | -1.20 | 1.70 | -6.30 / +3.90 | 2.98 (2.97 to 2.99) | 5.2 to 5.5 | 4.87 |
+  | ff, 1.0 V, 0 C, after | -0.14 | 1.65 | -5.10 / +4.83 | 0.59 (0.51 to 0.65) | 6.0 to 6.4 | 7.09 |
+  | ss, 0.76 V, 0 C, passives bcs, before | -0.39 | 1.89 | -6.05 / +5.28 | 2.33 (2.27 to 2.39) | 22.1 to 29.5 | 3.26 |
+  | ss, 0.76 V, 0 C, passives bcs, after | +0.67 | 1.74 | -4.55 / +5.88 | 0.56 (0.37 to 0.80) | 23.9 to 31.5 | 4.69 |
+  | ff, 1.0 V, 70 C, passives wcs, before | -1.24 | 1.79 | -6.62 / +4.13 | 2.57 (2.55 to 2.58) | 5.9 to 6.2 | 5.54 |
+  | ff, 1.0 V, 70 C, passives wcs, after | -0.35 | 1.75 | -5.61 / +4.91 | 0.63 (0.57 to 0.69) | 6.9 to 7.2 | 8.09 |
+
+  The kick is 1 mV or less in every sample at every point, and mean -+ 3 sigma lies within
+  +-7 mV at every point; ff, 0.76 V, 70 C, which missed the specification's 8 mV by 0.04 mV,
+  now has 0.56 mV of margin to the goal. The larger latch slows the slowest decision at slow
+  from 30.2 to 32.2 ns against the plan's 35 ns, and the comparator draws 1.4 to 2.6 uA more.
+- The kick bench (bench/kick.sp) holds INP 2 mV either side of VREF for 3 us each and prints
+  INN's mean less its lowest over the last microsecond; the project's kick row holds it to 1 mV
+  at nominal devices at the three corners, and the offset bench still prints each sample's kick.
+  The ±7 mV goal is the project's row offset_goal beside the locked offset row in
+  signoff/ldo.toml, and reads the same 30 samples (one set of runs serves both rows).
+- The filter fault (the 20 pF on INP, INN bare) moved the regulator's mean by 69 mV before the
+  canceller and failed function_typical. With the canceller the pair's and the copy's charges
+  cancel over each clock phase even on a bare INN, and the mean moved only to +3.46 mV at tt
+  (ripple bench at tt on the fault's copy, with the PMOS driver at 0.5/0.4 um), so that row no
+  longer catches it. INN still swings by 30.4 mV within each phase (kick bench at tt on the
+  fault's copy), and the fault is now aimed at the kick row. The hold-capacitor fault still moves
+  the mean to +79.99 mV at tt and the model's fitted offset to +100.25 mV (ripple bench at tt on
+  its copy).
+- Under the filter fault the offset bench stopped twice: its decision runs measured an SR input
+  that never fell (a failed measure voids the run), and with the kept drivers its coarse
+  staircase found no crossing. The decision runs now measure an SR input only when it falls, and
+  leave no decision_ns otherwise; the kick row, on a fixed-input bench, catches the fault.
+- The kick bench first marked a failed measure of ABOVE's mean with -1 and stopped on any
+  negative mean. At slow, in the run held below VREF, ABOVE averaged -8.8 nV and the run stopped,
+  so the kick row had no figure at slow in a clean-clone pass (the bench had been run at tt
+  alone). The mark is -100 V now, and the bench ran at all three corners in the clean-clone pass on
+  83d9947.
+- The clean-clone pass on 83d9947 gave the same offset, kick and decision figures at the three
+  corners as the table's after rows (the same samples and netlist), the kick row 0.32, 0.49 and
+  0.76 mV at nominal devices, the path bench's half-period slack at slow 18.65 ns (20.8 ns on
+  072fded) with the flop-to-flop setup slack at 44.05 ns and the least hold slack at 2.52 ns, and
+  the filter fault's kick 30.39, 22.10 and 67.21 mV at tt, slow and fast.
+- The fast ripple did not move with the kick: 3.97 mV at fast against 3.94 mV before, while the
+  mean error at 200 uA went from +1.48 to -0.21 mV (ripple bench at fast on 97a270b), since the
+  kick no longer lifts INN above VREF. In the clean-clone pass on 83d9947 the ripple was 1.68,
+  0.51 and 3.97 mV at tt, slow and fast (1.31, 0.71 and 3.94 mV on 3e79ecb), with longest runs of
+  equal decisions of 5, 3 and 4 (4 at every corner before), and every mean error within 0.32 mV
+  (1.0 to 1.7 mV before). The quiescent row rose from 14.53 to 16.51 uA, 1.81 uA of it in the
+  analog part.
+
 ## Switch array
 
 - The unit current budget cannot be met at both ends with rppd alone. At least 8.5 uA at 60 mV
@@ -354,9 +465,8 @@ extracted array. Every bench ran to its end and printed its figures at every cro
   'not measured', because it meets the lone maximum only by its sign; in size it misses by
   0.04 mV. The staircase bench gave -7.996 mV on the same 30 samples, so this crossing sits on
   the limit within the bench's 0.1 mV resolution. At 0.76 V the fast pair has the least
-  overdrive and the largest kick (3.1 mV), and the mean comes mostly from that kick. It is not
-  mended: the three attempts recorded under Comparator set the input pair for the fast corner at
-  1.0 V, and a larger pair raises the kick that sets this mean. It is listed in signoff/pending.
+  overdrive and the largest kick (3.1 mV). It was mended with the kick canceller and the wider
+  latch NMOS (Comparator, Kick and offset, mended): -6.44 / +5.85 mV over the same 30 samples.
 - Unit current at 0.3 V of headroom at ff, 1.0 V, 0 C: 53.83 uA against the plan's 50 uA budget,
   the same limit of the rppd spread as at the fast corner (Switch array). The ripple bench at that
   crossing gives 4.07 mV against 6 mV, the largest ripple of all the runs; it stays listed with
@@ -629,6 +739,34 @@ it is now.
   `stop when` on a flag set once the output crossed half the rail, failed 16 of the 30 samples at
   slow: the run ended without a kept point past the crossing, so the measure of the trip found
   none. A 1 ns RC lag on the flag carried every sample through.
+
+- The pass with the mended comparator. A clean-clone .ci/run on 83d9947 (nothing else running,
+  8 cores) was green, with SIGNOFF PASS for ldo, ldo_array and ldo_paths, in 29 min 8 s and
+  160 CPU minutes (user 9,542 s, system 67 s). A clean-clone pass of 9d17747, the CI step's last
+  commit, run just before it on the same machine, was green in 32 min 58 s and 191 CPU minutes
+  (user 11,372 s, system 83 s); its decks are those that gave 175 CPU minutes on 3e79ecb. Sums of
+  the run folders' spans, in CPU minutes, from the two passes' timelines:
+
+  | runs | 9d17747 | 83d9947 |
+  |---|---|---|
+  | ripple x3, with the model | 26.7 | 19.3 |
+  | startup x3 | 17.4 | 13.6 |
+  | regulation x6 | 40.1 | 28.7 |
+  | offset, 90 samples (both offset rows in 83d9947) | 30.6 | 25.9 |
+  | supply_step x3, load_step x3, quiescent | 39.5 | 40.4 |
+  | controller, flow, path | 5.6 | 5.9 |
+  | kick x3 | | 1.1 |
+  | three planted faults | 9.2 | 6.3 |
+
+  The same decks ran 25 to 40% slower in the first ten minutes of the 9d17747 pass (ripple at
+  8.3 to 9.3 minutes against 6.6 to 7.2 on 3e79ecb), and as fast as before afterwards (supply and
+  load steps), so part of the difference between the two passes is the machine's. What the
+  change itself moves: the filter fault now reruns the kick bench at three corners (1.0 CPU
+  minute) in place of a ripple run at tt (4.1), the kick row adds 1.1, and each offset sample of
+  the larger comparator costs about 10% more (25.9 against 23.6 CPU minutes on 3e79ecb). The
+  first clean-clone pass of this step, on 28ef82a, ended SIGNOFF FAIL on the kick row at slow
+  (the kick bench's check of ABOVE's mean, in Comparator) after 29 min 49 s and 160 CPU minutes,
+  and ran no ldo_array or ldo_paths.
 
 ## Measurements and benches
 
