@@ -766,7 +766,10 @@ it is now.
   the larger comparator costs about 10% more (25.9 against 23.6 CPU minutes on 3e79ecb). The
   first clean-clone pass of this step, on 28ef82a, ended SIGNOFF FAIL on the kick row at slow
   (the kick bench's check of ABOVE's mean, in Comparator) after 29 min 49 s and 160 CPU minutes,
-  and ran no ldo_array or ldo_paths.
+  and ran no ldo_array or ldo_paths. What is left to reach 150 from 160, none of it run: with the
+  kick under 1 mV, the fine staircase's 12 clocks of lead-in could shrink to about 8, some 3.5 CPU
+  minutes over the 90 samples by calculation (7.0 against 8.2 us simulated a sample); and the
+  shorter windows after the supply and load steps of the earlier bullet, some 4.
 
 ## Measurements and benches
 
