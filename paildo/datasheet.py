@@ -224,27 +224,26 @@ def plot_ripple(run, path):
     _save(pyplot, figure, path)
 
 
-def offset_samples(run):
-    """Offsets of every mismatch sample, by corner."""
-    samples = {}
-    for corner in CORNERS:
-        logs = sorted((Path(run) / "spec" / "offset").glob(f"{corner}_sample_*/run.log"))
-        samples[corner] = [read_figures(log, ["offset_mv"])["offset_mv"] for log in logs]
-        if not samples[corner]:
-            raise DatasheetError(f"no offset samples at {corner} in {run}")
-    return samples
-
-
-def comparator_samples(run):
-    """Offset, kick and decision time of every mismatch sample of the offset bench, by corner."""
+def sample_figures(run, names):
+    """The named figures of every mismatch sample of the offset bench, as {corner: {name: [values]}}."""
     samples = {}
     for corner in CORNERS:
         logs = sorted((Path(run) / "spec" / "offset").glob(f"{corner}_sample_*/run.log"))
         if not logs:
             raise DatasheetError(f"no offset samples at {corner} in {run}")
-        figures = [read_figures(log, COMPARATOR_FIGURES) for log in logs]
-        samples[corner] = {name: [entry[name] for entry in figures] for name in COMPARATOR_FIGURES}
+        figures = [read_figures(log, names) for log in logs]
+        samples[corner] = {name: [entry[name] for entry in figures] for name in names}
     return samples
+
+
+def offset_samples(run):
+    """Offsets of every mismatch sample, by corner."""
+    return {corner: figures["offset_mv"] for corner, figures in sample_figures(run, ["offset_mv"]).items()}
+
+
+def comparator_samples(run):
+    """Offset, kick and decision time of every mismatch sample of the offset bench, by corner."""
+    return sample_figures(run, COMPARATOR_FIGURES)
 
 
 def comparator_rows(samples, kicks):
