@@ -18,6 +18,9 @@ COSIM := build/cosim/ldo_controller_cosim.so
 PACKAGES := build/packages.stamp
 GDS   := build/gds/ldo_array.gds
 MERGED := build/extracted/ldo_array_merged.spice
+COMPARATOR_GDS    := build/gds/ldo_comparator.gds
+COMPARATOR_MERGED := build/extracted/ldo_comparator_merged.spice
+EXTRACTED := $(MERGED) $(COMPARATOR_MERGED)
 
 # ARGUMENTS
 number     := ^-?[0-9]+([.][0-9]+)?$$
@@ -40,7 +43,8 @@ AT := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VIN),--at vdd=$(VIN)) $(if $(ILOAD)
 
 .DELETE_ON_ERROR:
 
-.PHONY: all sim mc test cosim flow arguments layout extract layout-png rules crossings model-compare model-fit \
+.PHONY: all sim mc test cosim flow arguments layout extract layout-png rules crossings comparator-schematic \
+        model-compare model-fit \
         model-load-sweep model-spectrum model-load-steps datasheet clean
 
 all: cosim extract
@@ -81,41 +85,58 @@ design/array.spice: design/array.py
 	$(PYTHON) design/array.py > $@
 
 # LAYOUT
-layout: $(GDS)
+# The kit's PCell library preprocesses into /tmp as it loads, so two scripts that draw with it run
+# one at a time, from any checkout on the machine.
+PCELLS := flock /tmp/paildo_pcells.lock $(PYTHON)
+
+layout: $(GDS) $(COMPARATOR_GDS)
 
 $(GDS): layout/array.py
-	$(PYTHON) layout/array.py
+	$(PCELLS) layout/array.py
+
+$(COMPARATOR_GDS): layout/comparator.py
+	$(PCELLS) layout/comparator.py
 
 # Magic's extraction, and the copy with each multi-finger transistor as one device that the
 # whole-circuit benches simulate (signoff/ldo.toml).
-extract: $(MERGED)
+extract: $(MERGED) $(COMPARATOR_MERGED)
 
 $(MERGED): $(GDS) layout/merge_fingers.py
 	signoff extract signoff/ldo_array.toml
 	$(PYTHON) layout/merge_fingers.py build/extracted/ldo_array.spice $@
 
-layout-png: $(GDS)
-	$(PYTHON) layout/plot.py doc/ldo_array.png
+$(COMPARATOR_MERGED): $(COMPARATOR_GDS) design/comparator.spice layout/merge_fingers.py
+	signoff extract signoff/ldo_comparator.toml
+	$(PYTHON) layout/merge_fingers.py build/extracted/ldo_comparator.spice $@
 
-rules: $(GDS)
+layout-png: $(GDS) $(COMPARATOR_GDS)
+	$(PYTHON) layout/plot.py $(GDS) doc/ldo_array.png
+	$(PYTHON) layout/plot.py $(COMPARATOR_GDS) doc/ldo_comparator.png
+
+rules: $(GDS) $(COMPARATOR_GDS)
 	$(PYTHON) layout/rules.py $(GDS) --top ldo_array
+	$(PYTHON) layout/rules.py $(COMPARATOR_GDS) --top ldo_comparator
 
 # CROSSINGS
 # Once, outside CI: writes doc/crossings.md.
-crossings: $(PACKAGES) $(COSIM) $(MERGED)
+crossings: $(PACKAGES) $(COSIM) $(EXTRACTED)
 	$(PYTHON) bench/crossings.py
 
 # SIMULATION
 # Each bench builds only what it simulates: the whole circuit needs the controller library and the
-# extracted array, the power replay, the path bench and the reset test need the routed controller.
-WHOLE := $(COSIM) $(MERGED)
+# extracted array and comparator, the comparator's own benches its extraction, and the power
+# replay, the path bench and the reset test the routed controller.
+WHOLE := $(COSIM) $(EXTRACTED)
 NEEDS_ripple           := $(WHOLE)
 NEEDS_regulation       := $(WHOLE)
 NEEDS_supply_step      := $(WHOLE)
 NEEDS_load_step        := $(WHOLE)
 NEEDS_startup          := $(WHOLE)
 NEEDS_quiescent        := $(WHOLE) $(FLOWED)
-NEEDS_path             := $(FLOWED)
+NEEDS_offset           := $(COMPARATOR_MERGED)
+NEEDS_kick             := $(COMPARATOR_MERGED)
+NEEDS_comparator_noise := $(COMPARATOR_MERGED)
+NEEDS_path             := $(FLOWED) $(COMPARATOR_MERGED)
 NEEDS_controller       := $(FLOWED)
 WAVE_BENCHES := ripple regulation quiescent supply_step load_step startup
 SIM_OUT = build/sim/$(BENCH)_$(CORNER)
@@ -125,31 +146,46 @@ sim: arguments $(PACKAGES) $(NEEDS_$(BENCH))
 	$(if $(filter $(BENCH),$(WAVE_BENCHES)),$(PYTHON) -m paildo.waveplot $(SIM_OUT) $(SIM_OUT)/vout.png)
 
 mc: BENCH = offset
-mc: arguments $(PACKAGES) $(COSIM) $(MERGED)
+mc: arguments $(PACKAGES) $(COSIM) $(EXTRACTED)
 	signoff sim $(CONFIG) offset --corner $(CORNER) --samples $(SAMPLES) $(AT)
 
 # TESTS
-test: $(PACKAGES) $(COSIM) $(MERGED) $(FLOWED)
+test: $(PACKAGES) $(COSIM) $(EXTRACTED) $(FLOWED)
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory rules
 	set -e; for config in $$(ls signoff/*.toml | grep -v '[.]limits[.]toml$$'); do \
 	  signoff run $$config; \
 	done
 
+# COMPARATOR SCHEMATIC
+# The whole-circuit benches and the offset row simulate the extracted comparator. At each change of
+# the comparator its schematic is run too, over the same 30 samples, with the kick bench beside it
+# (about 20 CPU minutes in all). Outside CI.
+SCHEMATIC_OUT ?= build/sim/comparator_schematic
+
+comparator-schematic: $(PACKAGES)
+	set -e; for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) offset --schematic --samples 30 --corner $$corner --out $(SCHEMATIC_OUT)/offset_$$corner; \
+	  signoff sim $(CONFIG) kick --schematic --corner $$corner --out $(SCHEMATIC_OUT)/kick_$$corner; \
+	done
+
 # DATASHEET
-# From the folders of a finished sign-off run (make test, or .ci/run); simulates nothing.
-RUN       ?= build/signoff/ldo
-ARRAY_RUN ?= build/signoff/ldo_array
+# From the folders of a finished sign-off run (make test, or .ci/run) and of make
+# comparator-schematic; simulates nothing.
+RUN            ?= build/signoff/ldo
+ARRAY_RUN      ?= build/signoff/ldo_array
+COMPARATOR_RUN ?= build/signoff/ldo_comparator
 
 datasheet: $(PACKAGES)
-	$(PYTHON) -m paildo.datasheet --run $(RUN) --array-run $(ARRAY_RUN) --out doc/datasheet.md --plots doc/plots
+	$(PYTHON) -m paildo.datasheet --run $(RUN) --array-run $(ARRAY_RUN) --comparator-run $(COMPARATOR_RUN) \
+	  --schematic $(SCHEMATIC_OUT) --out doc/datasheet.md --plots doc/plots
 
 # MODEL
 # The ripple bench at one corner: transistors and model side by side (about 7 minutes).
 MODEL_OUT = build/model/$(CORNER)
 MODEL_RUN = $(MODEL_OUT)/fit/spec/ripple/$(CORNER)
 
-model-compare: arguments $(PACKAGES) $(COSIM) $(MERGED)
+model-compare: arguments $(PACKAGES) $(COSIM) $(EXTRACTED)
 	signoff sim $(CONFIG) ripple --corner $(CORNER) --out $(MODEL_OUT)/compare
 	$(PYTHON) -m paildo.model_compare $(MODEL_OUT)/compare/spec/ripple/$(CORNER)/command.log --corner $(CORNER)
 
@@ -157,7 +193,7 @@ model-compare: arguments $(PACKAGES) $(COSIM) $(MERGED)
 # whole-circuit run. Each prints a Markdown table for doc/model_records.md.
 # signoff reports the ripple rows as unmeasured without the whole-circuit run and exits 1, so the
 # fit is judged by the bench's own last model figure instead.
-model-fit: arguments $(PACKAGES) $(MERGED)
+model-fit: arguments $(PACKAGES) $(EXTRACTED)
 	-PAILDO_MODEL_ONLY=1 signoff sim $(CONFIG) ripple --corner $(CORNER) --out $(MODEL_OUT)/fit
 	grep -q '^model_fit_pcell_ratio_60mv = ' $(MODEL_RUN)/command.log
 

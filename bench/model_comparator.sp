@@ -114,13 +114,32 @@ let trip_source_mv = 500*(inp_up + inp_down) - 700
 echo trip_inn_mv = $&trip_inn_mv
 echo trip_source_mv = $&trip_source_mv
 
-* DECISION RUNS
-* The input sits 0.1, 1 and 10 mV above the trip point against INN, which is still at
-* 0.70 V at the first edge. The delay runs from CLK rise to ABOVE rise, both at half the supply.
-* Each run opens a new plot, where the vectors above are out of sight, so the trip goes in a variable.
-let trip_level = 0.70 + trip_inn_mv/1000
-set trip_level = $&trip_level
+* TRIP POINT OF THE FIRST EDGE
+* The decision runs start from idle, where INN carries no kick and the drains no history. A
+* comparator whose sides differ (the hold capacitor fault) then decides its first edge up to a few
+* mV from trip_inn_mv, so halving steps of 4096 to 1 uV from it find that edge's own trip point
+* against INN, which is still at 0.70 V. Each run opens a new plot, where the vectors above are out
+* of sight, so the level goes in a variable.
+let center_uv = 1000*trip_inn_mv
+set center_uv = "$&center_uv"
 alter vhold dc = 1
+foreach step_uv 4096 2048 1024 512 256 128 64 32 16 8 4 2 1
+  let level = 0.70 + 1e-6*$center_uv
+  alter vlevel dc = $&level
+  tran 0.1n 99n
+  if v(above)[length(time) - 1] > vdd_half
+    let center_uv = $center_uv - $step_uv
+  else
+    let center_uv = $center_uv + $step_uv
+  end
+  set center_uv = "$&center_uv"
+end
+let trip_level = 0.70 + 1e-6*$center_uv
+set trip_level = $&trip_level
+
+* DECISION RUNS
+* The input sits 0.1, 1 and 10 mV above the first edge's trip point. The delay runs from CLK rise
+* to ABOVE rise, both at half the supply.
 foreach overdrive_mv 0.1 1 10
   let level = $trip_level + $overdrive_mv/1000
   alter vlevel dc = $&level

@@ -3,23 +3,23 @@
 * CLOCK BUFFER
 xclock_n_n clock_n CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small load on the CLK pin
 xclock_n_p clock_n CLK VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS for a mid threshold
-xclock_n clock clock_n VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives tail and four reset gates, about 15 fF
-xclock_p clock clock_n VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the NMOS for a mid threshold
+xclock_n clock clock_n VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives tail, four reset gates and 50 fF of drawn wiring
+xclock_p clock clock_n VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice the NMOS for a mid threshold
 
 * STRONGARM LATCH
 xtail tail clock VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ starves the pair toward weak inversion, so it keeps headroom
 xinput_p drain_p INP tail VSS sg13_lv_nmos w=9u l=2u as=3.06p ad=3.06p ps=18.68u pd=18.68u $ 18 um2 keeps 3 sigma under 8 mV at fast, long L for a low VTN
 xinput_n drain_n INN tail VSS sg13_lv_nmos w=9u l=2u as=3.06p ad=3.06p ps=18.68u pd=18.68u $ 18 um2 keeps 3 sigma under 8 mV at fast, long L for a low VTN
-xlatch_p_n out_p out_n drain_p VSS sg13_lv_nmos w=14u l=1u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ 14 um2: at 0.76 V the pair gains least, and 8 um2 left sigma at 2.30 mV (ff, 70 C)
-xlatch_n_n out_n out_p drain_n VSS sg13_lv_nmos w=14u l=1u as=4.76p ad=4.76p ps=28.68u pd=28.68u $ 14 um2: at 0.76 V the pair gains least, and 8 um2 left sigma at 2.30 mV (ff, 70 C)
-xlatch_p_p out_p out_n VDD VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 um2 for a smaller PMOS share
-xlatch_n_p out_n out_p VDD VDD sg13_lv_pmos w=4u l=0.5u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ 2 um2 for a smaller PMOS share
+xlatch_p_n out_p out_n drain_p VSS sg13_lv_nmos w=20u l=0.7u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ 14 um2 for the spread at 0.76 V; L of 0.7 um, not 1 um, regenerates fast enough with the drawn wiring
+xlatch_n_n out_n out_p drain_n VSS sg13_lv_nmos w=20u l=0.7u as=6.8p ad=6.8p ps=40.68u pd=40.68u $ 14 um2 for the spread at 0.76 V; L of 0.7 um, not 1 um, regenerates fast enough with the drawn wiring
+xlatch_p_p out_p out_n VDD VDD sg13_lv_pmos w=5u l=0.4u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 2 um2 for a smaller PMOS share, at the shorter L that the slow decision needs
+xlatch_n_p out_n out_p VDD VDD sg13_lv_pmos w=5u l=0.4u as=1.7p ad=1.7p ps=10.68u pd=10.68u $ 2 um2 for a smaller PMOS share, at the shorter L that the slow decision needs
 xreset_out_p out_p clock VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ precharge has 50 ns, so small
 xreset_out_n out_n clock VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ precharge has 50 ns, so small
 xreset_drain_p drain_p clock VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ precharge has 50 ns, so small
 xreset_drain_n drain_n clock VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ precharge has 50 ns, so small
-xhold_p drain_p VSS cap_cmim w=5u l=5u $ 38 fF lets the drains integrate before the latch NMOS conduct
-xhold_n drain_n VSS cap_cmim w=5u l=5u $ 38 fF lets the drains integrate before the latch NMOS conduct
+xhold_p drain_p VSS cap_cmim w=2.7u l=2.7u $ 12 fF: the drawn drains add 30 fF of wiring, and 38 fF here left the slow decision at 38 ns
+xhold_n drain_n VSS cap_cmim w=2.7u l=2.7u $ 12 fF: the drawn drains add 30 fF of wiring, and 38 fF here left the slow decision at 38 ns
 
 * KICK CANCELLER
 * The INN device's channel forms as the tail and drains fall, and its gate charge comes from the
@@ -35,10 +35,10 @@ xcancel cancel INN cancel VSS sg13_lv_nmos w=9u l=2u as=3.06p ad=3.06p ps=18.68u
 * DECISION GATING
 * The inverters switch low (weak PMOS) and the NANDs high (series NMOS), so a pair of
 * outputs sitting together at any level never pulls set_n and reset_n low at once.
-xsense_p_n sense_p out_p VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ strong for a low threshold
-xsense_p_p sense_p out_p VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak for a low threshold
-xsense_n_n sense_n out_n VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ strong for a low threshold
-xsense_n_p sense_n out_n VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ weak for a low threshold
+xsense_p_n sense_p out_p VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ strong for a low threshold
+xsense_p_p sense_p out_p VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ weak for a low threshold, and wide enough for its wiring
+xsense_n_n sense_n out_n VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ strong for a low threshold
+xsense_n_p sense_n out_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ weak for a low threshold, and wide enough for its wiring
 
 xset_n1 set_n out_n set_mid VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ series pair sets a high threshold
 xset_n2 set_mid sense_p VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ series pair sets a high threshold

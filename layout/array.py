@@ -6,17 +6,11 @@ them. Metal3 straps carry VIN, VSS and VOUT across every row and Metal4 spines j
 each unit sees the same drop. EN0 to EN63 and then PEN are labelled on metal along the bottom edge.
 The GDS is generated and not committed.
 """
-import os
-import sys
-from pathlib import Path
-
-KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "python"
-sys.path += [str(KIT), str(KIT / "pycell4klayout-api" / "source" / "python")]
-
 import klayout.db as db
-import sg13g2_pycell_lib  # noqa: F401, registers the SG13_dev library
 
-OUTPUT = Path("build/gds/ldo_array.gds")
+from draw import device, fill_cuts, label, layout, rect, snap, write
+
+OUTPUT = "build/gds/ldo_array.gds"
 
 # LAYERS
 GATPOLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
@@ -34,47 +28,13 @@ SPINE_SPACE = 0.6
 LEFT_SPINES = ["VIN", "VSS", "VOUT"]
 RIGHT_SPINES = ["VOUT", "VIN"]
 
-layout = db.Layout()
-layout.dbu = 0.001
-
-
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-def rect(cell, layer, x1, y1, x2, y2):
-    cell.shapes(layout.layer(*layer)).insert(db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
-
-
-def cuts(cell, layer, x1, y1, x2, y2, size=0.19, space=0.29):
-    """Fill a box, already shrunk by the metal enclosure, with as many centred cuts as fit."""
-    columns = max(1, int((x2 - x1 + space) // (size + space)))
-    rows = max(1, int((y2 - y1 + space) // (size + space)))
-    left = (x1 + x2 - columns * size - (columns - 1) * space) / 2
-    bottom = (y1 + y2 - rows * size - (rows - 1) * space) / 2
-    for column in range(columns):
-        for row in range(rows):
-            x, y = left + column * (size + space), bottom + row * (size + space)
-            rect(cell, layer, x, y, x + size, y + size)
-
 
 def stack(cell, x1, y1, x2, y2, bottom, top):
     """Vias from metal `bottom` to metal `top` over one box, with the metals between drawn to it."""
     for level in range(bottom, top):
         if level > bottom:
             rect(cell, METAL[level], x1, y1, x2, y2)
-        cuts(cell, VIA[level], x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05)
-
-
-def device(cell, name, x, y, **parameters):
-    pcell = layout.create_cell(name, "SG13_dev", parameters)
-    cell.insert(db.DCellInstArray(pcell.cell_index(), db.DTrans(snap(x), snap(y))))
-
-
-def label(cell, level, text, x1, y1, x2, y2):
-    layer = METAL[level][0]
-    rect(cell, (layer, 2), x1, y1, x2, y2)
-    cell.shapes(layout.layer(layer, 25)).insert(db.DText(text, db.DTrans(snap((x1 + x2) / 2), snap((y1 + y2) / 2))))
+        fill_cuts(cell, VIA[level], x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05)
 
 
 def slice_cell(name, fingers, driver_width, resistor_length, tracks, vin_strap=True):
@@ -132,7 +92,7 @@ def slice_cell(name, fingers, driver_width, resistor_length, tracks, vin_strap=T
         x = xs + 0.63 + 1.12 * k
         rect(cell, METAL[1], x - 0.05, 0.4, x + 0.21, 4.6)
         rect(cell, METAL[2], x - 0.05, 0.4, x + 0.21, 4.6)
-        cuts(cell, VIA[1], x - 0.02, 0.45, x + 0.18, 4.55)
+        fill_cuts(cell, VIA[1], x - 0.02, 0.45, x + 0.18, 4.55)
     rect(cell, METAL[2], xs + 0.58, 2.3, xr + 0.5, 2.66)
     rect(cell, METAL[2], xr, min(yr - 0.5, 2.3), xr + 0.5, max(yr, 2.66))
     stack(cell, xr + 0.02, yr - 0.43, xr + 0.48, yr - 0.13, 1, 2)
@@ -189,14 +149,14 @@ def array():
         rect(top, METAL[2], track, PIN_Y, track + 0.22, en - 0.56)
         rect(top, VIA[1], track + 0.015, en - 0.095, track + 0.205, en + 0.095)
         notches.append(jump(top, track, en))
-        label(top, 2, f"EN{k}", track, PIN_Y, track + 0.22, PIN_Y + 0.4)
+        label(top, METAL[2], f"EN{k}", track, PIN_Y, track + 0.22, PIN_Y + 0.4)
 
     # PROPORTIONAL CELL
     top.insert(db.DCellInstArray(pcell.cell_index(), db.DTrans(snap(right), 0)))
     track = right + 0.14
     rect(top, METAL[2], track, PIN_Y, track + 0.22, pcell_en + 0.145)
     rect(top, VIA[1], track + 0.015, pcell_en - 0.095, track + 0.205, pcell_en + 0.095)
-    label(top, 2, "PEN", track, PIN_Y, track + 0.22, PIN_Y + 0.4)
+    label(top, METAL[2], "PEN", track, PIN_Y, track + 0.22, PIN_Y + 0.4)
 
     # SPINES
     # Metal4 spines at both sides of the grid feed each row's Metal3 straps from both ends.
@@ -216,16 +176,13 @@ def array():
                 rect(top, METAL[3], grid, y + low, right, y + high)
             for name, x in spines:
                 if name == net:
-                    cuts(top, VIA[3], x + 0.05, y + low + 0.05, x + SPINE_WIDTH - 0.05, y + high - 0.05)
+                    fill_cuts(top, VIA[3], x + 0.05, y + low + 0.05, x + SPINE_WIDTH - 0.05, y + high - 0.05)
     for net, x in spines:
         rect(top, METAL[4], x, bottom, x + SPINE_WIDTH, height)
     for net, x in spines[:len(LEFT_SPINES)]:
-        label(top, 4, net, x, height - 1.0, x + SPINE_WIDTH, height)
+        label(top, METAL[4], net, x, height - 1.0, x + SPINE_WIDTH, height)
     return top
 
 
 if __name__ == "__main__":
-    top = array()
-    OUTPUT.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(OUTPUT))
-    print(f"wrote {OUTPUT}: {top.dbbox().width():.2f} x {top.dbbox().height():.2f} um")
+    write(array(), OUTPUT)

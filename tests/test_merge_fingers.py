@@ -65,6 +65,17 @@ def test_other_gate_or_length_not_merged(tmp_path):
     assert device(text, "X5")[1]["ng"] == "1"
 
 
+def test_shorted_dummy_left_out(tmp_path):
+    dummy = "X6 VSS VSS VSS VSS sg13_lv_nmos ad=1p pd=5u as=1p ps=5u w=4.5u l=2u"
+    gate_only = "X7 VSS VSS drain VSS sg13_lv_nmos ad=1p pd=5u as=1p ps=5u w=4.5u l=2u"
+    done, target = run(tmp_path, FINGERS + [dummy, gate_only])
+    assert done.returncode == 0, done.stderr
+    text = target.read_text()
+    assert not any(line.startswith("X6 ") for line in text.splitlines())
+    assert device(text, "X7")[1]["ng"] == "1"
+    assert "1 shorted dummies left out" in text.splitlines()[0]
+
+
 @pytest.mark.parametrize("line", [
     "X1 drain gate VIN VIN sg13_lv_pmos ad=1p pd=5u as=2p ps=10u w=5x l=0.18u",
     "X1 drain gate VIN VIN sg13_lv_pmos ad=1p pd=5u as=2p ps=10u l=0.18u",
