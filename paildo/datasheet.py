@@ -1,7 +1,8 @@
 """Writes doc/datasheet.md and its plots from the folders of one sign-off run.
 
-Run as `python3 -m paildo.datasheet --run build/signoff/ldo --array-run build/signoff/ldo_array`
-(make datasheet). Every figure is read from that run; nothing is simulated here.
+Run as `python3 -m paildo.datasheet --run build/signoff/ldo --array-run build/signoff/ldo_array
+--comparator-run build/signoff/ldo_comparator --schematic build/sim/comparator_schematic` (make
+datasheet). Every figure is read from those runs; nothing is simulated here.
 """
 import argparse
 import csv
@@ -34,17 +35,17 @@ PATH_FIGURES = ("flop_slack_ns", "half_slack_ns", "hold_slack_ns")
 
 # Where each row's figure comes from, in the project's terms.
 SOURCE = {
-    "function_typical": "transistors, extracted array",
-    "function": "transistors, extracted array",
-    "startup": "transistors, extracted array",
-    "regulation": "transistors, extracted array",
-    "offset": "schematic comparator, 30 mismatch samples",
-    "ripple": "transistors, extracted array",
-    "supply_step": "transistors, extracted array",
-    "load_undershoot": "transistors, extracted array",
-    "load_recovery": "transistors, extracted array",
-    "quiescent": "transistors, extracted array, and OpenSTA on the routed controller",
-    "model_agreement": "model against transistors, extracted array",
+    "function_typical": "transistors, extracted array and comparator",
+    "function": "transistors, extracted array and comparator",
+    "startup": "transistors, extracted array and comparator",
+    "regulation": "transistors, extracted array and comparator",
+    "offset": "extracted comparator, 30 mismatch samples",
+    "ripple": "transistors, extracted array and comparator",
+    "supply_step": "transistors, extracted array and comparator",
+    "load_undershoot": "transistors, extracted array and comparator",
+    "load_recovery": "transistors, extracted array and comparator",
+    "quiescent": "transistors, extracted array and comparator, and OpenSTA on the routed controller",
+    "model_agreement": "model against transistors, extracted array and comparator",
     "controller_bench": "RTL in the model's loop (Icarus)",
     "controller_reset": "RTL and synthesised netlist (Icarus)",
     "flow_setup_slack": "routed controller (OpenROAD)",
@@ -224,13 +225,19 @@ def plot_ripple(run, path):
     _save(pyplot, figure, path)
 
 
-def sample_figures(run, names):
+def corner_folder(run, bench, corner, per_corner):
+    """A sign-off run holds every corner; `make comparator-schematic` writes one folder a bench and corner."""
+    return Path(run) / f"{bench}_{corner}" if per_corner else Path(run)
+
+
+def sample_figures(run, names, per_corner=False):
     """The named figures of every mismatch sample of the offset bench, as {corner: {name: [values]}}."""
     samples = {}
     for corner in CORNERS:
-        logs = sorted((Path(run) / "spec" / "offset").glob(f"{corner}_sample_*/run.log"))
+        folder = corner_folder(run, "offset", corner, per_corner)
+        logs = sorted((folder / "spec" / "offset").glob(f"{corner}_sample_*/run.log"))
         if not logs:
-            raise DatasheetError(f"no offset samples at {corner} in {run}")
+            raise DatasheetError(f"no offset samples at {corner} in {folder}")
         figures = [read_figures(log, names) for log in logs]
         samples[corner] = {name: [entry[name] for entry in figures] for name in names}
     return samples
@@ -241,12 +248,12 @@ def offset_samples(run):
     return {corner: figures["offset_mv"] for corner, figures in sample_figures(run, ["offset_mv"]).items()}
 
 
-def comparator_samples(run):
+def comparator_samples(run, per_corner=False):
     """Offset, kick and decision time of every mismatch sample of the offset bench, by corner."""
-    return sample_figures(run, COMPARATOR_FIGURES)
+    return sample_figures(run, COMPARATOR_FIGURES, per_corner)
 
 
-def comparator_rows(samples, kicks):
+def comparator_rows(samples, kicks, view):
     """One row a corner: offset mean, sigma and mean -+ 3 sigma over the samples, the kick bench's
     kick at nominal devices, and the samples' kick and decision time from least to most."""
     rows = []
@@ -256,15 +263,16 @@ def comparator_rows(samples, kicks):
         sigma = float(np.std(offsets, ddof=1)) if len(offsets) > 1 else float("nan")
         kick = samples[corner]["kick_mv"]
         decision = samples[corner]["decision_ns"]
-        rows.append([corner, str(len(offsets)), f"{mean:.2f}", f"{sigma:.2f}",
+        rows.append([corner, view, str(len(offsets)), f"{mean:.2f}", f"{sigma:.2f}",
                      f"{mean - 3 * sigma:.2f} / {mean + 3 * sigma:+.2f}", f"{kicks[corner]:.2f}",
                      f"{min(kick):.2f} to {max(kick):.2f}", f"{min(decision):.1f} to {max(decision):.1f}"])
     return rows
 
 
-def kick_nominal(run):
+def kick_nominal(run, per_corner=False):
     """The kick bench's kick_mv at each corner (nominal devices)."""
-    return {corner: read_figures(Path(run) / "spec" / "kick" / corner / "run.log", ["kick_mv"])["kick_mv"]
+    return {corner: read_figures(corner_folder(run, "kick", corner, per_corner) / "spec" / "kick" / corner
+                                 / "run.log", ["kick_mv"])["kick_mv"]
             for corner in CORNERS}
 
 
@@ -348,20 +356,30 @@ def current_budget(quiescent):
     ]
 
 
-def build(run, array_run, out, plots):
-    run, array_run, out, plots = Path(run), Path(array_run), Path(out), Path(plots)
+def block_area(block_run, cell):
+    """A drawn block's area from its own sign-off run's report."""
+    report = Path(block_run) / "report.json"
+    if not report.is_file():
+        raise DatasheetError(f"no {report}")
+    try:
+        return float(json.loads(report.read_text())["figures"][f"{cell}.area_um2"])
+    except (KeyError, TypeError, ValueError):
+        raise DatasheetError(f"{report} holds no {cell}.area_um2") from None
+
+
+def build(run, array_run, comparator_run, schematic, out, plots):
+    run, array_run, comparator_run = Path(run), Path(array_run), Path(comparator_run)
+    schematic, out, plots = Path(schematic), Path(out), Path(plots)
     limits = tomllib.loads(LIMITS.read_text())
     rows = limits["spec"]
     values = read_values(run)
     label = run_label(run)
-    array_report = array_run / "report.json"
-    if not array_report.is_file():
-        raise DatasheetError(f"no {array_report}")
-    try:
-        array_area = float(json.loads(array_report.read_text())["figures"]["ldo_array.area_um2"])
-    except (KeyError, TypeError, ValueError):
-        raise DatasheetError(f"{array_report} holds no ldo_array.area_um2") from None
+    array_area = block_area(array_run, "ldo_array")
     array_values = read_values(array_run)
+    comparator_area = block_area(comparator_run, "ldo_comparator")
+    decision = [value for _, value, _ in read_values(comparator_run).get("decision_time", [])]
+    if len(decision) != 1:
+        raise DatasheetError(f"{comparator_run} holds {len(decision)} decision_time values, expected one at slow")
 
     # RESULTS
     result_rows = []
@@ -385,7 +403,10 @@ def build(run, array_run, out, plots):
     if len(quiescent_logs) != 1:
         raise DatasheetError(f"{len(quiescent_logs)} quiescent logs at tt in {run}, expected one")
     quiescent = read_figures(quiescent_logs[0], QUIESCENT_FIGURES)
-    comparator = comparator_rows(comparator_samples(run), kick_nominal(run))
+    comparator = comparator_rows(comparator_samples(run), kick_nominal(run), "extracted")
+    comparator += comparator_rows(comparator_samples(schematic, per_corner=True),
+                                  kick_nominal(schematic, per_corner=True), "schematic")
+    comparator.sort(key=lambda row: CORNERS.index(row[0]))
     slacks = path_slacks(run)
 
     # PLOTS
@@ -425,11 +446,12 @@ def build(run, array_run, out, plots):
         "VREF, a bidirectional shift register turns one of 64 unit pMOS switches on or off at each "
         "falling clock edge, and a proportional cell follows the latched decision to damp the loop.",
         "",
-        f"Every figure here comes from one sign-off run (`signoff run signoff/ldo.toml` and "
-        f"`signoff run signoff/ldo_array.toml`, {label}), written out by `make datasheet`. In the "
-        "whole-circuit benches the switch array is the extracted layout and the other analog blocks are "
-        "schematics with junction areas and estimated wire loads; the controller is the RTL in "
-        "d_cosim.",
+        f"Every figure here comes from one sign-off run (`signoff run` of signoff/ldo.toml, "
+        f"signoff/ldo_array.toml and signoff/ldo_comparator.toml, {label}), written out by `make "
+        "datasheet`, except the comparator's schematic rows, which come from `make comparator-schematic`. "
+        "In every bench the switch array and the comparator are their extracted layouts (capacitance "
+        "only), and the decoupling bank is a schematic with junction areas; the controller is the RTL "
+        "in d_cosim.",
         "",
         "## Ports",
         "",
@@ -462,8 +484,9 @@ def build(run, array_run, out, plots):
         model_rows.append([corner] + [number(figures[key]) for key in MODEL_FIGURES])
     text += [
         "The real-number model is fitted at each corner from block simulations of that corner (unit and "
-        "proportional-cell current on the extracted array, the comparator's offset and decision delay) "
-        "and run beside the transistors at 200 uA on the same load ramp (ripple bench). Means are VOUT minus VREF.",
+        "proportional-cell current on the extracted array, the extracted comparator's offset and decision "
+        "delay) and run beside the transistors at 200 uA on the same load ramp (ripple bench). Means are "
+        "VOUT minus VREF.",
         "",
         table(["corner", "model minus transistors (mV)", "model mean (mV)", "transistor mean (mV)",
                "model ripple (mV)", "transistor ripple (mV)", "model undershoot, 100 to 300 uA (mV)"],
@@ -471,14 +494,19 @@ def build(run, array_run, out, plots):
         "",
         "## Comparator",
         "",
-        "Offset bench over the locked mismatch samples (schematic comparator): the offset is the input "
+        "Offset bench over the locked mismatch samples, on the extracted comparator (the sign-off run) "
+        "and on its schematic (`make comparator-schematic`, the same samples): the offset is the input "
         "against INN at which the decision changes; the kick is INN's mean less its lowest value through "
         "the 10 kOhm reference source; the decision time is the slower of two decisions 10 uV either "
         "side of the sample's own trip point. The kick at nominal devices is the kick bench's, with "
         "INP held 2 mV either side of VREF. Sigma is the samples' standard deviation.",
         "",
-        table(["corner", "samples", "offset mean (mV)", "sigma (mV)", "mean -+ 3 sigma (mV)",
+        table(["corner", "view", "samples", "offset mean (mV)", "sigma (mV)", "mean -+ 3 sigma (mV)",
                "kick, nominal (mV)", "kick, samples (mV)", "decision, samples (ns)"], comparator),
+        "",
+        f"At nominal devices the extracted comparator decides in {decision[0]:.2f} ns at slow, 10 uV "
+        "beyond its first edge's trip point (decision_time row of signoff/ldo_comparator.toml, at "
+        "most 35 ns).",
         "",
         f"The path row's figure is the least of three slacks at 0.76 V, slow, 0 C (path bench): the "
         f"worst flop-to-flop setup path {slacks['flop_slack_ns']:.2f} ns, the half-period path from "
@@ -497,6 +525,11 @@ def build(run, array_run, out, plots):
         "",
         "![switch array](ldo_array.png)",
         "",
+        f"The comparator is {comparator_area:.0f} um2 (`signoff run signoff/ldo_comparator.toml`), "
+        "most of it the four plates of the 20 pF VREF filter.",
+        "",
+        "![comparator](ldo_comparator.png)",
+        "",
         "## Plots",
         "",
     ]
@@ -514,11 +547,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--run", default="build/signoff/ldo")
     parser.add_argument("--array-run", default="build/signoff/ldo_array")
+    parser.add_argument("--comparator-run", default="build/signoff/ldo_comparator")
+    parser.add_argument("--schematic", default="build/sim/comparator_schematic")
     parser.add_argument("--out", default="doc/datasheet.md")
     parser.add_argument("--plots", default="doc/plots")
     arguments = parser.parse_args(argv)
     try:
-        unmet, missing = build(arguments.run, arguments.array_run, arguments.out, arguments.plots)
+        unmet, missing = build(arguments.run, arguments.array_run, arguments.comparator_run, arguments.schematic,
+                               arguments.out, arguments.plots)
     except (DatasheetError, MeasurementError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -129,9 +129,10 @@ def test_comparator_rows_known_answer(order):
     samples = {corner: {"offset_mv": [-1.0, 1.0, 3.0][::order], "kick_mv": [0.5, 0.3, 0.9][::order],
                         "decision_ns": [20.0, 12.0, 31.0][::order]} for corner in datasheet.CORNERS}
     kicks = {"tt": 0.33, "slow": 0.5, "fast": 0.8}
-    rows = datasheet.comparator_rows(samples, kicks)
-    assert rows[1] == ["slow", "3", "1.00", "2.00", "-5.00 / +7.00", "0.50", "0.30 to 0.90", "12.0 to 31.0"]
-    assert [row[5] for row in rows] == ["0.33", "0.50", "0.80"]
+    rows = datasheet.comparator_rows(samples, kicks, "extracted")
+    assert rows[1] == ["slow", "extracted", "3", "1.00", "2.00", "-5.00 / +7.00", "0.50", "0.30 to 0.90",
+                       "12.0 to 31.0"]
+    assert [row[6] for row in rows] == ["0.33", "0.50", "0.80"]
 
 
 def write_sample(folder, text):
@@ -157,6 +158,28 @@ def test_kick_bench_missing_at_a_corner_fails(tmp_path):
         datasheet.kick_nominal(tmp_path)
     write_sample(tmp_path / "spec" / "kick" / "fast", "kick_mv = 0.81\n")
     assert datasheet.kick_nominal(tmp_path) == {"tt": 0.42, "slow": 0.42, "fast": 0.81}
+
+
+def test_schematic_folders_one_a_bench_and_corner(tmp_path):
+    for corner in datasheet.CORNERS:
+        write_sample(tmp_path / f"offset_{corner}" / "spec" / "offset" / f"{corner}_sample_1",
+                     "offset_mv = 0.5\nkick_mv = 0.3\ndecision_ns = 14.0\n")
+        write_sample(tmp_path / f"kick_{corner}" / "spec" / "kick" / corner, f"kick_mv = {len(corner) / 10}\n")
+    assert datasheet.comparator_samples(tmp_path, per_corner=True)["slow"]["decision_ns"] == [14.0]
+    assert datasheet.kick_nominal(tmp_path, per_corner=True) == {"tt": 0.2, "slow": 0.4, "fast": 0.4}
+    (tmp_path / "offset_fast" / "spec" / "offset" / "fast_sample_1" / "run.log").unlink()
+    with pytest.raises(datasheet.DatasheetError, match="no offset samples at fast"):
+        datasheet.comparator_samples(tmp_path, per_corner=True)
+
+
+def test_block_area_needs_its_figure(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="no "):
+        datasheet.block_area(tmp_path, "ldo_comparator")
+    (tmp_path / "report.json").write_text('{"figures": {"ldo_array.area_um2": 10016}}')
+    with pytest.raises(datasheet.DatasheetError, match="ldo_comparator.area_um2"):
+        datasheet.block_area(tmp_path, "ldo_comparator")
+    (tmp_path / "report.json").write_text('{"figures": {"ldo_comparator.area_um2": 18000.5}}')
+    assert datasheet.block_area(tmp_path, "ldo_comparator") == 18000.5
 
 
 def test_path_slacks_need_all_three(tmp_path):
