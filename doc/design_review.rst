@@ -215,9 +215,9 @@ The same review sent these repairs along with the findings above. Each is covere
 Two reviews of the plan beyond the specification and of its first steps added DR-18 to DR-30, by
 reading, with a half-clock difference equation of the loop as a calculator and the figures of
 finished runs. The rows below are
-those that the CI step and the comparator's kick and offset step cover; DR-19, DR-21, DR-22 and
-DR-25 to DR-27 belong to the drawn comparator, the bank and the adaptive mode, which are not built
-yet, and DR-29's extracted comparator belongs to the drawn comparator.
+those that the CI step and the two comparator steps cover; DR-19, DR-22 and DR-25 to DR-26 belong
+to the bank and the adaptive mode, which are not built yet. LO-1 and LO-2 come from the drawn
+comparator's own runs.
 
 .. list-table::
    :header-rows: 1
@@ -255,6 +255,15 @@ yet, and DR-29's extracted comparator belongs to the drawn comparator.
        samples at three corners) in CI; the offset bench at the five crossings, and the decision
        time and the path bench's half-period slack at slow, before and after, in the design notes
        (Comparator, Kick and offset, mended)
+   * - DR-21
+     - The locked offset row's view. The specification names the schematic, and moving the row
+       onto the extracted comparator would leave the schematic unjudged.
+     - minor
+     - The locked offset row and the +-7 mV goal read the extracted comparator in CI; at each
+       change of the comparator `make comparator-schematic` runs the schematic over the same 30
+       samples a corner, with the kick bench, and both views must meet the row.
+     - the design notes, Layout of the comparator (both views at three corners, with their runs);
+       the datasheet's comparator table
    * - DR-23
      - Every whole-circuit run's first nanoseconds. Under uic the kit's cap_cmim kept its charge on
        an inner node behind 55 mOhm that started at 0 V, and every switch gate started at 0 V, so
@@ -278,6 +287,18 @@ yet, and DR-29's extracted comparator belongs to the drawn comparator.
        bridges stopped runs on KLU and is not used.
      - the timed clean-clone pass in the design notes, Run sizing, timed back to back with a pass
        of 072fded; signoff/pending (ci_time) while a pass is over 150 CPU minutes
+   * - DR-27
+     - Both circuit faults patched design/comparator.spice, which no bench simulates once the
+       comparator has a layout key; a slip in the layout alone is refused by the match of the
+       extracted netlist against the schematic before any bench runs.
+     - serious
+     - Each circuit fault is a slip of the design, in the schematic and in the layout drawn from
+       it, and its build redraws and re-extracts the comparator. The hold capacitor fault moves the
+       trip by about 40 mV (function_typical, and the model's fitted offset); the model's comparator
+       fit now finds the first edge's own trip point, since the faulted first edge trips a few mV
+       from the steady one and the fit stopped.
+     - faults check of signoff/ldo.toml; the faulted runs in the design notes, Layout of the
+       comparator
    * - DR-28
      - With the model in the ripple bench, a comparator fault that moves the trip by 66 to 80 mV
        made the model's comparator fit (0.69 to 0.711 V) stop, so the bench gave no figure and
@@ -294,7 +315,8 @@ yet, and DR-29's extracted comparator belongs to the drawn comparator.
      - The goal is the project's row offset_goal in signoff/ldo.toml, beside the locked offset row,
        and reads the same 30 samples a corner. Each pass is timed back to back with a pass of the
        previous commit on the same machine, under a fixed ceiling of 150 CPU minutes. The
-       extracted comparator, with its fingers merged, belongs to the drawn comparator's step.
+       benches simulate the drawn comparator with its fingers merged (61 extracted transistors as
+       40 devices, the two shorted dummies left out).
      - the offset bench's 90 runs in a CI pass serving both rows (design notes, Run sizing); the
        two timed passes in the design notes, Run sizing
    * - DR-30
@@ -304,3 +326,22 @@ yet, and DR-29's extracted comparator belongs to the drawn comparator.
      - Every model figure carries a ``model_`` prefix.
      - tests/test_ripple_bench.py (each figure name printed once, the model's figures under their
        prefix)
+   * - LO-1
+     - Layout-induced offset from the drains' wiring. With ABBA the p side's fingers sat at both
+       row ends, drain_p carried 1.8 fF more than drain_n and the extracted offset was +1.60 mV
+       against +0.15 mV on the schematic (about 0.9 mV a fF); the canceller's track beside out_p
+       added more.
+     - serious
+     - ABBABAAB in the pair and both latch pairs, whose mirror is the other side's pattern; drain
+       and output tracks with the same neighbours; the canceller's track between VSS tracks;
+       mirrored hold capacitors, each strapped by one call.
+     - the extracted drains within 0.1 fF and the outputs within 0.1 fF (design notes, Layout of
+       the comparator); the offset and offset_goal rows on the extracted comparator in CI
+   * - LO-2
+     - The drawn comparator's slow decision. The wiring added 25 to 35 fF to each drain and 44 to
+       64 fF to each output, and the slow corner decided in 37 to 40 ns against the plan's 35.
+     - serious
+     - Output columns beside the latch row, hold capacitors of 12 fF, faster latch devices of the
+       same areas, doubled sense inverters and clock buffer stage.
+     - decision_time row of signoff/ldo_comparator.toml (33.53 ns at slow on Magic's netlist; the
+       merged netlist that the whole-circuit benches run decides about 2 ns sooner)

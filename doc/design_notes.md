@@ -453,6 +453,93 @@ INN, the tail, the drains and the outputs written out. All on the schematic comp
   the same full-on currents. Each extracted EN net gained about 0.6 fF. Route metal from the
   controller counts only from Metal4 up: it may add 19.1 um2 there and keep 20% of margin.
 
+## Layout of the comparator
+
+- layout/comparator.py draws ldo_comparator with klayout.db from the kit's PCells (`make layout`),
+  198.73 x 120.20 um (23,887 um2), most of it the four 58 um plates of the VREF filter on the left.
+  Every finger is a PCell of its own, in five rows from the bottom: the logic nMOS and pMOS (clock
+  buffer, sense inverters, gating NANDs, SR latch, output buffer, canceller drivers), the reset and
+  latch pMOS, the latch nMOS and the input pair. Metal1 takes each source and drain down and each
+  gate up to a Metal2 track of its net; Metal3 columns join the tracks, in channels either side of
+  the rows (drain_p, INN and cancel on the left, drain_n, INP and ABOVE on the right), except the
+  latch outputs, whose columns stand just beside the latch row. The six pins end on Metal3 along
+  the bottom edge. doc/ldo_comparator.png comes from layout/plot.py (`make layout-png`).
+- Matching. The input pair, the latch nMOS and the latch pMOS each have four fingers a side in the
+  order ABBABAAB (A the p side), which is common-centroid and whose mirror image is the other side's
+  pattern, so each side's tracks, strips and neighbours mirror the other's. The input row ends in
+  the canceller's two fingers and a shorted dummy at each end. The drain and output tracks of each
+  row are stacked so that both nets of a pair have the same neighbours (a supply track either
+  side, or each other); the canceller's track in the input row sits between two VSS tracks. The
+  hold capacitors are mirrored PCells outside the channels, and the filter plates reach INN over
+  TopMetal2 alone, so that the plates join the input gates only once TopMetal2 is etched.
+- Design failures of the first cut, each found on Magic's extraction with the offset bench at
+  nominal devices (the nominal schematic gives 0.15 mV at tt):
+  - With ABBA, the A fingers sat at both ends of each row, so drain_p's tracks ran from the left
+    channel to the far right finger and carried 1.8 fF more than drain_n's (26.7 against 24.9 fF).
+    The offset at tt was +1.60 mV. Adding 1.83 fF from drain_n to VSS in the extracted netlist
+    gave +0.10 mV, so the drains' balance sets it at about 0.9 mV a fF. Swapping the track order
+    of the two drains moved it by 0.1 fF, and mirroring the two hold capacitor PCells not at all.
+    ABBABAAB brought the drains within 0.1 fF.
+  - The canceller's track lay beside out_p (0.98 fF against 0.05 fF on out_n), so its slow edges
+    reached one latch output; +2.06 mV. It now lies between VSS tracks (+1.17 mV), and the latch
+    row's output tracks have VSS on both sides (+0.77 mV, outputs within 0.1 fF).
+  - The slow corner decided in 37.0 to 39.6 ns against the plan's 35 ns. Removing every wiring
+    capacitor of one group from the extracted netlist in turn gave 28.2 ns without the outputs'
+    (64 fF each, 14 fF of it between them), 35.1 ns without the drains' and 33.9 ns without the
+    logic's and clock's. The output columns moved from the channels to beside the latch row
+    (48 fF each, -2.0 ns), the hold capacitors went from 38 fF to 12 fF (2.7 um square; the drains
+    carry 30 fF of wiring), the sense inverters and the clock buffer's last stage doubled, the latch
+    nMOS went from 14/1 to 20/0.7 um and the latch pMOS from 4/0.5 to 5/0.4 um (the same areas).
+    The slow decision is now 33.53 ns (`signoff run signoff/ldo_comparator.toml`). A VSS shield
+    between the output tracks cut their coupling from 14.3 to 6.5 fF but added 19 fF to VSS and
+    gained nothing; a latch nMOS of 28/0.5 um gave 37.2 ns; wider track spacing broke the filter
+    strap (LVS).
+  - A 2.5 um hold capacitor's own TopMetal1 is 1.52 um wide against the kit's 1.64 um (TM1.a), so
+    the side is 2.7 um, with the contact's TopMetal1 drawn over the whole plate.
+- The merged netlist decides faster than Magic's. At slow, nominal devices, the offset bench gave
+  34.65 ns on the merged netlist and 36.78 ns on Magic's (same layout, before the latch pMOS change),
+  with the same offset (1.23 mV). The kit's model takes ng as the PSP's finger count, whose shared
+  diffusion the separate PCells do not have. signoff/ldo_comparator.toml judges Magic's netlist;
+  the whole-circuit benches, whose figures move little with the decision time, run the merged one.
+- A slip in the layout alone is refused before any bench runs: on the array, a merged netlist with
+  one resistor end moved off VOUT made `signoff sim signoff/ldo.toml regulation` stop with 'is not
+  an extraction of this cell'. Both circuit faults are therefore slips of the design, in the
+  schematic and in the layout drawn from it (tests/faults), and their build redraws and
+  re-extracts the comparator (`make -B build/extracted/ldo_comparator_merged.spice`). The layout
+  fault of signoff/ldo_comparator.toml wires the first INP finger's drain to drain_n, which LVS
+  refuses.
+- Runs on the final layout, with the hold capacitor fault: the offset bench finds a trip 39.7 mV
+  above VREF at tt (before the latch resizing); the ripple bench at tt stopped in the model's
+  comparator fit, whose decision runs took their overdrive from the steady trip point while the
+  faulted first edge trips a few mV higher. bench/model_comparator.sp now finds the first edge's
+  own trip point (halving steps of 4096 to 1 uV) before its decision runs. With it the fault's fit
+  gives a trip of 36.85 mV at tt, and on the clean comparator the delay at 1 mV of overdrive moved
+  from 14.49 to 13.97 ns and the fitted tau from 1.13 to 0.81 ns (`PAILDO_MODEL_ONLY=1 signoff
+  sim signoff/ldo.toml ripple --corner tt`). The filter fault swings INN by 30.50, 22.50 and
+  56.27 mV at tt, slow and fast (kick bench on the faulted extraction).
+- Offset and kick of the drawn comparator against its schematic, over the same 30 samples a corner
+  (offset bench; extracted: `signoff sim signoff/ldo.toml offset --corner C`, merged netlist;
+  schematic: `make comparator-schematic`; kick at nominal devices from the kick bench), all on the
+  final layout and schematic:
+
+  | corner | view | mean (mV) | sigma (mV) | mean -+ 3 sigma (mV) | kick, nominal (mV) | kick, samples (mV) | decision, samples (ns) |
+  |---|---|---|---|---|---|---|---|
+  | tt | extracted | 0.45 | 1.64 | -4.47 / +5.36 | 0.33 | 0.30 to 0.39 | 14.5 to 16.6 |
+  | tt | schematic | 0.00 | 1.89 | -5.68 / +5.68 | 0.33 | 0.30 to 0.37 | 11.4 to 13.4 |
+  | slow | extracted | 0.77 | 1.60 | -4.05 / +5.58 | 0.41 | 0.34 to 0.52 | 27.9 to 35.6 |
+  | slow | schematic | 0.43 | 1.94 | -5.40 / +6.25 | 0.33 | 0.25 to 0.53 | 21.4 to 28.5 |
+  | fast | extracted | 0.03 | 1.53 | -4.55 / +4.62 | 0.66 | 0.59 to 0.74 | 7.2 to 7.6 |
+  | fast | schematic | -0.66 | 1.84 | -6.18 / +4.86 | 0.79 | 0.71 to 0.86 | 5.6 to 5.9 |
+
+  The layout adds 0.3 to 0.7 mV to the mean, and its 30 fF of drain wiring, which the schematic's
+  12 fF hold capacitors lack, narrows the spread, so the schematic is the wider of the two; both
+  meet the locked 8 mV and the +-7 mV goal. The five crossings outside the sign-off corners
+  (bench/crossings.toml) were not rerun on this comparator.
+- Gate antenna ratio of the drawn comparator (`make rules`): CLK 82.80 of 200 (Metal3 53.97), INN
+  20.14 (TopMetal2 18.44), INP 2.35; every other gate net reaches a diode and is held to 20,000,
+  the highest VSS's dummies at 827.65. LU.b: 6 substrate ties, every N+ area within 18.72 um of one
+  (20 um).
+
 ## Crossings
 
 `make crossings` ran each block's shortest bench (unit_iv, the offset bench with 5 samples, the
@@ -770,6 +857,17 @@ it is now.
   kick under 1 mV, the fine staircase's 12 clocks of lead-in could shrink to about 8, some 3.5 CPU
   minutes over the 90 samples by calculation (7.0 against 8.2 us simulated a sample); and the
   shorter windows after the supply and load steps of the earlier bullet, some 4.
+- The offset bench now searches the first edge's trip point first (halving runs of 55 ns from VREF
+  over +-16.4 mV), times its decisions there, and starts the 0.2 mV staircase 2.5 mV below that
+  trip point for 26 clocks up and back (5.2 us), in place of the 1 mV coarse staircase (2.2 us) and
+  the 6 us fine one that started 3.5 mV below the coarse trip. On the 30 samples a corner of
+  83d9947's comparator (schematic, `signoff sim signoff/ldo.toml offset --corner C`, against that
+  commit's clean-clone pass) each sample's offset moved by at most 0.12, 0.16 and 0.10 mV at tt,
+  slow and fast, mean -+ 3 sigma went from -4.98 / +5.40 to -5.03 / +5.44 mV (tt), -4.49 / +5.77
+  to -4.47 / +5.80 (slow) and -5.76 / +4.83 to -5.70 / +4.80 (fast), the kicks moved by at most
+  0.02 mV and the decision times by 0.13 ns. A sample took 12.0 s against 17.7 s at tt and 13.1 s
+  against 16.5 s at slow. One sample's waveform at tt was read: the two crossings have 13 and 14
+  clocks of lead-in.
 
 ## Measurements and benches
 
