@@ -509,8 +509,11 @@ def from_above(path):
     return dataclasses.replace(path, launch=path.launch[names.index("above"):])
 
 
-def build_deck(name, path, cells, ports, instances, nets, vdd, bank_cell, bank_check):
-    """ngspice deck of one path: clock tree, launch flop, data cells and capture flop."""
+def build_deck(name, path, cells, ports, instances, nets, vdd, bank_cell, bank_check, trip_v=VREF_V):
+    """ngspice deck of one path: clock tree, launch flop, data cells and capture flop.
+
+    A path from the comparator switches its input from trip_v -+ OVERDRIVE_V to the other side.
+    """
     deck = Deck(cells, ports, instances, nets, vdd)
     path = from_above(path)
     comparator = path.launch[0].name == "above"
@@ -623,8 +626,8 @@ def build_deck(name, path, cells, ports, instances, nets, vdd, bank_cell, bank_c
         # The comparator holds the old decision from .ic, sees it again at the first rise, and gets the
         # overdrive of the new one after the fall between.
         rising = path.launch[0].rising
-        before = VREF_V - OVERDRIVE_V if rising else VREF_V + OVERDRIVE_V
-        after = VREF_V + OVERDRIVE_V if rising else VREF_V - OVERDRIVE_V
+        before = trip_v - OVERDRIVE_V if rising else trip_v + OVERDRIVE_V
+        after = trip_v + OVERDRIVE_V if rising else trip_v - OVERDRIVE_V
         switch = (FALL_EDGES[0] + RISE_EDGES[1]) / 2
         lines += [f"vinp inp 0 pwl(0 {before} {switch}n {before} {switch + 1}n {after})",
                   f"vinn inn 0 {VREF_V}",
@@ -765,6 +768,67 @@ def least_slacks(results):
     return {"hold_slack_ns": min(holds), "slack_ns": min(result["slack_ns"] for result in results.values())}
 
 
+def comparator_trip(work, vdd):
+    """The comparator's trip point at the path deck's launch edge, against the ideal VREF, in volts.
+
+    A nominal comparator at slow trips a mV or so from VREF, past the half-period path's 10 uV of
+    overdrive, so the overdrive is taken from its own trip point. Halving steps of 8192 to 1 uV
+    from VREF hold the input through both rising edges of the path deck's clock and read ABOVE just
+    before the second falls.
+    """
+    top = top_loads()
+    clock = ["0 0"]
+    for time, level in sorted([(t, vdd) for t in RISE_EDGES] + [(t, 0) for t in FALL_EDGES]):
+        clock.append(f"{time}n {0 if level else vdd} {time + EDGE_NS}n {level}")
+    read_ns = FALL_EDGES[1] - 1
+    lines = ["Trip point of ldo_comparator at the path deck's launch edge",
+             f".include {os.environ['SIGNOFF_HEADER']}", f".include {CELL_SPICE}",
+             f".include {os.environ['SIGNOFF_NETLIST']}",
+             ".options method=gear reltol=1e-4 rshunt=1e12",
+             f"vdd vdd 0 {vdd}",
+             f"vclock board_clock 0 pwl({' '.join(clock)})",
+             "rboard board_clock clk_pin 100",
+             f"rclk clk_pin clk_core {top['rclk']}",
+             f"cclk clk_core 0 {top['cclk']}",
+             f"vinp inp 0 {VREF_V}",
+             f"vinn inn 0 {VREF_V}",
+             "xcmp vdd 0 inp inn clk_core above_latch ldo_comparator",
+             f"cabove above_latch 0 {top['cabove']}",
+             f"xabove_buffer above_out above_latch vdd 0 {top['buffer']}",
+             f".ic v(xcmp.q)=0 v(xcmp.q_n)={vdd}",
+             ".control", "set num_threads=1", "set center_uv = 0", "set search_ok = 1",
+             "foreach step_uv 8192 4096 2048 1024 512 256 128 64 32 16 8 4 2 1",
+             f"  let level = {VREF_V} + 1e-6*$center_uv",
+             "  alter vinp dc = $&level",
+             f"  tran 0.1n {read_ns}n",
+             "  let last = length(time) - 1",
+             f"  if time[last] < {read_ns - 0.5}n",
+             "    set search_ok = 0",
+             "  end",
+             f"  if v(above_latch)[last] > {vdd / 2}",
+             "    let center_uv = $center_uv - $step_uv",
+             "  else",
+             "    let center_uv = $center_uv + $step_uv",
+             "  end",
+             '  set center_uv = "$&center_uv"',
+             "end",
+             "if $search_ok > 0",
+             "  let trip_uv = $center_uv",
+             "  echo trip_uv = $&trip_uv",
+             "end",
+             "quit 0", ".endc", ".end"]
+    (work / "trip.sp").write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", "trip.sp"], cwd=work, capture_output=True, text=True, timeout=3600)
+    (work / "trip.log").write_text(result.stdout + result.stderr)
+    found = re.findall(r"^trip_uv = (-?[0-9.e+-]+)\s*$", result.stdout, re.M)
+    if result.returncode != 0 or len(found) != 1:
+        raise PathError("the comparator's trip point search failed, see trip.log")
+    trip_uv = float(found[0])
+    if abs(trip_uv) > 16000:
+        raise PathError(f"the comparator trips {trip_uv:.0f} uV from VREF, outside the search's +-16.4 mV")
+    return VREF_V + 1e-6 * trip_uv
+
+
 def simulate(name, deck, probes, measure, check, work, vdd):
     (work / f"{name}.sp").write_text(deck)
     result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=work, capture_output=True, text=True,
@@ -812,10 +876,16 @@ def main(argv=None):
     if args.hold_only:
         picked = {k: v for k, v in picked.items() if k.startswith("hold")}
 
+    trip_v = VREF_V
+    if any(from_above(path).launch[0].name == "above" for path in picked.values() if path.check == "setup"):
+        trip_v = comparator_trip(work, vdd)
+        print(f"# comparator trip point at the launch edge: {1000 * (trip_v - VREF_V):.3f} mV from VREF")
+
     jobs = {}
     for name, path in picked.items():
         capture_cell = instances[path.endpoint.rsplit("/", 1)[0]][0]
-        deck, probes, measure = build_deck(name, path, cells, ports, instances, nets, vdd, capture_cell, path.check)
+        deck, probes, measure = build_deck(name, path, cells, ports, instances, nets, vdd, capture_cell, path.check,
+                                           trip_v)
         jobs[name] = (deck, probes, measure, path.check)
         print(f"# {name}: {path.launch[0].name} -> {path.endpoint}, OpenSTA {path.check} slack "
               f"{path.slack_ns:.3f} ns at 1.08 V")

@@ -1,3 +1,5 @@
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -244,3 +246,18 @@ def test_least_slacks_of_holds_alone():
     assert paths.least_slacks(results) == {"hold_slack_ns": 0.402, "slack_ns": 0.402}
     with pytest.raises(PathError):
         paths.least_slacks({"flop": {"slack_ns": 9.6}})
+
+
+@pytest.mark.parametrize("printed, trip", [("trip_uv = 323\n", 0.700323), ("trip_uv = -1200\n", 0.6988),
+                                           ("", None), ("trip_uv = 16383\n", None)])
+def test_comparator_trip_is_read_or_refused(tmp_path, monkeypatch, printed, trip):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.setenv(name, str(tmp_path / f"{name}.spice"))
+    done = subprocess.CompletedProcess(["ngspice"], 0, stdout=printed, stderr="")
+    monkeypatch.setattr(paths.subprocess, "run", lambda *args, **kwargs: done)
+    if trip is None:
+        with pytest.raises(paths.PathError):
+            paths.comparator_trip(tmp_path, 0.76)
+    else:
+        assert paths.comparator_trip(tmp_path, 0.76) == pytest.approx(trip)
+    assert "alter vinp dc" in (tmp_path / "trip.sp").read_text()
