@@ -24,37 +24,37 @@ proportional cell follows the latched decision directly and damps the loop.
 
 ## Results
 
-Every figure below comes from one clean-clone pass of .ci/run on commit 83d9947
+Every figure below comes from one clean-clone pass of .ci/run on commit dce0fa4
 (`signoff run signoff/ldo.toml`, ngspice 45, the controller co-simulated through d_cosim), which
-ended SIGNOFF PASS for the regulator, for the drawn array and for the controller's hold rows.
-Every whole-circuit run starts from its operating point with the output network's nodes held at
-their levels, and its measurement fails if VOUT moves more than 1 mV in the first 10 ns. In
-the whole-circuit benches the switch array is the extracted layout (Magic's extraction with
-parasitic capacitance, its multi-finger transistors merged by layout/merge_fingers.py), while the
-comparator, the decoupling bank and the buffer stay schematics with junction areas and estimated
-wire loads; signoff therefore marks the rows "met on the schematic". The offset row uses the
-comparator alone (schematic) and gives mean minus and plus 3 sigma over the 30 locked mismatch
-samples at each corner; the project's own rows hold the same samples to +-7 mV (offset_goal) and
-the kick at nominal devices to the plan's 1 mV (kick bench). The model row compares the real-number model, fitted at each corner inside
-the ripple bench, with the transistors' run of the same bench.
+ended SIGNOFF PASS for the regulator, for the drawn array, for the drawn comparator and for the
+controller's hold rows. Every whole-circuit run starts from its operating point with the output
+network's nodes held at their levels, and its measurement fails if VOUT moves more than 1 mV in
+the first 10 ns. In every bench the switch array and the comparator are their extracted layouts
+(Magic's extraction with parasitic capacitance, the fingers of each transistor merged by
+layout/merge_fingers.py), while the decoupling bank and the buffer stay schematics with junction
+areas; signoff therefore marks the rows "met on the schematic". The offset row uses the extracted
+comparator alone and gives mean minus and plus 3 sigma over the 30 locked mismatch samples at each
+corner; the project's own rows hold the same samples to +-7 mV (offset_goal) and the kick at
+nominal devices to the plan's 1 mV (kick bench). The model row compares the real-number model,
+fitted at each corner inside the ripple bench, with the transistors' run of the same bench.
 doc/datasheet.md holds every row with its margin and plots, written by `make datasheet` from the
-same pass.
+same pass, with the comparator's schematic beside its layout.
 
 | row | bench | limit | tt (0.80 V, 27 C) | slow (0.76 V, 0 C) | fast (1.0 V, 70 C) |
 |---|---|---|---|---|---|
-| mean output error at 200 uA | ripple | within 20 mV | -0.01 mV | 0.27 mV | -0.21 mV |
-| mean output error at 40 / 400 uA | regulation | within 20 mV | 0.04 / 0.05 mV | 0.31 / 0.24 mV | 0.02 / -0.16 mV |
-| comparator offset, mean -+ 3 sigma | offset | 8 mV (project goal 7 mV) | -4.98 / +5.40 mV | -4.49 / +5.77 mV | -5.76 / +4.83 mV |
-| comparator kick on INN, nominal devices (project row) | kick | 1 mV | 0.32 mV | 0.49 mV | 0.76 mV |
-| ripple at 200 uA | ripple | 6 mV | 1.68 mV | 0.51 mV | 3.97 mV |
-| supply step 0.85 to 0.80 V | supply_step | 25 mV | 1.21 mV | 1.37 mV | 1.13 mV |
-| load step undershoot | load_step | 60 mV | 11.21 mV | 13.93 mV | 3.22 mV |
+| mean output error at 200 uA | ripple | within 20 mV | 0.47 mV | 0.58 mV | 0.37 mV |
+| mean output error at 40 / 400 uA | regulation | within 20 mV | 0.42 / 0.42 mV | 0.61 / 0.61 mV | 0.55 / 0.30 mV |
+| comparator offset, mean -+ 3 sigma | offset | 8 mV (project goal 7 mV) | -4.47 / +5.36 mV | -4.05 / +5.58 mV | -4.55 / +4.62 mV |
+| comparator kick on INN, nominal devices (project row) | kick | 1 mV | 0.33 mV | 0.41 mV | 0.66 mV |
+| ripple at 200 uA | ripple | 6 mV | 1.24 mV | 0.54 mV | 2.33 mV |
+| supply step 0.85 to 0.80 V | supply_step | 25 mV | 1.04 mV | 1.61 mV | 1.70 mV |
+| load step undershoot | load_step | 60 mV | 9.24 mV | 17.85 mV | 5.61 mV |
 | load step recovery | load_step | 80 cycles | 0 | 0 | 0 |
-| quiescent current at 40 uA (analog + controller) | quiescent | 20 uA | 16.51 uA (6.07 + 10.43) | | |
-| model minus transistors, mean at 200 uA | ripple | within 5 mV | -0.19 mV | -0.01 mV | -0.32 mV |
+| quiescent current at 40 uA (analog + controller) | quiescent | 20 uA | 17.61 uA (7.35 + 10.27) | | |
+| model minus transistors, mean at 200 uA | ripple | within 5 mV | -0.08 mV | -0.03 mV | -0.30 mV |
 | controller bench failures / unknown bits after reset | controller | 0 | 0 / 0 | | |
 | flow setup / hold slack (slow and fast Liberty, 5% derate), violations | flow | 0 | 9.65 / 0.117 ns, 0 | | |
-| path slack at 0.76 V, 0 C (kit cell netlists): least of flop-to-flop setup, half period, hold | path | 0 | | 2.52 ns (44.05, 18.65, 2.52 ns) | |
+| path slack at 0.76 V, 0 C (kit cell netlists): least of flop-to-flop setup, half period, hold | path | 0 | | 2.52 ns (44.05, 11.43, 2.52 ns) | |
 | start-up settling (stretch) | startup | 50 us | 4.96 us | 5.71 us | 7.30 us |
 
 The load step never takes the output out of the 20 mV band, so its recovery count is zero. The
@@ -62,36 +62,36 @@ supply step at slow is taken at 0.85 V as the row requires, not at the corner's 
 controller's share of the quiescent row is OpenSTA's power at the kit's 1.2 V typical Liberty
 divided by 0.80 V, about 2.25 times its switching power at 0.80 V. The step rows depend on where
 in the limit cycle the step falls, and the limit cycle at typical is one of at least two that the
-loop holds (1.68 mV here, 1.31 mV before the kick was cancelled). The ripple bench's longest run
-of equal decisions is 5 at typical, 3 at slow and 4 at fast. The load step at slow gave 12.9 to
-17.2 mV over eight steps 50 ns apart, so a figure of a single step carries that spread (design
-notes, Run sizing). With the kick cancelled INN no longer sits above VREF before each decision,
-so every mean error is within 0.32 mV, against 1.0 to 1.7 mV before. The path row's figure is the least of
-three slacks: the flop-to-flop setup path has 44.05 ns, the half-period path from the comparator's
-decision to the register 18.65 ns, and the tightest hold path 2.52 ns, so the row's 2.52 ns is a
-hold margin, not a setup margin. The same pass ran
-the project's own hold rows (signoff/ldo_paths.toml, 10 mismatch samples), which ended SIGNOFF
-PASS. Open items are listed in signoff/pending.
+loop holds (1.24 mV here, 1.68 mV on the schematic comparator). The ripple bench's longest run of
+equal decisions is 4 at typical, 3 at slow and 2 at fast; the fast corner's ripple fell from 3.97
+to 2.33 mV with the drawn comparator, which the design notes record but do not yet explain. The
+path row's figure is the least of three slacks: the flop-to-flop setup path has 44.05 ns, the
+half-period path from the comparator's decision to the register 11.43 ns (18.65 ns on the
+schematic comparator, which decides sooner), and the tightest hold path 2.52 ns, so the row's
+2.52 ns is a hold margin, not a setup margin. The same pass ran the project's own hold rows
+(signoff/ldo_paths.toml, 10 mismatch samples), which ended SIGNOFF PASS. Open items are listed
+in signoff/pending.
 
-In the same pass the comparator decided 10 uV beyond its own trip point in 13.4 to 15.6 ns at
-typical, 24.4 to 32.2 ns at slow and 6.8 to 7.1 ns at fast (the plan allows 35 ns), drew 5.5, 4.8
-and 8.0 uA, and kicked INN by 0.30 to 0.36, 0.34 to 0.70 and 0.68 to 0.83 mV through the 10 kOhm
-reference source (offset bench, 30 samples at each corner); its offset's mean and sigma were
-+0.21 and 1.73, +0.64 and 1.71, and -0.47 and 1.76 mV. A copy of the INN input device on weak
-drivers cancels the pair's channel charge on INN, which had kicked it by 2.4, 1.9 and 3.2 mV, and
-14 um2 latch NMOS bring the offset at ff, 0.76 V, 70 C from -8.04 to -6.44 mV (design notes,
-Comparator). The sign-off run leaves out the two benches that no row uses. From their own runs, the
-comparator's input-referred noise is estimated at 139 to 161 uV rms over the three corners from a
-.noise run (comparator_noise bench, schematic; an estimate, since ngspice has no periodic noise
-analysis), and one unit carries 9.5 uA at 60 mV of headroom at typical and 8.6 uA at slow, and
-53.2 uA at 0.3 V at fast, over the 50 uA budget (unit_iv bench, schematic, and the design notes).
+In the same pass the extracted comparator decided 10 uV beyond its own trip point in 14.5 to
+16.6 ns at typical, 27.9 to 35.6 ns at slow and 7.2 to 7.6 ns at fast over the mismatch samples
+(offset bench, merged netlist), and in 33.53 ns at slow with nominal devices on Magic's netlist
+(the plan allows 35 ns; signoff/ldo_comparator.toml). It kicked INN by 0.30 to 0.39, 0.34 to 0.52
+and 0.59 to 0.74 mV through the 10 kOhm reference source over the samples, and its offset's mean
+and sigma were +0.45 and 1.64, +0.77 and 1.60, and +0.03 and 1.53 mV. Its schematic, run over the
+same samples (`make comparator-schematic`), gives -5.68 / +5.68, -5.40 / +6.25 and -6.18 / +4.86 mV
+at the three corners (design notes, Layout of the comparator). The sign-off run leaves out the two
+benches that no row uses. From their own runs, the comparator's input-referred noise is estimated
+at 139 to 161 uV rms over the three corners from a .noise run (comparator_noise bench, schematic,
+before the comparator was drawn; an estimate, since ngspice has no periodic noise analysis), and
+one unit carries 9.5 uA at 60 mV of headroom at typical and 8.6 uA at slow, and 53.2 uA at 0.3 V
+at fast, over the 50 uA budget (unit_iv bench, schematic, and the design notes).
 
 The crossings of the specification's ranges outside the three corners (ss at 0.76 V and 70 C,
 ff at 0.76 V and 70 C, ff at 1.0 V and 0 C, and passives against transistors) are recorded in
 doc/crossings.md. They were run on the benches as they were before the runs were sized, and
-have not been run again, except the offset bench: with 30 samples at each crossing it gives mean
--+ 3 sigma within -6.44 and +5.88 mV on the mended comparator (design notes, Comparator). The unit
-current at fast stays listed in signoff/pending.
+have not been run again on the drawn comparator; the offset bench at the crossings gave mean
+-+ 3 sigma within -6.44 and +5.88 mV on the schematic comparator of the previous step (design
+notes, Comparator). The unit current at fast stays listed in signoff/pending.
 
 ## Layout
 
@@ -106,6 +106,19 @@ against at least 400 uA (same CI pass). layout/rules.py measures LU.b (every N+ 
 1.35 um of one of 65 substrate ties), the wide-line spacing (no violation) and the gate antenna
 ratio of Ant.b and Ant.e (12.73 on every EN net against 200, since each EN track reaches its
 driver over a Metal4 bridge) on the same GDS.
+
+![comparator](doc/ldo_comparator.png)
+
+The comparator is drawn by layout/comparator.py in the same way: 198.73 x 120.20 um, 23,887 um2,
+most of it the four plates of the 20 pF VREF filter on the left. The input pair and both latch
+pairs have four fingers a side in the order ABBABAAB, common-centroid and the mirror image of each
+other, with shorted dummies at the ends of the input row, so that the two drains carry the same
+wiring within 0.1 fF. `signoff run signoff/ldo_comparator.toml` finds zero DRC errors and an LVS
+match, refuses a layout with one input finger on the wrong drain, and times the decision 10 uV
+beyond the trip point at the slow corner on Magic's extraction: 33.53 ns against the plan's
+35 ns (same CI pass). Its gate antenna ratio is at most 82.80 of 200 (CLK), and every N+ area lies
+within 18.72 um of one of 6 substrate ties. Every bench simulates its extraction with the fingers
+of each device merged (61 transistors as 40 devices).
 
 ## Ports
 
@@ -156,7 +169,7 @@ Two commands do all the set-up on a fresh machine of the project's kind (the chi
 carries ngspice, Verilator, KLayout, Magic, the IHP kit and signoff):
 
 ```
-make sim     # installs the Python packages, builds the controller library and the array, runs the ripple bench at typical and plots VOUT
+make sim     # installs the Python packages, builds the controller library, draws and extracts the array and the comparator, runs the ripple bench at typical and plots VOUT
 make test    # pytest, the rule measures on the array, then signoff run on every configuration in signoff/
 ```
 
@@ -174,19 +187,19 @@ them with the Debian packages it needs. `make sim` and `make mc` take these argu
 
 An argument out of its range stops make at once, with the range in the message.
 
-One run of a whole-circuit bench takes 3.5 to 7.5 minutes of one core, measured in that CI pass
+One run of a whole-circuit bench takes 3.5 to 7 minutes of one core, measured in that CI pass
 with up to eight runs at once on 8 cores (the span of each run folder):
 
 | bench | simulated | tt | slow | fast |
 |---|---|---|---|---|
-| ripple | 16.8 us, with the model's block fits and runs beside it | 6.6 min | 6.9 min | 7.2 min |
-| regulation 40 / 400 uA | 10 / 15.2 us | 4.5 / 6.0 min | 3.5 / 5.5 min | 3.5 / 5.5 min |
-| quiescent | 10 us | 4.1 min | | |
-| supply_step | 15 us | 5.9 min | 6.0 min | 6.1 min |
-| load_step | 18.5 us | 6.8 min | 6.3 min | 7.5 min |
-| startup | 15 us | 5.1 min | 5.1 min | 5.0 min |
+| ripple | 16.8 us, with the model's block fits and runs beside it | 6.0 min | 6.7 min | 6.6 min |
+| regulation 40 / 400 uA | 10 / 15.2 us | 3.9 / 6.0 min | 3.8 / 5.8 min | 3.7 / 5.8 min |
+| quiescent | 10 us | 3.8 min | | |
+| supply_step | 15 us | 5.3 min | 5.9 min | 5.5 min |
+| load_step | 18.5 us | 6.3 min | 6.5 min | 6.7 min |
+| startup | 15 us | 4.6 min | 4.9 min | 4.6 min |
 
-The offset bench takes about 16 s a mismatch sample, the path bench 4 minutes on 2 cores, the flow
+The offset bench takes about 14 s a mismatch sample, the path bench 4 minutes on 2 cores, the flow
 1.5 minutes on 2 cores, and the controller bench under a minute. `make sim` plots VOUT - VREF in mV
 over the window that the bench measures (the steady window, the span around a step, or from reset
 release for the start-up), with the load or the rail below it, to build/sim/BENCH_CORNER/vout.png
@@ -212,17 +225,22 @@ Other targets:
 The project needs `signoff`, the sign-off tool of this machine image, and does not ship it.
 `signoff run signoff/ldo.toml` simulates every row of the specification at the typical, slow and
 fast corners and compares the limits with the locked copy; `signoff run signoff/ldo_array.toml`
-checks the drawn array alone (DRC, LVS, extraction and its full-on current). Its last line is the
-verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed
-in signoff/pending with its reason, which CI prints. `signoff run signoff/ldo_paths.toml` holds the
-controller's own hold rows under mismatch. Beside the specification's rows, signoff/ldo.toml holds
-the project's own: the kick row (kick bench, at most 1 mV at nominal devices) and offset_goal (the
-offset row's 30 samples held to +-7 mV, one set of runs for both rows). Its planted faults are the
-VREF filter plates wired to INP, which the kick row catches (22 to 67 mV), the StrongARM's second
-hold capacitor on the wrong drain, which moves the mean to +80 mV and the model's fitted offset to
-+100 mV (function_typical), and a gating slip in the controller (controller bench). The last
-clean-clone CI pass (commit 83d9947) ended SIGNOFF PASS for all three and took 29 min 8 s of wall
-time and 160 CPU minutes on 8 cores. A clean-clone pass of 9d17747, before the comparator was
-mended, run just before it on the same machine, ended SIGNOFF PASS for all three in 32 min 58 s
-and 191 CPU minutes (175 on an earlier day); a pass is within the 30 minutes, but still over the
-project's aim of 150 CPU minutes on 8 cores (signoff/pending, ci_time; design notes, Run sizing).
+checks the drawn array alone (DRC, LVS, extraction and its full-on current), and `signoff run
+signoff/ldo_comparator.toml` the drawn comparator alone (DRC, LVS, extraction and its decision time
+at slow, with its own limits file, since the specification names no row on it). Its last line is
+the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is
+listed in signoff/pending with its reason, which CI prints. `signoff run signoff/ldo_paths.toml`
+holds the controller's own hold rows under mismatch. Beside the specification's rows,
+signoff/ldo.toml holds the project's own: the kick row (kick bench, at most 1 mV at nominal
+devices) and offset_goal (the offset row's 30 samples held to +-7 mV, one set of runs for both
+rows). Its planted faults are the VREF filter plates wired to INP, which the kick row catches
+(22.50 to 56.27 mV), the StrongARM's second hold capacitor on the wrong drain, which moves the
+mean output error to 37.37 mV and the model's fitted offset to 36.85 mV (function_typical), both
+planted in the schematic and in the layout so that the extracted netlist carries them, and a
+gating slip in the controller (controller bench). signoff/ldo_comparator.toml plants an input
+finger wired to the wrong drain, which LVS refuses. The last clean-clone CI pass (commit dce0fa4)
+ended SIGNOFF PASS for all four and took 29 min 37 s of wall time and 159 CPU minutes on 8 cores.
+A clean-clone pass of bab84e7, the previous step's last commit, run right after it on the same
+machine, ended SIGNOFF PASS for its three in 29 min 53 s and 162 CPU minutes (163 earlier the
+same day). A pass is within the 30 minutes, but still over the project's aim of 150 CPU
+minutes on 8 cores (signoff/pending, ci_time; design notes, Run sizing).

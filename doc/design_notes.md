@@ -517,6 +517,15 @@ INN, the tail, the drains and the outputs written out. All on the schematic comp
   from 14.49 to 13.97 ns and the fitted tau from 1.13 to 0.81 ns (`PAILDO_MODEL_ONLY=1 signoff
   sim signoff/ldo.toml ripple --corner tt`). The filter fault swings INN by 30.50, 22.50 and
   56.27 mV at tt, slow and fast (kick bench on the faulted extraction).
+- The first clean-clone pass with the drawn comparator (on ac7437a) ended SIGNOFF FAIL on the path
+  row: at slow the path bench found no crossing on the half-period path. Its deck switched the
+  comparator's input from VREF - 10 uV to VREF + 10 uV, and the extracted comparator trips 0.32 mV
+  above VREF there, so both levels gave the same decision. paildo/paths.py now finds the trip point
+  at the deck's launch edge first (halving steps of 8192 to 1 uV with the deck's clock, clock wire
+  and ABOVE load) and takes the 10 uV from it. `signoff sim signoff/ldo.toml path --corner slow`
+  then gave a trip point 0.323 mV above VREF and slacks of 44.05 ns (flop to flop), 11.43 ns (half
+  period, 18.65 ns on the schematic comparator) and 2.52 ns (hold), so the row's figure stays the
+  hold slack.
 - Offset and kick of the drawn comparator against its schematic, over the same 30 samples a corner
   (offset bench; extracted: `signoff sim signoff/ldo.toml offset --corner C`, merged netlist;
   schematic: `make comparator-schematic`; kick at nominal devices from the kick bench), all on the
@@ -535,6 +544,10 @@ INN, the tail, the drains and the outputs written out. All on the schematic comp
   12 fF hold capacitors lack, narrows the spread, so the schematic is the wider of the two; both
   meet the locked 8 mV and the +-7 mV goal. The five crossings outside the sign-off corners
   (bench/crossings.toml) were not rerun on this comparator.
+- In the clean-clone pass on dce0fa4 the fast corner's ripple at 200 uA is 2.33 mV with runs of at
+  most 2 equal decisions (3.97 mV and 4 on the schematic comparator of 83d9947), and typical and
+  slow give 1.24 and 0.54 mV with runs of 4 and 3. The waveforms were not read for the mechanism,
+  and the five crossings were not rerun; both belong to the bank's step.
 - Gate antenna ratio of the drawn comparator (`make rules`): CLK 82.80 of 200 (Metal3 53.97), INN
   20.14 (TopMetal2 18.44), INP 2.35; every other gate net reaches a diode and is held to 20,000,
   the highest VSS's dummies at 827.65. LU.b: 6 substrate ties, every N+ area within 18.72 um of one
@@ -868,6 +881,33 @@ it is now.
   0.02 mV and the decision times by 0.13 ns. A sample took 12.0 s against 17.7 s at tt and 13.1 s
   against 16.5 s at slow. One sample's waveform at tt was read: the two crossings have 13 and 14
   clocks of lead-in.
+- The pass with the drawn comparator. A clean-clone .ci/run on dce0fa4 (nothing else running,
+  8 cores) was green, with SIGNOFF PASS for ldo, ldo_array, ldo_comparator and ldo_paths, in
+  29 min 37 s and 159 CPU minutes (user 9,458 s, system 73 s). A clean-clone pass of bab84e7, the
+  previous step's last commit, started as soon as it ended, was green in 29 min 53 s and 162 CPU
+  minutes (user 9,676 s, system 73 s); the same commit had taken 30 min 20 s and 163 CPU minutes
+  earlier the same day, before a first pass of the drawn comparator (ac7437a) that ended SIGNOFF
+  FAIL on the path row (Layout of the comparator) after 27 min 15 s and 146 CPU minutes, with
+  ldo_array, ldo_comparator and ldo_paths not run. Sums of the run folders' spans, in CPU
+  minutes, from the two back-to-back passes:
+
+  | runs | bab84e7 | dce0fa4 |
+  |---|---|---|
+  | ripple x3, with the model | 18.4 | 19.2 |
+  | startup x3 | 13.5 | 14.0 |
+  | regulation x6 | 27.8 | 28.9 |
+  | offset, 90 samples | 25.3 | 20.4 |
+  | supply_step x3, load_step x3, quiescent | 41.6 | 39.9 |
+  | controller, flow, path | 6.0 | 5.6 |
+  | kick x3 | 1.1 | 1.1 |
+  | three planted faults | 6.4 | 6.9 |
+
+  The extracted comparator makes each whole-circuit run 2 to 4% slower (ripple, start-up and
+  regulation), within the spread of identical decks between passes; the offset bench's new
+  search and shorter staircase take 5 CPU minutes off the 90 samples, and the hold capacitor
+  fault's build now redraws and re-extracts the comparator. signoff/ldo_comparator.toml adds
+  under half a minute. What is left to reach 150 from 159, none of it run: the shorter windows
+  after the supply and load steps of an earlier bullet (some 4 CPU minutes by calculation).
 
 ## Measurements and benches
 
