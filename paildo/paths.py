@@ -509,6 +509,35 @@ def from_above(path):
     return dataclasses.replace(path, launch=path.launch[names.index("above"):])
 
 
+def deck_head(title, top, vdd):
+    """Title, models and cells, options, the supply and the board clock through its wire to clk_core."""
+    clock = ["0 0"]
+    for time, level in sorted([(t, vdd) for t in RISE_EDGES] + [(t, 0) for t in FALL_EDGES]):
+        previous = 0 if level else vdd
+        clock.append(f"{time}n {previous} {time + EDGE_NS}n {level}")
+    lines = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {CELL_SPICE}",
+             f".include {os.environ['SIGNOFF_NETLIST']}"]
+    # One mismatch sample at slow found no operating point (timestep too small at the clk_n
+    # inverter); 1 TOhm from every node to ground lets it start.
+    lines += [".options method=gear reltol=1e-4 rshunt=1e12",
+              f"vdd vdd 0 {vdd}",
+              f"vclock board_clock 0 pwl({' '.join(clock)})",
+              f"rboard board_clock clk_pin 100",
+              f"rclk clk_pin clk_core {top['rclk']}",
+              f"cclk clk_core 0 {top['cclk']}"]
+    return lines
+
+
+def comparator_lines(top, above_output, vdd, old_below):
+    """The comparator on the ideal VREF with its ABOVE wire and buffer as ldo_top places them, its
+    SR latch holding the old decision (below when old_below is set). The deck drives inp."""
+    return [f"vinn inn 0 {VREF_V}",
+            "xcmp vdd 0 inp inn clk_core above_latch ldo_comparator",
+            f"cabove above_latch 0 {top['cabove']}",
+            f"xabove_buffer {above_output} above_latch vdd 0 {top['buffer']}",
+            f".ic v(xcmp.q)={0 if old_below else vdd} v(xcmp.q_n)={vdd if old_below else 0}"]
+
+
 def build_deck(name, path, cells, ports, instances, nets, vdd, bank_cell, bank_check, trip_v=VREF_V):
     """ngspice deck of one path: clock tree, launch flop, data cells and capture flop.
 
@@ -605,23 +634,9 @@ def build_deck(name, path, cells, ports, instances, nets, vdd, bank_cell, bank_c
                 nodes[pin] = "vdd" if held.get(pin, 0) else "0"
         deck.place(cell, nodes, instance)
 
-    # Clock source
-    clock = [f"0 0"]
-    for time, level in sorted([(t, vdd) for t in RISE_EDGES] + [(t, 0) for t in FALL_EDGES]):
-        previous = 0 if level else vdd
-        clock.append(f"{time}n {previous} {time + EDGE_NS}n {level}")
     top = top_loads()
-    lines = [f"Path {name} of ldo_controller", f".include {os.environ['SIGNOFF_HEADER']}",
-             f".include {CELL_SPICE}", f".include {os.environ['SIGNOFF_NETLIST']}"]
-    # One mismatch sample at slow found no operating point (timestep too small at the clk_n
-    # inverter); 1 TOhm from every node to ground lets it start.
-    lines += [".options method=gear reltol=1e-4 rshunt=1e12",
-              f"vdd vdd 0 {vdd}",
-              f"vclock board_clock 0 pwl({' '.join(clock)})",
-              f"rboard board_clock clk_pin 100",
-              f"rclk clk_pin clk_core {top['rclk']}",
-              f"cclk clk_core 0 {top['cclk']}",
-              f"rclock_port clk_core {driver_nodes['clk']} 1m"]
+    lines = deck_head(f"Path {name} of ldo_controller", top, vdd)
+    lines.append(f"rclock_port clk_core {driver_nodes['clk']} 1m")
     if comparator:
         # The comparator holds the old decision from .ic, sees it again at the first rise, and gets the
         # overdrive of the new one after the fall between.
@@ -629,12 +644,8 @@ def build_deck(name, path, cells, ports, instances, nets, vdd, bank_cell, bank_c
         before = trip_v - OVERDRIVE_V if rising else trip_v + OVERDRIVE_V
         after = trip_v + OVERDRIVE_V if rising else trip_v - OVERDRIVE_V
         switch = (FALL_EDGES[0] + RISE_EDGES[1]) / 2
-        lines += [f"vinp inp 0 pwl(0 {before} {switch}n {before} {switch + 1}n {after})",
-                  f"vinn inn 0 {VREF_V}",
-                  "xcmp vdd 0 inp inn clk_core above_latch ldo_comparator",
-                  f"cabove above_latch 0 {top['cabove']}",
-                  f"xabove_buffer {driver_nodes['above']} above_latch vdd 0 {top['buffer']}",
-                  f".ic v(xcmp.q)={0 if rising else vdd} v(xcmp.q_n)={vdd if rising else 0}"]
+        lines.append(f"vinp inp 0 pwl(0 {before} {switch}n {before} {switch + 1}n {after})")
+        lines += comparator_lines(top, driver_nodes["above"], vdd, rising)
     lines += stimulus + deck.lines
 
     # Flop bank
@@ -777,46 +788,31 @@ def comparator_trip(work, vdd):
     before the second falls.
     """
     top = top_loads()
-    clock = ["0 0"]
-    for time, level in sorted([(t, vdd) for t in RISE_EDGES] + [(t, 0) for t in FALL_EDGES]):
-        clock.append(f"{time}n {0 if level else vdd} {time + EDGE_NS}n {level}")
     read_ns = FALL_EDGES[1] - 1
-    lines = ["Trip point of ldo_comparator at the path deck's launch edge",
-             f".include {os.environ['SIGNOFF_HEADER']}", f".include {CELL_SPICE}",
-             f".include {os.environ['SIGNOFF_NETLIST']}",
-             ".options method=gear reltol=1e-4 rshunt=1e12",
-             f"vdd vdd 0 {vdd}",
-             f"vclock board_clock 0 pwl({' '.join(clock)})",
-             "rboard board_clock clk_pin 100",
-             f"rclk clk_pin clk_core {top['rclk']}",
-             f"cclk clk_core 0 {top['cclk']}",
-             f"vinp inp 0 {VREF_V}",
-             f"vinn inn 0 {VREF_V}",
-             "xcmp vdd 0 inp inn clk_core above_latch ldo_comparator",
-             f"cabove above_latch 0 {top['cabove']}",
-             f"xabove_buffer above_out above_latch vdd 0 {top['buffer']}",
-             f".ic v(xcmp.q)=0 v(xcmp.q_n)={vdd}",
-             ".control", "set num_threads=1", "set center_uv = 0", "set search_ok = 1",
-             "foreach step_uv 8192 4096 2048 1024 512 256 128 64 32 16 8 4 2 1",
-             f"  let level = {VREF_V} + 1e-6*$center_uv",
-             "  alter vinp dc = $&level",
-             f"  tran 0.1n {read_ns}n",
-             "  let last = length(time) - 1",
-             f"  if time[last] < {read_ns - 0.5}n",
-             "    set search_ok = 0",
-             "  end",
-             f"  if v(above_latch)[last] > {vdd / 2}",
-             "    let center_uv = $center_uv - $step_uv",
-             "  else",
-             "    let center_uv = $center_uv + $step_uv",
-             "  end",
-             '  set center_uv = "$&center_uv"',
-             "end",
-             "if $search_ok > 0",
-             "  let trip_uv = $center_uv",
-             "  echo trip_uv = $&trip_uv",
-             "end",
-             "quit 0", ".endc", ".end"]
+    lines = deck_head("Trip point of ldo_comparator at the path deck's launch edge", top, vdd)
+    lines.append(f"vinp inp 0 {VREF_V}")
+    lines += comparator_lines(top, "above_out", vdd, True)
+    lines += [".control", "set num_threads=1", "set center_uv = 0", "set search_ok = 1",
+              "foreach step_uv 8192 4096 2048 1024 512 256 128 64 32 16 8 4 2 1",
+              f"  let level = {VREF_V} + 1e-6*$center_uv",
+              "  alter vinp dc = $&level",
+              f"  tran 0.1n {read_ns}n",
+              "  let last = length(time) - 1",
+              f"  if time[last] < {read_ns - 0.5}n",
+              "    set search_ok = 0",
+              "  end",
+              f"  if v(above_latch)[last] > {vdd / 2}",
+              "    let center_uv = $center_uv - $step_uv",
+              "  else",
+              "    let center_uv = $center_uv + $step_uv",
+              "  end",
+              '  set center_uv = "$&center_uv"',
+              "end",
+              "if $search_ok > 0",
+              "  let trip_uv = $center_uv",
+              "  echo trip_uv = $&trip_uv",
+              "end",
+              "quit 0", ".endc", ".end"]
     (work / "trip.sp").write_text("\n".join(lines) + "\n")
     result = subprocess.run(["ngspice", "-b", "trip.sp"], cwd=work, capture_output=True, text=True, timeout=3600)
     (work / "trip.log").write_text(result.stdout + result.stderr)
