@@ -906,7 +906,10 @@ it is now.
   regulation), within the spread of identical decks between passes; the offset bench's new
   search and shorter staircase take 5 CPU minutes off the 90 samples, and the hold capacitor
   fault's build now redraws and re-extracts the comparator. signoff/ldo_comparator.toml adds
-  under half a minute. What is left to reach 150 from 159, none of it run: the shorter windows
+  under half a minute. A further clean-clone pass on 4babc3a, whose path decks come from shared
+  helpers and are otherwise the same, gave every figure of dce0fa4 (spec/values.csv identical) and
+  SIGNOFF PASS for all four in 30 min 2 s and 160 CPU minutes. What is left to reach 150 from 159,
+  none of it run: the shorter windows
   after the supply and load steps of an earlier bullet (some 4 CPU minutes by calculation).
 
 ## Measurements and benches
