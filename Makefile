@@ -20,7 +20,9 @@ GDS   := build/gds/ldo_array.gds
 MERGED := build/extracted/ldo_array_merged.spice
 COMPARATOR_GDS    := build/gds/ldo_comparator.gds
 COMPARATOR_MERGED := build/extracted/ldo_comparator_merged.spice
-EXTRACTED := $(MERGED) $(COMPARATOR_MERGED)
+DECAP_GDS         := build/gds/ldo_decap.gds
+DECAP_EXTRACTED   := build/extracted/ldo_decap.spice
+EXTRACTED := $(MERGED) $(COMPARATOR_MERGED) $(DECAP_EXTRACTED)
 
 # ARGUMENTS
 number     := ^-?[0-9]+([.][0-9]+)?$$
@@ -89,7 +91,7 @@ design/array.spice: design/array.py
 # one at a time, from any checkout on the machine.
 PCELLS := flock /tmp/paildo_pcells.lock $(PYTHON)
 
-layout: $(GDS) $(COMPARATOR_GDS)
+layout: $(GDS) $(COMPARATOR_GDS) $(DECAP_GDS)
 
 $(GDS): layout/array.py
 	$(PCELLS) layout/array.py
@@ -97,9 +99,12 @@ $(GDS): layout/array.py
 $(COMPARATOR_GDS): layout/comparator.py
 	$(PCELLS) layout/comparator.py
 
+$(DECAP_GDS): layout/decap.py
+	$(PCELLS) layout/decap.py
+
 # Magic's extraction, and the copy with each multi-finger transistor as one device that the
 # whole-circuit benches simulate (signoff/ldo.toml).
-extract: $(MERGED) $(COMPARATOR_MERGED)
+extract: $(MERGED) $(COMPARATOR_MERGED) $(DECAP_EXTRACTED)
 
 $(MERGED): $(GDS) layout/merge_fingers.py
 	signoff extract signoff/ldo_array.toml
@@ -109,13 +114,19 @@ $(COMPARATOR_MERGED): $(COMPARATOR_GDS) design/comparator.spice layout/merge_fin
 	signoff extract signoff/ldo_comparator.toml
 	$(PYTHON) layout/merge_fingers.py build/extracted/ldo_comparator.spice $@
 
-layout-png: $(GDS) $(COMPARATOR_GDS)
+# The bank has no transistor, so its extraction needs no merge.
+$(DECAP_EXTRACTED): $(DECAP_GDS) design/decap.spice
+	signoff extract signoff/ldo_decap.toml
+
+layout-png: $(GDS) $(COMPARATOR_GDS) $(DECAP_GDS)
 	$(PYTHON) layout/plot.py $(GDS) doc/ldo_array.png
 	$(PYTHON) layout/plot.py $(COMPARATOR_GDS) doc/ldo_comparator.png
+	$(PYTHON) layout/plot.py $(DECAP_GDS) doc/ldo_decap.png
 
-rules: $(GDS) $(COMPARATOR_GDS)
+rules: $(GDS) $(COMPARATOR_GDS) $(DECAP_GDS)
 	$(PYTHON) layout/rules.py $(GDS) --top ldo_array
 	$(PYTHON) layout/rules.py $(COMPARATOR_GDS) --top ldo_comparator
+	$(PYTHON) layout/rules.py $(DECAP_GDS) --top ldo_decap
 
 # CROSSINGS
 # Once, outside CI: writes doc/crossings.md.

@@ -3,7 +3,8 @@
 20 um of a substrate tie), the wide-line spacing rules of Metal1 to TopMetal2 and the gate antenna
 ratio of Ant.b and Ant.e (make rules).
 
-Exit 0 when all hold, 1 on a violation, 2 when the GDS is missing or unreadable.
+Exit 0 when all hold, 1 on a violation, 2 when the GDS is missing or unreadable. A cell with no
+N+ area or no gate holds the rule that needs one, and says so in a note.
 """
 import argparse
 import math
@@ -135,13 +136,13 @@ def measure_lu_b(layout, cell):
              - flat(layout, cell, PWELL_BLOCK) - digisub_border)
     nplus = (activ - (psd + flat(layout, cell, NSD_BLOCK))) & pwell
     ties = activ & psd & pwell
-    if nplus.is_empty():
-        raise LayoutError(f"{cell.name}: no N+ Activ outside NWell, so LU.b has nothing to measure")
-
     figures = {
         "lu_b_nplus_um2": f"{nplus.area() * dbu * dbu:.3f}",
         "lu_b_ties": str(ties.count()),
     }
+    if nplus.is_empty():
+        figures["lu_b_violations"] = "0"
+        return figures, [f"note: {cell.name} has no N+ Activ outside NWell, so no part of it needs a tie (LU.b)"], []
 
     # Farthest reach
     if ties.is_empty():
@@ -192,8 +193,14 @@ def measure_wide_spacing(layout, cell):
 
         # Pairs out to 1 um past the rule give the nearest space as a figure.
         limit = round(space / dbu)
-        pairs = metal.separation_check(wide, limit + round(1.0 / dbu), False, db.Metrics.Euclidian,
-                                       None, round((run + 0.001) / dbu), None)
+        reach, projection = limit + round(1.0 / dbu), round((run + 0.001) / dbu)
+        pairs = metal.separation_check(wide, reach, False, db.Metrics.Euclidian, None, projection, None)
+
+        # The separation skips edges of metal that lie on a wide line, so two wide lines that face
+        # each other are measured apart, on the drawn edges alone. A neck that joins two wide parts
+        # of one line has no drawn edge across it, so it is no space.
+        drawn = metal.edges() & wide.edges()
+        pairs += drawn.space_check(reach, False, db.Metrics.Euclidian, None, projection, None)
         if pairs.is_empty():
             continue
         distances = [pair.distance() for pair in pairs.each()]
@@ -284,8 +291,8 @@ def measure_antenna(layout, cell):
     dbu = layout.dbu
     gates = (flat(layout, cell, GATPOLY) & flat(layout, cell, ACTIV)).merged()
     if gates.is_empty():
-        raise LayoutError(f"{cell.name}: no gate (GatPoly over Activ), "
-                          "so the antenna ratio has nothing to measure")
+        figures = {"antenna_gates": "0", "antenna_nets": "0", "antenna_violations": "0"}
+        return figures, [f"note: {cell.name} has no gate (GatPoly over Activ), so no antenna ratio applies"], []
 
     # Ratio of each gate, layer by layer
     terms = {}

@@ -47,8 +47,12 @@ def run(path, *options):
                             capture_output=True, text=True, timeout=60)
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
     lines = result.stdout.splitlines()
-    places = [line for line in lines if " = " not in line and not line.startswith("net ")]
+    places = [line for line in lines if " = " not in line and not line.startswith(("net ", "note: "))]
     return result, figures, places
+
+
+def notes_of(result):
+    return [line for line in result.stdout.splitlines() if line.startswith("note: ")]
 
 
 def nets_of(result):
@@ -139,10 +143,13 @@ def test_lu_b_reads_through_hierarchy(tmp_path):
     assert places[0].endswith("box (24.000, 0.000; 25.000, 1.000) um")
 
 
-def test_lu_b_without_nplus_fails(tmp_path):
+def test_lu_b_without_nplus_says_so(tmp_path):
     shapes = tie(0, 0, 1, 1) + [(METAL1, (0, 0, 5, 5))]
-    result, _, _ = run(draw(tmp_path / "lu.gds", shapes))
-    assert_fails_clearly(result, "no N+ Activ")
+    result, figures, places = run(draw(tmp_path / "lu.gds", shapes), "--rule", "lu_b")
+    assert result.returncode == 0
+    assert figures == {"lu_b_nplus_um2": "0.000", "lu_b_ties": "1", "lu_b_violations": "0"}
+    assert places == []
+    assert notes_of(result) == ["note: ldo_array has no N+ Activ outside NWell, so no part of it needs a tie (LU.b)"]
 
 
 # WIDE-LINE SPACING
@@ -253,6 +260,30 @@ def test_topmetal2_inside_inductor_is_exempt(tmp_path):
     result, figures, _ = wide_run(tmp_path, shapes)
     assert result.returncode == 0
     assert "tm2_br_space_um" not in figures
+
+
+@pytest.mark.parametrize("layer, width, space, rule, violations", [
+    (METAL5, 12.0, 0.5, "M5.f", 1), (METAL5, 12.0, 0.7, "M5.f", 0),
+    (METAL2, 0.5, 0.2, "M2.e", 1), (METAL2, 0.5, 0.3, "M2.e", 0),
+])
+def test_two_wide_lines_facing(tmp_path, layer, width, space, rule, violations):
+    shapes = beside(layer, width, 12.0, space, neighbour_width=width)
+    result, figures, places = wide_run(tmp_path, shapes)
+    assert result.returncode == violations
+    assert figures["wide_spacing_violations"] == str(violations)
+    assert float(figures[f"{rule.lower().replace('.', '_')}_space_um"]) == pytest.approx(space, abs=0.0005)
+    assert [line.split()[0] for line in places] == [rule] * violations
+
+
+def test_neck_between_wide_parts_is_not_a_space(tmp_path):
+    # Two 12 um plates joined by a 2 um neck 0.3 um long: two 5 um notches, each under the
+    # 10 um run of M5.f and wider than the 0.24 um of M5.e.
+    shapes = [(METAL5, (0, 0, 12, 12)), (METAL5, (12.3, 0, 24.3, 12)), (METAL5, (12, 5, 12.3, 7))]
+    result, figures, places = wide_run(tmp_path, shapes)
+    assert result.returncode == 0
+    assert "m5_f_space_um" not in figures
+    assert figures["m5_e_space_um"] == "0.300"
+    assert places == []
 
 
 def test_same_shapes_on_another_metal_meet(tmp_path):
@@ -440,10 +471,25 @@ def test_antenna_reads_through_hierarchy(tmp_path):
     assert len(places) == 1
 
 
-def test_antenna_without_gate_fails(tmp_path):
-    result, _, _ = run(draw(tmp_path / "bare.gds", [(ACTIV, (0, 0, 1, 1)), (METAL1, (0, 0, 5, 5))]),
-                       "--rule", "antenna")
-    assert_fails_clearly(result, "no gate")
+def test_antenna_without_gate_says_so(tmp_path):
+    result, figures, places = run(draw(tmp_path / "bare.gds", [(ACTIV, (0, 0, 1, 1)), (METAL1, (0, 0, 5, 5))]),
+                                  "--rule", "antenna")
+    assert result.returncode == 0
+    assert figures == {"antenna_gates": "0", "antenna_nets": "0", "antenna_violations": "0"}
+    assert places == []
+    assert notes_of(result) == ["note: ldo_array has no gate (GatPoly over Activ), so no antenna ratio applies"]
+
+
+def test_cell_without_gate_or_nplus_holds_every_rule(tmp_path):
+    # A MIM bank: plates, a poly resistor's P+ heads and a substrate tie, and no transistor.
+    shapes = tie(0, 0, 1, 1) + [(PSD, (3, 0, 8, 2)), (GATPOLY, (3.2, 0.2, 7.8, 1.8))]
+    shapes += [(METAL5, (10, 0, 30, 20)), (METAL5, (30.6, 0, 50.6, 20))]
+    result, figures, places = run(draw(tmp_path / "bank.gds", shapes, top="ldo_decap"), "--top", "ldo_decap")
+    assert result.returncode == 0
+    assert figures["lu_b_violations"] == figures["wide_spacing_violations"] == figures["antenna_violations"] == "0"
+    assert figures["m5_f_space_um"] == "0.600"
+    assert places == []
+    assert len(notes_of(result)) == 2
 
 
 @pytest.mark.parametrize("content", [None, b"not a layout\n" * 20])
