@@ -37,11 +37,13 @@ def stack(cell, x1, y1, x2, y2, bottom, top):
         fill_cuts(cell, VIA[level], x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05)
 
 
-def slice_cell(name, fingers, driver_width, resistor_length, tracks, vin_strap=True):
+def slice_cell(name, fingers, driver, resistor_length, tracks, vin_strap=True):
     """One switch slice: gate driver, pMOS switch and rppd side by side, with its Metal3 straps.
 
-    Returns the cell, its width and the height of its EN bar.
+    `driver` is the gate driver's pMOS width, nMOS width and length in um. Returns the cell, its
+    width and the height of its EN bar.
     """
+    pmos_width, nmos_width, length = driver
     cell = layout.create_cell(name)
     channel = 0.14 + tracks * TRACK_PITCH
     xs = max(channel + 0.45, 3.0)
@@ -49,16 +51,18 @@ def slice_cell(name, fingers, driver_width, resistor_length, tracks, vin_strap=T
     xr = xs + switch_width + 0.9
     width = snap(xr + 1.0)
     yp = 6.0
-    well_top = yp + driver_width + 0.35
+    well_top = yp + pmos_width + 0.35
     yn = well_top + 0.35
-    ytap = yn + driver_width + 0.35
-    yen = (yp + driver_width + yn) / 2
+    ytap = yn + nmos_width + 0.35
+    yen = (yp + pmos_width + yn) / 2
+    gate_right = xs + 0.34 + length
+    driver_drain = gate_right + 0.11
     yr = 11.6 - resistor_length
 
     # DEVICES
     device(cell, "pmos", xs, 0, model="sg13_lv_pmos", w=f"{5 * fingers}u", l="0.18u", ng=fingers)
-    device(cell, "pmos", xs, yp, model="sg13_lv_pmos", w=f"{driver_width:g}u", l="0.13u", ng=1)
-    device(cell, "nmos", xs, yn, model="sg13_lv_nmos", w=f"{driver_width:g}u", l="0.13u", ng=1)
+    device(cell, "pmos", xs, yp, model="sg13_lv_pmos", w=f"{pmos_width:g}u", l=f"{length:g}u", ng=1)
+    device(cell, "nmos", xs, yn, model="sg13_lv_nmos", w=f"{nmos_width:g}u", l=f"{length:g}u", ng=1)
     device(cell, "rppd", xr, yr, w="0.5u", l=f"{resistor_length:g}u")
     device(cell, "ntap1", xs - 1.6, 1.0, w="1u", l="1u")
     device(cell, "ptap1", xs, ytap, w="1u", l="1u")
@@ -69,13 +73,13 @@ def slice_cell(name, fingers, driver_width, resistor_length, tracks, vin_strap=T
 
     # SWITCH GATE
     rect(cell, GATPOLY, xs + 0.34, 5.18, xs + 0.56 * fingers - 0.04, 5.55)
-    rect(cell, CONT, xs + 0.58, 5.285, xs + 0.74, 5.445)
+    rect(cell, CONT, driver_drain, 5.285, driver_drain + 0.16, 5.445)
 
     # DRIVER
-    rect(cell, GATPOLY, xs + 0.34, yp + driver_width, xs + 0.47, yn)
-    rect(cell, GATPOLY, xs - 0.6, yen - 0.15, xs + 0.47, yen + 0.15)
+    rect(cell, GATPOLY, xs + 0.34, yp + pmos_width, gate_right, yn)
+    rect(cell, GATPOLY, xs - 0.6, yen - 0.15, gate_right, yen + 0.15)
     rect(cell, CONT, xs - 0.53, yen - 0.08, xs - 0.37, yen + 0.08)
-    rect(cell, METAL[1], xs + 0.58, 5.235, xs + 0.74, yn + driver_width)
+    rect(cell, METAL[1], driver_drain, 5.235, driver_drain + 0.16, yn + nmos_width)
     rect(cell, METAL[1], 0, yen - 0.145, xs - 0.32, yen + 0.145)
 
     # VIN
@@ -127,8 +131,8 @@ def jump(cell, track, en):
 
 
 def array():
-    unit, unit_width, unit_en = slice_cell("ldo_unit", 4, 0.5, 11.6, ROWS, vin_strap=False)
-    pcell, _, pcell_en = slice_cell("ldo_pcell", 8, 1.0, 6.4, 1)
+    unit, unit_width, unit_en = slice_cell("ldo_unit", 4, (0.5, 0.5, 0.13), 11.6, ROWS, vin_strap=False)  # design/unit.spice
+    pcell, _, pcell_en = slice_cell("ldo_pcell", 12, (1.0, 0.5, 0.26), 4.5, 1)  # design/pcell.spice, weak driver
     top = layout.create_cell("ldo_array")
     grid = COLUMNS * unit_width
     left = -len(LEFT_SPINES) * (SPINE_WIDTH + SPINE_SPACE)
