@@ -63,6 +63,19 @@ xqb_p2 q_n q VDD VDD sg13_lv_pmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1
 xabove_n ABOVE q_n VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ drives one sg13g2_buf_2 input, about 3 fF
 xabove_p ABOVE q_n VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS for even edges
 
+* DECISION FEEDBACK
+* While CLK is high after an above decision, feedback lifts INN by about 0.45 mV through the small
+* plate into the 20 pF filter, and it falls again with CLK, so the filter keeps no charge from it.
+* The next decision then needs VOUT that much higher to repeat above, which holds the loop's limit
+* cycle to runs of two equal decisions.
+xfeedback_n1 feedback_n clock feedback_mid VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small logic gate
+xfeedback_n2 feedback_mid q VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small logic gate
+xfeedback_p1 feedback_n clock VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small logic gate
+xfeedback_p2 feedback_n q VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ small logic gate
+xfeedback_inv_n feedback feedback_n VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ drives 15 fF within a ns
+xfeedback_inv_p feedback feedback_n VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u $ twice the NMOS for even edges
+xfeedback_c INN feedback cap_cmim w=3u l=3u $ 9 um2 against the 20 pF filter lifts INN 0.45 mV at typical
+
 * VREF FILTER
 xfilter1 INN VSS cap_cmim w=58u l=58u $ four plates of 5.05 pF give 20.2 pF, each within the kit's 8 pF
 xfilter2 INN VSS cap_cmim w=58u l=58u $ four plates of 5.05 pF give 20.2 pF, each within the kit's 8 pF
