@@ -5,8 +5,9 @@ bottom, then the latch and reset pMOS, the latch nMOS and the input pair. Metal1
 and drain down and each gate up to a Metal2 track of its net, and Metal3 columns in the channels
 either side of the rows join a net's tracks; the latch outputs' columns stand just beside the latch
 row. The columns of VDD VSS INP INN CLK ABOVE end on the bottom edge as the pins. The hold
-capacitors sit just outside the channels, one each side, and the VREF filter's four plates to the
-left. The GDS is generated and not committed.
+capacitors sit just outside the channels, one each side, the VREF filter's four plates to the
+left, and the decision feedback's plate between the filter and the left channel. The GDS is
+generated and not committed.
 """
 from draw import device, fill_cuts, label, layout, rect, snap, write
 
@@ -29,12 +30,13 @@ LEFT = ["drain_p", "clock", "VDD", "cancel", "VSS", "INN"]  # inside out
 RIGHT = ["drain_n", "clock", "VDD", "ABOVE", "VSS", "INP"]
 PINS = ["VDD", "VSS", "INP", "INN", "CLK", "ABOVE"]
 
-# The logic's own nets rise beside their first gate instead of in a channel. The sense inverters'
-# weak pMOS then drive a few um of wire, and CLK's gates, 0.2 um2 in all, keep their antenna ratio
-# (Ant.b) well under the 200 allowed.
-LOCAL = dict.fromkeys(["CLK", "clock_n", "sense_p", "sense_n", "set_n", "reset_n", "q", "q_n"])  # net: column x
+# The logic's own nets rise beside their first gate instead of in a channel, on its side toward the
+# middle, so that the two halves mirror. The sense inverters' weak pMOS then drive a few um of wire,
+# and CLK's gates, 0.2 um2 in all, keep their antenna ratio (Ant.b) well under the 200 allowed.
+LOCAL = dict.fromkeys(["CLK", "clock_n", "sense_p", "sense_n", "set_n", "reset_n", "q", "q_n", "feedback_n"])  # net: column x
 FILTER_PITCH = 61.0
 HOLD = 2.7  # hold capacitor side, um
+FEEDBACK = 3.0  # decision feedback plate side, um, as xfeedback_c
 
 # INPUT PAIR
 # Fingers of xinput_p and xinput_n from left to right as (gate, drain), around xtail in the middle.
@@ -52,6 +54,7 @@ TAP = (None, None, None, "tap", None)
 
 tracks = {}  # net: [(y, width)] of its Metal2 tracks
 reach = {}  # net: further heights that its columns must reach
+BRIDGE = {}  # net: x of a short column that joins its gate track in a row to its drain track there
 
 
 def cuts(cell, level, x1, y1, x2, y2):
@@ -111,9 +114,10 @@ def slots(nets, fixed):
     return rows
 
 
-def draw_tracks(cell, rows, y, first):
+def draw_tracks(cell, rows, y, first, bridged=()):
     """Draws track rows upward from y. Returns the height of the track that each net's terminals
-    reach (the first or the last of its rows) and the top.
+    reach (the first or the last of its rows) and the top. Tracks of bridged nets end at their
+    bridge and stay off the net's columns.
     """
     heights = {}
     for row in rows:
@@ -122,7 +126,8 @@ def draw_tracks(cell, rows, y, first):
             rect(cell, METAL[2], x1, y, x2, y + width)
             if not (first and net in heights):
                 heights[net] = y + width / 2
-            tracks.setdefault(net, []).append((y + width / 2, width))
+            if net not in bridged:
+                tracks.setdefault(net, []).append((y + width / 2, width))
         y += width + TRACK_SPACE
     return heights, y
 
@@ -153,13 +158,17 @@ def row(cell, y, model, fingers, below_order, above_order):
     row_left, row_right = places[0], x
     for net in LOCAL:
         if net in above and LOCAL[net] is None:
-            LOCAL[net] = above[net][0] + 0.6
+            first = above[net][0]
+            LOCAL[net] = first + (0.6 if first < CENTRE else -0.6)
 
-    def extents(terminals, order):
+    bridged = {net for net in BRIDGE if net in above and net in below}
+
+    def extents(terminals, order, bridged=()):
         found = []
         for net in set(terminals) | set(order):
             ends = [x + s * 0.16 for x in terminals.get(net, []) for s in (-1, 1)]
-            ends += [c + s * width / 2 for c, width in columns(net) for s in (-1, 1)]
+            reached = [(BRIDGE[net], COLUMN)] if net in bridged else columns(net)
+            ends += [c + s * width / 2 for c, width in reached for s in (-1, 1)]
             if net in order and net not in terminals:
                 ends += [row_left, row_right]
             found.append((net, min(ends), max(ends)))
@@ -168,7 +177,13 @@ def row(cell, y, model, fingers, below_order, above_order):
     below_at, y = draw_tracks(cell, slots(extents(below, below_order), below_order)[::-1], y, False)
     y0 = y + 0.5
     height = max(1.0 if w == "tap" else w for _, _, _, w, _ in fingers)
-    above_at, top = draw_tracks(cell, slots(extents(above, above_order), above_order), y0 + height + 0.9, True)
+    above_at, top = draw_tracks(cell, slots(extents(above, above_order, bridged), above_order), y0 + height + 0.9,
+                                True, bridged)
+    for net in bridged:
+        x = BRIDGE[net]
+        rect(cell, METAL[3], x - COLUMN / 2, below_at[net] - 0.45, x + COLUMN / 2, above_at[net] + 0.45)
+        for y in (below_at[net], above_at[net]):
+            cuts(cell, 2, x - COLUMN / 2 + 0.05, y - TRACK / 2 + 0.05, x + COLUMN / 2 - 0.05, y + TRACK / 2 - 0.05)
 
     for (gate, left, right, w, l), x in zip(fingers, places):
         if w == "tap":
@@ -275,18 +290,34 @@ def vref_filter(cell, right, bottom):
     return spine
 
 
-def filter_strap(cell, net, spine, y):
-    """TopMetal2 from the filter's spine to a stack down onto the nearest column of net.
+def filter_strap(cell, net, x, y):
+    """TopMetal2 from x, the filter's spine or a plate's TopVia2, to a stack down onto the nearest
+    column of net.
 
     The plates reach the gates on INN only once TopMetal2 is etched, which holds the antenna
     ratio of the input gates to the TopMetal2 alone.
     """
-    column = min(columns(net), key=lambda item: abs(item[0] - spine))[0]
-    rect(cell, METAL[7], min(spine, column) - 1.5, y - 1.5, max(spine, column) + 1.5, y + 1.5)
+    column = min(columns(net), key=lambda item: abs(item[0] - x))[0]
+    rect(cell, METAL[7], min(x, column) - 1.5, y - 1.5, max(x, column) + 1.5, y + 1.5)
     rect(cell, VIA[3], column - 0.095, y - 0.095, column + 0.095, y + 0.095)
     rect(cell, METAL[4], column - 1.0, y - 1.0, column + 1.0, y + 1.0)
     stack(cell, column - 1.0, y - 1.0, column + 1.0, y + 1.0, 4, 7)
     reach.setdefault(net, []).append(y)
+
+
+def feedback_plate(cell, x, y):
+    """The decision feedback's MIM with its lower left corner at (x, y), its top plate on INN."""
+    device(cell, "cmim", x, y, w=f"{FEEDBACK:g}u", l=f"{FEEDBACK:g}u")
+    centre = x + FEEDBACK / 2
+
+    # Bottom plate
+    rect(cell, METAL[5], centre - 0.3, y - 1.0, centre + 0.3, y - 0.5)
+    rect(cell, VIA[4], centre - 0.095, y - 0.845, centre + 0.095, y - 0.655)
+    strap_to_column(cell, "feedback", centre, y - 0.75)
+
+    # Top plate
+    cuts(cell, 6, centre - 1.0, y + FEEDBACK / 2 - 1.0, centre + 1.0, y + FEEDBACK / 2 + 1.0)
+    filter_strap(cell, "INN", centre, y + FEEDBACK / 2)
 
 
 # ROWS
@@ -320,7 +351,7 @@ def pmos_row():
             ("clock", "VDD", "out_n", 0.5, 0.13), ("clock", "VDD", "drain_n", 0.5, 0.13), TAP]
 
 
-LOGIC_N = [  # gate, left, right, w, l; the two halves mirror each other about the clock buffer
+LOGIC_N = [  # gate, left, right, w, l; the two halves mirror each other about the clock buffer and feedback
     TAP,
     ("out_p", "sense_p", "VSS", 2.0, 0.13),  # xsense_p_n
     ("sense_p", "VSS", "set_mid", 0.5, 0.13),  # xset_n2
@@ -329,6 +360,9 @@ LOGIC_N = [  # gate, left, right, w, l; the two halves mirror each other about t
     ("q_n", "q_mid", "VSS", 0.5, 0.13),  # xq_n2
     ("CLK", "clock_n", "VSS", 0.5, 0.13),  # xclock_n_n
     ("clock_n", "clock", "VSS", 2.0, 0.13),  # xclock_n
+    ("q", "VSS", "feedback_mid", 0.3, 0.13),  # xfeedback_n2
+    ("clock", "feedback_mid", "feedback_n", 0.3, 0.13),  # xfeedback_n1
+    ("feedback_n", "feedback", "VSS", 0.3, 0.13),  # xfeedback_inv_n
     ("clock_n", "cancel", "VSS", 0.3, 0.6),  # xcancel_drive_n
     ("q_n", "ABOVE", "VSS", 0.5, 0.13),  # xabove_n
     ("q", "VSS", "qb_mid", 0.5, 0.13),  # xqb_n2
@@ -347,6 +381,9 @@ LOGIC_P = [
     ("q_n", "VDD", "q", 0.5, 0.13),  # xq_p2
     ("CLK", "clock_n", "VDD", 1.0, 0.13),  # xclock_n_p
     ("clock_n", "clock", "VDD", 4.0, 0.13),  # xclock_p
+    ("q", "VDD", "feedback_n", 0.3, 0.13),  # xfeedback_p2
+    ("clock", "feedback_n", "VDD", 0.3, 0.13),  # xfeedback_p1
+    ("feedback_n", "feedback", "VDD", 0.6, 0.13),  # xfeedback_inv_p
     ("clock_n", "cancel", "VDD", 0.7, 0.4),  # xcancel_drive_p
     ("q_n", "ABOVE", "VDD", 1.0, 0.13),  # xabove_p
     ("q", "q_n", "VDD", 0.5, 0.13),  # xqb_p2
@@ -356,6 +393,24 @@ LOGIC_P = [
     ("out_n", "VDD", "sense_n", 0.6, 0.13),  # xsense_n_p
     TAP,
 ]
+
+
+def left_edge(fingers, k):
+    """Left edge of finger k's Activ, with the row centred as row() places it."""
+    width = 1.0 if fingers[k][3] == "tap" else fingers[k][4] + 0.68
+    return CENTRE - span(fingers) / 2 + span(fingers[:k + 1]) - width
+
+
+# The feedback gate sits in the middle of the logic rows, so that both halves, and the output
+# tracks that span them, move out by the same amount. Its output rises in the gap right of the
+# inverter, well clear of the latch outputs' columns, and leaves for its plate on Metal4 across the
+# nMOS Activ, where no Metal2 runs.
+INVERTER = next(k for k, finger in enumerate(LOGIC_N) if finger[1] == "feedback")
+LOCAL["feedback"] = left_edge(LOGIC_N, INVERTER) + 0.81 + GAP / 2
+
+# The feedback gate's clock inputs reach the clock driver's own track in each logic row by a bridge
+# in the gap right of the cancel drive. Gate tracks out to both channels put 15 fF more on clock.
+BRIDGE["clock"] = left_edge(LOGIC_N, INVERTER + 1) + 1.28 + GAP / 2
 
 # Track orders outward from the Activ, below and above each row
 # The core's rows run from the pMOS up to the input pair, so the latch outputs span three rows
@@ -396,6 +451,11 @@ def comparator():
     # VREF FILTER
     spine = vref_filter(top, CENTRE - CHANNEL_HALF - 3.2 - HOLD - 0.6 - 2.0, 0.0)
     filter_strap(top, "INN", spine, y + 2.0)
+
+    # DECISION FEEDBACK
+    # The plate's own TopMetal1 keeps 1.64 um from the stack on the INN column (TM1.b).
+    inn = columns("INN")[0][0]
+    feedback_plate(top, inn - FEEDBACK - 2.6, bottoms[0] + 0.9)
 
     # COLUMNS AND PINS
     draw_columns(top)
