@@ -458,7 +458,8 @@ INN, the tail, the drains and the outputs written out. All on the schematic comp
 - layout/comparator.py draws ldo_comparator with klayout.db from the kit's PCells (`make layout`),
   198.73 x 120.20 um (23,887 um2), most of it the four 58 um plates of the VREF filter on the left.
   Every finger is a PCell of its own, in five rows from the bottom: the logic nMOS and pMOS (clock
-  buffer, sense inverters, gating NANDs, SR latch, output buffer, canceller drivers), the reset and
+  buffer, sense inverters, gating NANDs, SR latch, output buffer, canceller drivers, decision
+  feedback gate), the reset and
   latch pMOS, the latch nMOS and the input pair. Metal1 takes each source and drain down and each
   gate up to a Metal2 track of its net; Metal3 columns join the tracks, in channels either side of
   the rows (drain_p, INN and cancel on the left, drain_n, INP and ABOVE on the right), except the
@@ -548,10 +549,62 @@ INN, the tail, the drains and the outputs written out. All on the schematic comp
   most 2 equal decisions (3.97 mV and 4 on the schematic comparator of 83d9947), and typical and
   slow give 1.24 and 0.54 mV with runs of 4 and 3. The waveforms were not read for the mechanism,
   and the five crossings were not rerun; both belong to the bank's step.
-- Gate antenna ratio of the drawn comparator (`make rules`): CLK 82.80 of 200 (Metal3 53.97), INN
-  20.14 (TopMetal2 18.44), INP 2.35; every other gate net reaches a diode and is held to 20,000,
-  the highest VSS's dummies at 827.65. LU.b: 6 substrate ties, every N+ area within 18.72 um of one
-  (20 um).
+- Gate antenna ratio of the drawn comparator with the decision feedback (`make rules`): CLK 84.90
+  of 200 (Metal3 56.07), INN 21.09 (TopMetal2 19.03), INP 2.39; every other gate net reaches a
+  diode and is held to 20,000, the highest VSS's dummies at 828.22. LU.b: 6 substrate ties, every
+  N+ area within 18.72 um of one (20 um). No wide-spacing violation.
+
+### Decision feedback
+
+- The NAND of clock and q and the inverter that drives feedback sit in the middle of both logic
+  rows, between the clock buffer and the canceller's drivers. Both halves of each row then move out
+  by 1.8 um, and the output tracks that span them stay equal: out_p and out_n carry 50.27 and
+  50.25 fF (47.33 and 47.57 fF before), drain_p and drain_n 30.93 and 30.96 fF (30.96 both). The
+  input row, the latch rows and their tracks are unchanged.
+- feedback and feedback_n rise in the middle, 7 um from the output columns. Their Metal2 tracks
+  lie beside q, q_n, clock and clock_n only, outside the supply tracks that shield the outputs, and
+  the columns cross out_p's and out_n's tracks alike. On Magic's netlist feedback couples 0.045 and
+  0.042 fF to out_p and out_n, feedback_n 0.115 and 0.117 fF, and neither reaches a drain.
+- The 3 um plate sits between the filter and the left channel. Its top plate reaches the INN
+  column over TopMetal2 like the filter's, on its own strap, so that the filter fault (filter on
+  INP) leaves it on INN in both views. Its bottom plate takes feedback over Metal4 across the nMOS
+  Activ, where no Metal2 runs. INN sees 0.61 fF of wiring to feedback beside the plate's 13.5 fF.
+  The cell keeps its 198.73 x 120.20 um, and Magic's netlist has 67 transistors, merged to 46.
+- Design failures of the first cut:
+  - The plate's TopMetal1 stood 1.44 um from the stack on the INN column against 1.64 um (TM1.b).
+    The plate moved 0.3 um left.
+  - The inserted gate pushed sense_n's column onto out_n's (9.31 against 9.12 um), a short. The
+    logic's columns now stand on the side of their first gate toward the middle, as a mirror.
+  - The gate's clock inputs on tracks out to both channels added 25 fF to clock (slow decision
+    34.64 ns). A short column in each row joins them to the clock driver's own track instead.
+- The slow decision at nominal devices is 34.51 ns against 33.53 ns before and the plan's 35 ns
+  (`signoff run signoff/ldo_comparator.toml`, which also catches the finger fault and finds zero
+  DRC errors and an LVS match of 53 devices). The logic rows' output tracks grew by 3.6 um (2.9 fF
+  on each output), each sense column stands 1 um from its output's column (out_p to sense_p
+  1.81 fF against 0.83 fF) and clock carries 9.9 fF more (67.8 fF).
+- Offset and kick of the extracted comparator with the decision feedback, over the 30 samples a
+  corner (`make -B build/extracted/ldo_comparator_merged.spice`, then `signoff sim
+  signoff/ldo.toml offset --corner C --samples 30` and `signoff sim signoff/ldo.toml kick --corner
+  C`):
+
+  | corner | mean (mV) | sigma (mV) | mean -+ 3 sigma (mV) | kick, nominal (mV) | kick, samples (mV) | decision, samples (ns) |
+  |---|---|---|---|---|---|---|
+  | tt | 1.51 | 1.63 | -3.36 / +6.39 | 0.62 | 0.57 to 0.66 | 14.6 to 17.2 |
+  | slow | 1.65 | 1.56 | -3.02 / +6.33 | 0.68 | 0.58 to 0.77 | 28.0 to 36.6 |
+  | fast | 1.42 | 1.70 | -3.67 / +6.51 | 0.78 | 0.78 to 0.93 | 7.3 to 7.7 |
+
+  The worst is +6.51 mV at fast, inside the +-7 mV goal by 0.49 mV. The added devices change the
+  order of the mismatch draws, so these samples are not the earlier ones, and part of the mean's
+  move is the draw. With `--seed 2` the mean at tt moves from 0.85 to 1.18 mV (-4.27 / +5.98 to
+  -3.92 / +6.28 mV). At nominal devices (offset bench of signoff/ldo_comparator.toml, Magic's
+  netlist) the offset moves from 0.61 to 1.01 mV at tt, 0.94 to 1.20 mV at slow and 0.29 to
+  0.90 mV at fast. The first edge's trip, which the lift does not reach, moves by 0.18, 0.13 and
+  0.25 mV, which is the layout's share. The staircase's way down less its way up moves by 0.45,
+  0.25 and 0.71 mV, and the offset takes half of it.
+- The kick bench's figure is now the run with ABOVE high, in which the lift raises INN's mean
+  during each evaluation (0.62, 0.68 and 0.78 mV). With ABOVE low the kick is 0.34, 0.42 and
+  0.65 mV, as before. The comparator's supply over the tt samples rose from 6.72 to 7.21 uA.
+- The filter fault still fails the kick row. On its extraction INN swings by 28.76 mV at tt.
 
 ## Crossings
 
