@@ -46,7 +46,7 @@ AT := $(if $(TEMP),--at temp=$(TEMP)) $(if $(VIN),--at vdd=$(VIN)) $(if $(ILOAD)
 .DELETE_ON_ERROR:
 
 .PHONY: all sim mc test cosim flow arguments layout extract layout-png rules crossings comparator-schematic \
-        model-compare model-fit \
+        model-compare model-fit limit-cycle \
         model-load-sweep model-spectrum model-load-steps datasheet clean
 
 all: cosim extract
@@ -186,9 +186,10 @@ comparator-schematic: $(PACKAGES)
 RUN            ?= build/signoff/ldo
 ARRAY_RUN      ?= build/signoff/ldo_array
 COMPARATOR_RUN ?= build/signoff/ldo_comparator
+DECAP_RUN      ?= build/signoff/ldo_decap
 
 datasheet: $(PACKAGES)
-	$(PYTHON) -m paildo.datasheet --run $(RUN) --array-run $(ARRAY_RUN) --comparator-run $(COMPARATOR_RUN) \
+	$(PYTHON) -m paildo.datasheet --run $(RUN) --array-run $(ARRAY_RUN) --comparator-run $(COMPARATOR_RUN) --decap-run $(DECAP_RUN) \
 	  --schematic $(SCHEMATIC_OUT) --out doc/datasheet.md --plots doc/plots
 
 # MODEL
@@ -199,6 +200,11 @@ MODEL_RUN = $(MODEL_OUT)/fit/spec/ripple/$(CORNER)
 model-compare: arguments $(PACKAGES) $(COSIM) $(EXTRACTED)
 	signoff sim $(CONFIG) ripple --corner $(CORNER) --out $(MODEL_OUT)/compare
 	$(PYTHON) -m paildo.model_compare $(MODEL_OUT)/compare/spec/ripple/$(CORNER)/command.log --corner $(CORNER)
+
+# The loop's half-clock difference equation over the load's place between two unit steps, for
+# the proportional cell's weight and the comparator's decision feedback (a second, outside CI).
+limit-cycle:
+	$(PYTHON) model/limit_cycle.py
 
 # Records too long for CI, from the model fitted at CORNER by the ripple bench without its
 # whole-circuit run. Each prints a Markdown table for doc/model_records.md.
