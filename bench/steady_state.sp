@@ -1,4 +1,5 @@
-Paildo steady state at one load
+Paildo quiescent state at one load
+* The quiescent current over 50 clocks.
 .param iload=200u
 .param window=5u
 .include bench/steady_body.spice

@@ -16,7 +16,7 @@ xload load 0 board_load level=200u
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5n 15u
+tran 5n 12u
 let vout = v(VOUT)
 let iload = i(vload)
 let rail = v(rail)

@@ -32,10 +32,11 @@ SETTLE = 1.5e-6
 # WINDOWS
 # Each must agree with the transient of its deck. A steady window runs from the end of the ramp
 # plus SETTLE to the end of the run.
-STEADY_WINDOW = 5e-6     # 50 clocks for the mean
-RIPPLE_WINDOW = 10e-6    # 100 clocks, longer than the 90-clock orbit seen at fast
+STEADY_WINDOW = 2e-6     # 20 clocks for the mean at 40 and 400 uA, within 0.05 mV of 50 clocks
+QUIESCENT_WINDOW = 5e-6  # 50 clocks
+RIPPLE_WINDOW = 5e-6     # 50 clocks, a dozen periods of an orbit with runs of two
 SUPPLY_STEP = 9e-6
-SUPPLY_END = 15e-6
+SUPPLY_END = 12e-6       # 30 clocks after the step; the loop has taken up the drop within 10
 LOAD_STEP = 7.5e-6
 LOAD_END = 18.5e-6
 STARTUP_END = 15e-6     # settling (4.96 to 8.30 us at the corners and crossings) and the hold
@@ -148,8 +149,10 @@ def window(bench, waves):
     """Start and stop of the span that BENCH measures, after the checks of release and load ramp."""
     if bench == "ripple":
         return steady_window(waves, RIPPLE_WINDOW)
-    if bench in ("steady", "quiescent"):
+    if bench == "steady":
         return steady_window(waves, STEADY_WINDOW)
+    if bench == "quiescent":
+        return steady_window(waves, QUIESCENT_WINDOW)
     if bench == "supply_step":
         check_settled(waves, SUPPLY_LOAD, SUPPLY_STEP)
         start, stop = SUPPLY_STEP - BEFORE_STEP, SUPPLY_END

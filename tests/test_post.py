@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -159,7 +161,7 @@ def test_ripple_longest_run(tmp_path, monkeypatch, capsys, pattern):
 
 
 def test_ripple_needs_its_longer_window(tmp_path, monkeypatch, capsys):
-    columns = ripple_columns([1, 0], window=post.STEADY_WINDOW)
+    columns = ripple_columns([1, 0], window=post.RIPPLE_WINDOW - 0.1e-6)
     status, figures, error = run_post(tmp_path, monkeypatch, capsys, "ripple", columns)
     assert status == 1 and not figures
     assert "shorter than" in error
@@ -206,7 +208,7 @@ def test_quiescent_window_not_run_ends(tmp_path, monkeypatch, capsys):
     # instead of the window's would give another figure.
     level = 40e-6
     start = steady_start(level)
-    stop = start + post.STEADY_WINDOW
+    stop = start + post.QUIESCENT_WINDOW
     time = with_edge_points(uneven_time(stop, 32001), post.RELEASE)
     load = ramp(time, level)
     slope = 1e-3 / 10e-6 * np.clip(time - 1e-6, 0, None) / 6e-6
@@ -232,7 +234,7 @@ def test_quiescent_window_not_run_ends(tmp_path, monkeypatch, capsys):
 
 def test_quiescent_fails_without_controller_power(tmp_path, monkeypatch, capsys):
     level = 40e-6
-    stop = steady_start(level) + post.STEADY_WINDOW
+    stop = steady_start(level) + post.QUIESCENT_WINDOW
     time = with_edge_points(uneven_time(stop, 16001), post.RELEASE)
     load = ramp(time, level)
     columns = {"time": time, "vout": np.full_like(time, 0.70), "isupply": load + 4e-6, "iload": load,
@@ -261,7 +263,7 @@ def test_supply_step_deviation_from_mean(tmp_path, monkeypatch, capsys, up, down
     time = with_edge_points(uneven_time(post.SUPPLY_END, 30001), post.RELEASE, step)
     vout = np.full_like(time, 0.703)
     vout[(time > step + 1e-6) & (time < step + 1.2e-6)] += up
-    vout[(time > step + 3e-6) & (time < step + 3.2e-6)] -= down
+    vout[(time > step + 2e-6) & (time < step + 2.2e-6)] -= down
     columns = {**supply_columns(time, edge(time, step, 0.85, 0.80)), "vout": vout}
     status, figures, _ = run_post(tmp_path, monkeypatch, capsys, "supply_step", columns)
     assert status == 0
@@ -385,7 +387,7 @@ def whole_circuit_columns(bench, monkeypatch):
     if bench == "quiescent":
         monkeypatch.setattr(post.power, "controller_power", lambda *arguments: 4.0e-6)
         level = 40e-6
-        time = with_edge_points(uneven_time(steady_start(level) + post.STEADY_WINDOW, 16001), post.RELEASE)
+        time = with_edge_points(uneven_time(steady_start(level) + post.QUIESCENT_WINDOW, 16001), post.RELEASE)
         load = ramp(time, level)
         return {"time": time, "vout": np.full_like(time, 0.70), "isupply": load + 4e-6, "iload": load,
                 **reset_columns(time), **quiescent_columns(time)}
@@ -460,3 +462,13 @@ def test_start_without_vout_fails(tmp_path, monkeypatch, capsys, bench):
     status, figures, error = run_post(tmp_path, monkeypatch, capsys, bench, columns)
     assert status == 1 and not figures
     assert "no column vout" in error
+
+
+@pytest.mark.parametrize("deck, window", [("bench/regulation.sp", post.STEADY_WINDOW),
+                                          ("bench/steady_state.sp", post.QUIESCENT_WINDOW),
+                                          ("bench/ripple.sp", post.RIPPLE_WINDOW)])
+def test_steady_decks_run_their_window(deck, window):
+    # Each steady deck's window parameter is the one that its measurement reads.
+    text = (Path(__file__).resolve().parent.parent / deck).read_text()
+    values = [line.split("=", 1)[1].strip() for line in text.splitlines() if line.startswith(".param window=")]
+    assert values == [f"{window * 1e6:g}u"]

@@ -120,7 +120,7 @@ def test_header_load_replaces_the_deck_default(bench, capsys):
     assert loads == [pytest.approx(300e-6)]
     deck = (folder / "transistors.sp").read_text()
     assert ".param iload=200u" not in deck
-    assert ".param window=10u" in deck
+    assert ".param window=5u" in deck
 
 
 @pytest.mark.parametrize("text, value", [("200u", 200e-6), ("0.8", 0.8), ("2e-4", 2e-4), ("1.5MEG", 1.5e6),
