@@ -367,8 +367,27 @@ def block_area(block_run, cell):
         raise DatasheetError(f"{report} holds no {cell}.area_um2") from None
 
 
-def build(run, array_run, comparator_run, schematic, out, plots):
-    run, array_run, comparator_run = Path(run), Path(array_run), Path(comparator_run)
+def bank_figures(decap_run):
+    """The bank's capacitance at fast and its damping resistance at each corner, from its own run."""
+    values = read_values(decap_run)
+    capacitance = [value for where, value, _ in values.get("bank_capacitance", []) if corner_of(where) == "fast"]
+    damping = {corner_of(where): value for where, value, _ in values.get("bank_damping", [])}
+    if len(capacitance) != 1 or sorted(damping) != sorted(CORNERS):
+        raise DatasheetError(f"{decap_run} lacks the bank's capacitance at fast or its damping at every corner")
+    return capacitance[0], damping
+
+
+def limit_cycle_rows(run):
+    """Ripple and the longest run of equal decisions at 200 uA, a row a corner, from the ripple bench."""
+    rows = []
+    for corner in CORNERS:
+        figures = read_figures(ripple_folder(run, corner) / "command.log", ["ripple_pp_mv", "longest_equal_run"])
+        rows.append([corner, f"{figures['ripple_pp_mv']:.2f} mV", f"{figures['longest_equal_run']:.0f}"])
+    return rows
+
+
+def build(run, array_run, comparator_run, decap_run, schematic, out, plots):
+    run, array_run, comparator_run, decap_run = Path(run), Path(array_run), Path(comparator_run), Path(decap_run)
     schematic, out, plots = Path(schematic), Path(out), Path(plots)
     limits = tomllib.loads(LIMITS.read_text())
     rows = limits["spec"]
@@ -377,6 +396,9 @@ def build(run, array_run, comparator_run, schematic, out, plots):
     array_area = block_area(array_run, "ldo_array")
     array_values = read_values(array_run)
     comparator_area = block_area(comparator_run, "ldo_comparator")
+    decap_area = block_area(decap_run, "ldo_decap")
+    bank_capacitance, bank_damping = bank_figures(decap_run)
+    limit_cycle = limit_cycle_rows(run)
     decision = [value for _, value, _ in read_values(comparator_run).get("decision_time", [])]
     if len(decision) != 1:
         raise DatasheetError(f"{comparator_run} holds {len(decision)} decision_time values, expected one at slow")
@@ -447,11 +469,10 @@ def build(run, array_run, comparator_run, schematic, out, plots):
         "falling clock edge, and a proportional cell follows the latched decision to damp the loop.",
         "",
         f"Every figure here comes from one sign-off run (`signoff run` of signoff/ldo.toml, "
-        f"signoff/ldo_array.toml and signoff/ldo_comparator.toml, {label}), written out by `make "
-        "datasheet`, except the comparator's schematic rows, which come from `make comparator-schematic`. "
-        "In every bench the switch array and the comparator are their extracted layouts (capacitance "
-        "only), and the decoupling bank is a schematic with junction areas; the controller is the RTL "
-        "in d_cosim.",
+        f"signoff/ldo_array.toml, signoff/ldo_comparator.toml and signoff/ldo_decap.toml, {label}), "
+        "written out by `make datasheet`, except the comparator's schematic rows, which come from `make "
+        "comparator-schematic`. In every bench the switch array, the comparator and the decoupling bank "
+        "are their extracted layouts (capacitance only); the controller is the RTL in d_cosim.",
         "",
         "## Ports",
         "",
@@ -513,14 +534,22 @@ def build(run, array_run, comparator_run, schematic, out, plots):
         f"the comparator's decision to the register {slacks['half_slack_ns']:.2f} ns, and the tightest "
         f"hold path between clock branches {slacks['hold_slack_ns']:.2f} ns.",
         "",
+        "## Limit cycle",
+        "",
+        "The ripple bench reads the limit cycle at 200 uA over 50 clocks from 1.5 us after the load "
+        "ramp. The project holds its longest run of equal decisions to two at these corners (its "
+        "limit_cycle row), so that a rule that acts on longer runs stays idle in steady state; the "
+        "crossings, with their misses, are in doc/crossings.md.",
+        "",
+        table(["corner", "ripple, peak to peak", "longest run of equal decisions"], limit_cycle),
+        "",
         "## Current budget",
         "",
         table(["part", "current at 0.80 V, 40 uA, tt", "budget"], current_budget(quiescent)),
         "",
         "## Layout",
         "",
-        f"The switch array is {array_area:.0f} um2 "
-        "(92.96 x 107.75 um, `signoff run signoff/ldo_array.toml`). "
+        f"The switch array is {array_area:.0f} um2 (`signoff run signoff/ldo_array.toml`). "
         + full_on_text(array_values.get("full_on_current", []), limits["corner"]),
         "",
         "![switch array](ldo_array.png)",
@@ -529,6 +558,16 @@ def build(run, array_run, comparator_run, schematic, out, plots):
         "most of it the four plates of the 20 pF VREF filter.",
         "",
         "![comparator](ldo_comparator.png)",
+        "",
+        f"The decoupling bank is {decap_area:.0f} um2 (`signoff run signoff/ldo_decap.toml`): "
+        f"{bank_capacitance:.2f} pF at fast, the kit's lowest MIM setting (at least 27 pF), behind "
+        + ", ".join(f"{bank_damping[corner]:.2f}" for corner in CORNERS)
+        + " ohm at " + ", ".join(CORNERS) + " (5 to 12 ohm).",
+        "",
+        "![decoupling bank](ldo_decap.png)",
+        "",
+        f"The analog blocks take {array_area + comparator_area + decap_area:.0f} um2 in all, before "
+        "the controller and the top-level wiring are placed.",
         "",
         "## Plots",
         "",
@@ -548,13 +587,14 @@ def main(argv=None):
     parser.add_argument("--run", default="build/signoff/ldo")
     parser.add_argument("--array-run", default="build/signoff/ldo_array")
     parser.add_argument("--comparator-run", default="build/signoff/ldo_comparator")
+    parser.add_argument("--decap-run", default="build/signoff/ldo_decap")
     parser.add_argument("--schematic", default="build/sim/comparator_schematic")
     parser.add_argument("--out", default="doc/datasheet.md")
     parser.add_argument("--plots", default="doc/plots")
     arguments = parser.parse_args(argv)
     try:
-        unmet, missing = build(arguments.run, arguments.array_run, arguments.comparator_run, arguments.schematic,
-                               arguments.out, arguments.plots)
+        unmet, missing = build(arguments.run, arguments.array_run, arguments.comparator_run, arguments.decap_run,
+                               arguments.schematic, arguments.out, arguments.plots)
     except (DatasheetError, MeasurementError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -191,3 +191,39 @@ def test_path_slacks_need_all_three(tmp_path):
     (folder / "command.log").write_text("flop_slack_ns = 44.05\nhalf_slack_ns = 18.67\nhold_slack_ns = 2.52\n")
     assert datasheet.path_slacks(tmp_path) == {"flop_slack_ns": 44.05, "half_slack_ns": 18.67,
                                                "hold_slack_ns": 2.52}
+
+
+def write_values(folder, records):
+    (folder / "spec").mkdir(parents=True, exist_ok=True)
+    lines = ["row,where,value,unit"] + [f"{row},{where},{value},{unit}" for row, where, value, unit in records]
+    (folder / "spec" / "values.csv").write_text("\n".join(lines) + "\n")
+
+
+def test_bank_figures_known_answer(tmp_path):
+    write_values(tmp_path, [("bank_capacitance", "fast", 27.34, "pF"), ("bank_damping", "slow", 8.9, "ohm"),
+                            ("bank_damping", "tt", 8.23, "ohm"), ("bank_damping", "fast", 7.56, "ohm")])
+    capacitance, damping = datasheet.bank_figures(tmp_path)
+    assert capacitance == 27.34
+    assert damping == {"tt": 8.23, "slow": 8.9, "fast": 7.56}
+
+
+def test_bank_figures_need_every_corner(tmp_path):
+    write_values(tmp_path, [("bank_capacitance", "fast", 27.34, "pF"), ("bank_damping", "tt", 8.23, "ohm"),
+                            ("bank_damping", "fast", 7.56, "ohm")])
+    with pytest.raises(datasheet.DatasheetError, match="damping"):
+        datasheet.bank_figures(tmp_path)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_limit_cycle_rows_one_a_corner(tmp_path, order):
+    figures = {"tt": (1.10, 2), "slow": (0.80, 2), "fast": (1.58, 1)}
+    for corner in datasheet.CORNERS[::order]:
+        folder = datasheet.ripple_folder(tmp_path, corner)
+        folder.mkdir(parents=True)
+        ripple, run = figures[corner]
+        (folder / "command.log").write_text(f"ripple_pp_mv = {ripple}\nlongest_equal_run = {run}\n")
+    assert datasheet.limit_cycle_rows(tmp_path) == [["tt", "1.10 mV", "2"], ["slow", "0.80 mV", "2"],
+                                                   ["fast", "1.58 mV", "1"]]
+    (datasheet.ripple_folder(tmp_path, "slow") / "command.log").write_text("ripple_pp_mv = 0.8\n")
+    with pytest.raises(datasheet.DatasheetError, match="longest_equal_run"):
+        datasheet.limit_cycle_rows(tmp_path)
