@@ -4,8 +4,8 @@ specification's ranges that the three sign-off corners leave out, and writes doc
 
 Outside CI: `make crossings`. Each case is one `signoff sim` with one thread in its own folder
 under build/crossings; rows are judged by signoff, and the plan's budgets that no row judges
-(unit current, decision time) are compared here. A case that prints no figure is a miss, and
-the command exits 1 when any case could not run.
+(unit current, decision time) and the limit cycle's goals are compared here. A case that prints
+no figure is a miss, and the command exits 1 when any case could not run.
 """
 import argparse
 import re
@@ -66,7 +66,12 @@ CROSSINGS = [
 
 # BENCHES
 BENCHES = [
-    Bench("ripple", CONFIG, [("ripple_pp_mv", "ripple", "mV"), ("vout_error_mv", "mean error", "mV")]),
+    # The limit cycle's goals (signoff/ldo.toml's ripple_goal and limit_cycle rows name the three
+    # sign-off corners alone, so they are compared here at the crossings).
+    Bench("ripple", CONFIG,
+          [("ripple_pp_mv", "ripple", "mV"), ("vout_error_mv", "mean error", "mV"),
+           ("longest_equal_run", "longest run", "decisions")],
+          budgets=[Budget("ripple_pp_mv", most=3), Budget("longest_equal_run", most=2)]),
     Bench("offset", CONFIG,
           [("offset_mv", "offset", "mV"), ("decision_ns", "decision", "ns"), ("kick_mv", "kick", "mV")],
           options=["--samples", str(SAMPLES)],
@@ -189,8 +194,9 @@ def write(results):
         "Each block's shortest bench was run once at the crossings of the specification's ranges that",
         "the three sign-off corners leave out. The passives-against-transistors corners are defined in",
         f"{CONFIG}, and the others move a sign-off corner's supply or temperature with --at. A row",
-        "verdict comes from signoff itself, and the plan's budgets (unit current, decision time) are",
-        "compared here. A run that failed or printed no figure is a miss with its reason.",
+        "verdict comes from signoff itself, and the plan's budgets (unit current, decision time) and the",
+        "limit cycle's goals (ripple, longest run of equal decisions) are compared here. A run that",
+        "failed or printed no figure is a miss with its reason.",
         "",
         "| crossing | bench | command | figures | rows | result |",
         "|---|---|---|---|---|---|",
@@ -203,7 +209,8 @@ def write(results):
     lines += [
         "",
         "The bench column names the netlists as signoff reports them: where it lists the blocks",
-        "simulated from their schematics, the switch array is the extracted layout (signoff/ldo.toml).",
+        "simulated from their schematics, every other block that the bench simulates is its extracted",
+        "layout (signoff/ldo.toml: the switch array, the comparator and the decoupling bank).",
         f"Offset figures are the range over {SAMPLES} mismatch samples (30 in the follow-up), and its row",
         "judges mean plus and minus 3 sigma over those samples, both values printed. Unit current at",
         "0.3 V of headroom is judged only at 1.0 V, the one supply where the regulator sees that headroom.",
