@@ -141,9 +141,15 @@ not built yet.
      - Ripple margin at fast: 3.94 mV at fast and 4.07 mV at ff, 1.0 V, 0 C against 1.5 mV from the
        model and a loop calculation; the noise estimate can add about 1.5 mV.
      - serious (margin)
-     - Open: find the mechanism in the waveforms at fast and bring ripple to 3 mV at every corner.
-     - ripple bench at three corners in CI, with the longest run of equal decisions it now prints;
-       the mechanism is not found yet
+     - Closed: the mechanism is the loop's own limit cycle, whose runs of equal decisions grow with
+       a 1.78-unit proportional cell and swing VOUT by a unit's slope a clock, 3.8 times typical's
+       at fast. The cell now weighs 2.5 units with slow edges, and the comparator's decision
+       feedback lifts INN by about 0.45 mV after an above decision. Ripple at 200 uA with every
+       block extracted: 0.48, 0.55 and 1.41 mV at tt, slow and fast, at most 2.27 mV at the five
+       crossings.
+     - ripple and ripple_goal (3 mV) rows at three corners in CI; the ripple bench at the five
+       crossings (doc/crossings.md); mechanism, attempts and before and after in the design notes,
+       Fast ripple and the limit cycle
    * - DR-15
      - The offset bench's decision time for 10 uV applied 10 uV against INN, not beyond each
        sample's own trip point, so most samples decided on millivolts and 16 to 24 ns at slow
@@ -215,9 +221,9 @@ The same review sent these repairs along with the findings above. Each is covere
 Two reviews of the plan beyond the specification and of its first steps added DR-18 to DR-30, by
 reading, with a half-clock difference equation of the loop as a calculator and the figures of
 finished runs. The rows below are
-those that the CI step and the two comparator steps cover; DR-19, DR-22 and DR-25 to DR-26 belong
-to the bank and the adaptive mode, which are not built yet. LO-1 and LO-2 come from the drawn
-comparator's own runs.
+those that the CI step, the two comparator steps and the drawn bank cover; DR-22's full-range step
+and DR-25 to DR-26 belong to the adaptive mode, which is not built yet. LO-1 and LO-2 come from the
+drawn comparator's own runs, and DB-1 from the drawn bank's.
 
 .. list-table::
    :header-rows: 1
@@ -240,6 +246,19 @@ comparator's own runs.
      - the timed clean-clone passes in the design notes, Run sizing (160 CPU minutes on 83d9947
        back to back with 191 on 9d17747); signoff/pending (ci_time) while a pass is over 150 CPU
        minutes
+   * - DR-19
+     - The adaptive rule against the limit cycle. A rule that fires on the third equal decision
+       would fire in steady state if the limit cycle holds runs of 3 or 4; a ripple judged by
+       amplitude alone cannot see this.
+     - serious
+     - Partly closed: the ripple bench prints the longest run of equal decisions, and the 2.5-unit
+       cell with the decision feedback brings it to 1, 2 and 1 at tt, slow and fast and to at most
+       2 at three of the five crossings. At ss, 0.76 V, 70 C and at ss, 0.76 V, 0 C, passives bcs
+       it is 3 after six recorded attempts, and at 40 uA the regulation runs hold runs of 3 at slow
+       and 4 at fast (2 at 400 uA), so the adaptive rule's trigger must sit above 4 or those orbits
+       be mended first.
+     - limit_cycle row (at most 2) at three corners in CI; the crossings in doc/crossings.md;
+       signoff/pending (limit_cycle_crossings)
    * - DR-20
      - Offset sized before the kick. At ff, 0.76 V, 70 C the mean was -0.96 mV of the -8.04 mV and
        the kick 3.1 mV; sizing alone for +-7 mV needed 1.8 to 2.35 times the input area, with a
@@ -264,6 +283,16 @@ comparator's own runs.
        samples a corner, with the kick bench, and both views must meet the row.
      - the design notes, Layout of the comparator (both views at three corners, with their runs);
        the datasheet's comparator table
+   * - DR-22
+     - The bank's capacitance read at the slow corner's cap setting (wcs, 1.1x) lets a 24.5 pF bank
+       pass; the kit's lowest setting is bcs (0.9x), at fast. (The full-range step's part belongs
+       to the adaptive mode.)
+     - serious
+     - The bank's part is closed: signoff/ldo_decap.toml reads the extracted bank's capacitance at
+       fast, whose cap setting is bcs (27.34 pF against at least 27), and its damping resistance at
+       every corner (8.23, 8.90 and 7.56 ohm within 5 to 12).
+     - bank_capacitance and bank_damping rows of signoff/ldo_decap.toml (decap_ac bench on
+       Magic's extraction) in CI
    * - DR-23
      - Every whole-circuit run's first nanoseconds. Under uic the kit's cap_cmim kept its charge on
        an inner node behind 55 mOhm that started at 0 V, and every switch gate started at 0 V, so
@@ -274,7 +303,8 @@ comparator's own runs.
        and the output latch held at the first decision's state; the decks run on KLU. Every
        whole-circuit measurement fails when VOUT moves more than 1 mV from its start in the first
        10 ns.
-     - paildo/post.py's start check in every whole-circuit run of CI; tests/test_post.py (0.9 and
+     - paildo/post.py's start check in every whole-circuit run of CI, which now simulates the
+       drawn bank's four plates and their inner nodes extracted; tests/test_post.py (0.9 and
        1.1 mV either way on every whole-circuit bench, a discharged plate, too few samples);
        before and after in the design notes, Whole circuit
    * - DR-24
@@ -298,7 +328,8 @@ comparator's own runs.
        fit now finds the first edge's own trip point, since the faulted first edge trips a few mV
        from the steady one and the fit stopped.
      - faults check of signoff/ldo.toml; the faulted runs in the design notes, Layout of the
-       comparator
+       comparator. No planted circuit fault patches the bank's schematic; the bank's own fault is a
+       layout fault that LVS refuses (signoff/ldo_decap.toml)
    * - DR-28
      - With the model in the ripple bench, a comparator fault that moves the trip by 66 to 80 mV
        made the model's comparator fit (0.69 to 0.711 V) stop, so the bench gave no figure and
@@ -345,3 +376,14 @@ comparator's own runs.
        same areas, doubled sense inverters and clock buffer stage.
      - decision_time row of signoff/ldo_comparator.toml (33.53 ns at slow on Magic's netlist; the
        merged netlist that the whole-circuit benches run decides about 2 ns sooner)
+   * - DB-1
+     - The bank's ring. The 2 nH lead of the off-chip capacitor rings against the bank near
+       650 MHz, and every switching of the array or the proportional cell excites it; an undamped
+       bank would add that ring to the ripple at every edge.
+     - serious
+     - Each of the four plates has its rppd (w=10u, l=1u) in series, for about 8 ohm in all, near
+       the square root of 2 nH over the bank's capacitance (7.8 to 8.6 ohm); the straps carry
+       5 mA; the proportional cell's weak driver slows its edges, which cut the ripple at typical
+       from 1.29 to 1.10 mV on the schematic.
+     - bank_damping row (5 to 12 ohm at three corners) of signoff/ldo_decap.toml in CI; the
+       ripple rows on the extracted bank; design notes, Layout of the decoupling bank

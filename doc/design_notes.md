@@ -406,7 +406,8 @@ INN, the tail, the drains and the outputs written out. All on the schematic comp
   straight resistor a unit. The ripple row at the fast corner is the figure that this bound protects.
 - The proportional cell with exactly half the unit's resistor lands on 2.0 units, the top of its
   range. Its rppd is 6.4 um against the unit's 11.6 um, which gives 1.78 to 1.79 units at every
-  corner (bench/unit_iv.sp).
+  corner (bench/unit_iv.sp). The cell now weighs 2.5 units (4.5 um of rppd, 12 switch fingers and
+  its own weak driver; Fast ripple and the limit cycle).
 - The first unit bench printed no leakage figure, because `op` results are gone once `dc` has run.
   The bench now prints the leakage straight after `op`.
 
@@ -547,8 +548,8 @@ INN, the tail, the drains and the outputs written out. All on the schematic comp
   (bench/crossings.toml) were not rerun on this comparator.
 - In the clean-clone pass on dce0fa4 the fast corner's ripple at 200 uA is 2.33 mV with runs of at
   most 2 equal decisions (3.97 mV and 4 on the schematic comparator of 83d9947), and typical and
-  slow give 1.24 and 0.54 mV with runs of 4 and 3. The waveforms were not read for the mechanism,
-  and the five crossings were not rerun; both belong to the bank's step.
+  slow give 1.24 and 0.54 mV with runs of 4 and 3. The mechanism and the crossings are in Fast
+  ripple and the limit cycle.
 - Gate antenna ratio of the drawn comparator with the decision feedback (`make rules`): CLK 84.90
   of 200 (Metal3 56.07), INN 21.09 (TopMetal2 19.03), INP 2.39; every other gate net reaches a
   diode and is held to 20,000, the highest VSS's dummies at 828.22. LU.b: 6 substrate ties, every
@@ -606,6 +607,42 @@ INN, the tail, the drains and the outputs written out. All on the schematic comp
   0.65 mV, as before. The comparator's supply over the tt samples rose from 6.72 to 7.21 uA.
 - The filter fault still fails the kick row. On its extraction INN swings by 28.76 mV at tt.
 
+## Layout of the decoupling bank
+
+- layout/decap.py draws the four sections of design/decap.spice from the kit's PCells: four MIM
+  plates of 71 x 71 um (7.57 pF each at typical) in two columns, each with its rppd (w=10u,
+  l=1u) in the channel between the columns, and a VSS spine of 4 um on Metal1 to Metal3 in the same
+  channel. TopMetal2 bars of 10 um cross each row of plates over TopVia2 and join at one bar down to
+  the VOUT pin; VOUT and VSS end as pins on the bottom edge. The cell is 161.80 x 147.00 um
+  (23,785 um2, 20,164 um2 of it MIM).
+- The straps are sized for 5 mA, above the array's whole full-on current at fast (3.52 mA, array
+  bench on the extracted array), which the bank carries for the first nanoseconds of a step before
+  the lead's current builds. No strap carries more than 0.5 mA a micron of width.
+- Both columns' resistors share the channel, so the left plates' stand 15 um and the right plates'
+  45 um above their plates' lower edges, one above the other. Each upper head reaches its plate's Metal5 bottom plate
+  over a stack of 126 cuts a level; each lower head reaches the spine on Metal1.
+- TopMetal1 stays on the plates and the TopMetal2 bars carry VOUT, since TopMetal1 must keep
+  0.6 um from any MIM edge (MIM.e).
+- The bank has no N+ area and no gate. layout/rules.py states both as a note (LU.b needs no tie
+  and no gate antenna ratio applies); one ptap1 under each resistor ties its body to VSS as the
+  schematic has it. The plates' TopMetal2 reaches no gate inside the bank; in the assembled macro
+  VOUT reaches the comparator's INP, whose ratio the comparator's own measure gives.
+- layout/rules.py's wide-line measure left out the space between two wide lines that face each
+  other, such as the bank's TopMetal2 bars, since KLayout's separation check skips edges that lie
+  on a wide line. It now also measures the drawn edges of the wide lines against each other
+  (tests/test_rules.py); the bank has no wide-spacing violation.
+- Extracted figures (`signoff run signoff/ldo_decap.toml`, decap_ac bench on Magic's netlist): a
+  capacitance of 30.36, 33.38 and 27.34 pF at tt, slow and fast (at least 27 pF at fast, bcs), and a
+  series resistance of 8.23, 8.90 and 7.56 ohm (within 5 to 12 ohm). The run finds zero DRC
+  errors, an LVS match, and refuses the planted fault (a resistor's upper head left off its plate's
+  strap).
+- In every whole-circuit bench the bank is simulated extracted (signoff/ldo.toml): four plates,
+  four resistors and their wiring capacitance, with nothing to merge. The ripple bench with the
+  extracted bank against its schematic, before the proportional cell and the decision feedback
+  changed: 1.244 / 0.542 / 2.338 mV against 1.238 / 0.540 / 2.332 mV of ripple at tt / slow / fast,
+  the mean error unchanged (0.474 / 0.577 / 0.371 mV), and the initial-state check passes at each
+  corner with the plates' inner nodes.
+
 ## Crossings
 
 `make crossings` ran each block's shortest bench (unit_iv, the offset bench with 5 samples, the
@@ -627,6 +664,136 @@ extracted array. Every bench ran to its end and printed its figures at every cro
 
 The unit at 60 mV at ss, 0.76 V, 70 C gives 8.516 uA against the 8.5 uA budget, the narrowest
 pass of the runs; the array there delivers 557.7 uA fully on against 400 uA.
+
+`make crossings` again with every block drawn and extracted (the 2.5-unit cell, the comparator
+with its decision feedback, the bank), on the working tree after 0948900 with the 50-clock ripple
+window; doc/crossings.md is that run. Every bench ran to its end at every crossing. Misses:
+
+- The limit cycle's longest run is 3 at ss, 0.76 V, 70 C and at ss, 0.76 V, 0 C, passives bcs
+  (0.668 and 0.665 mV of ripple), against the project's 2 (Fast ripple and the limit cycle). The
+  ripple is at most 2.27 mV (ff, 1.0 V, 70 C, passives wcs).
+- Offset at ff, 0.76 V, 70 C over the row's 30 samples: mean -+ 3 sigma -4.23 / +7.40 mV
+  (sigma 1.94 mV, mean +1.59 mV), within the locked 8 mV but over the project's +-7 mV goal by
+  0.40 mV; the 5-sample runs at the other crossings give at most +6.80 mV (ss, 0.76 V, 70 C). The
+  same crossing gave -6.44 / +5.85 mV (mean -0.29 mV) on the comparator's schematic before it was
+  drawn. Since then the layout (0.3 to 0.7 mV on the mean at the corners), the decision
+  feedback's lift, which the staircase's way down sees and its way up does not, and the order of
+  the mismatch draws, which the added devices changed, have each moved it (Layout of the
+  comparator); the split at this crossing was not measured. It stays on signoff/pending
+  (offset_goal_crossing) for the comparator's next sizing, which must hold +-7 mV at the
+  crossings.
+- The unit at 0.3 V at ff, 1.0 V, 0 C: 53.83 uA against the plan's 50 uA, as before
+  (unit_fast_current).
+
+The unit at 60 mV at ss, 0.76 V, 70 C now gives 8.516 uA again, and the cell weighs 2.486 to
+2.521 units at the crossings; the array delivers 563.8 uA fully on there.
+
+## Fast ripple and the limit cycle
+
+### Mechanism
+
+- Read in the ripple runs of the design before this step (the proportional cell at 1.78 units, no
+  decision feedback, extracted array and comparator; `signoff sim signoff/ldo.toml ripple --corner
+  C` on the tree of dce0fa4), with EN of the register's units, PEN of the proportional cell,
+  `above`, INN and VOUT. The decisions over the window were 0000111100011100001111... at typical
+  (runs of 4), 111000 at slow (runs of 3) and 0110100110 at fast (runs of 2). VOUT moved by
+  0.152 mV a clock for each unit and 0.24 mV a clock for the cell at typical, and by 0.585 and
+  0.87 mV at fast.
+- The mechanism is the loop's own limit cycle. The register moves one unit at CLK's fall and the
+  cell follows the decision after the comparator's delay; the 10 nF integrates both. A 1.78-unit
+  cell cannot turn VOUT within one clock once the register sits a unit or more off the load, so
+  VOUT crosses the trip point only after the register has run two or three units past the load,
+  and a run of n equal decisions swings VOUT by about n unit slopes. Which orbit forms depends on
+  where the load falls between two unit steps: model/limit_cycle.py (`make limit-cycle`, the
+  half-clock difference equation of the loop with the unit currents of the unit_iv bench and the
+  comparator's delays of the ripple runs) gives runs of more than 2 on 85%, 95% and 78% of the
+  loads at typical, slow and fast with that cell. The decision's delay (about 15, 32 and 6.5 ns)
+  leaves less of the clock to the cell and lengthens the runs at slow. At fast the unit's slope is
+  3.8 times typical's, so the same run of four that costs about 1 mV at typical swings VOUT by
+  over 2 mV there (3.94 mV in the ripple run on 072fded). The runs of 2 at fast on dce0fa4 fell on
+  a lucky load.
+- On top of the orbit, VOUT at fast carries spikes of about 0.5 mV at both clock edges whatever
+  the decision: the comparator's and the clock's charge into VOUT, most likely through INP (not
+  traced further). Each of the cell's switchings rings the bank against the lead. Before the
+  decision feedback the kick on INN was the same at each evaluation whatever the decision (at most
+  0.74 mV over the samples at fast), so it shifted the trip point and the orbit's mean, not its
+  runs.
+
+### The change that mends it
+
+- The proportional cell weighs 2.5 units (design/pcell.spice: 12 switch fingers, a 4.5 um rppd,
+  2.505 / 2.515 / 2.494 units at tt / slow / fast on the unit_iv bench) and its own weak driver
+  turns it on and off over a few ns, so that its current step rings the bank less (attempts 3
+  and 4 below: 1.29 to 1.10 mV at typical, 0.91 to 0.80 mV at slow).
+- The comparator's decision feedback lifts INN by about 0.45 mV at typical during the evaluation
+  that follows an above decision (Layout of the comparator, Decision feedback), so a second above
+  decision needs VOUT that much higher; an orbit that would hold three equal above decisions turns
+  after two.
+- The model with both: runs of at most 2 on every load at typical and slow, and runs of 3 on 1% of
+  the loads at fast, with 0.98, 0.71 and 2.28 mV from peak to peak before the edges' ring (`make
+  limit-cycle`, which prints the whole table for cells of 1.78, 2.5 and 3.44 units with and
+  without the lift).
+
+Attempts, each on the ripple bench at 200 uA with every block's schematic (`signoff sim
+signoff/ldo.toml ripple --schematic --corner C`, and `signoff sim bench/crossings.toml ...` at the
+crossings), ripple in mV and the longest run of equal decisions:
+
+| attempt | tt | slow | fast | crossings | verdict |
+|---|---|---|---|---|---|
+| 1. cell 3.44 units | 1.30 / 2 | 0.88 / 3 | 3.43 / 2 | not run | fast over 3 mV, runs of 3 at slow |
+| 2. cell 3.44 units and the lift (3 um plate) | 1.62 / 2 | 0.79 / 1 | 3.86 / 2 | not run | fast over 3 mV |
+| 3. cell 2.5 units with the unit's driver, and the lift | 1.29 / 2 | 0.91 / 2 | 1.60 / 1 | not run | met at the corners; the cell's 1 ns edges ring the bank |
+| 4. cell 2.5 units with a weak driver, and the lift (kept) | 1.10 / 2 | 0.80 / 2 | 1.58 / 1 | 0.82 / 3, 1.13 / 2, 2.71 / 2, 0.76 / 2, 3.15 / 3 | runs of 3 at two crossings, 3.15 mV at ff, 1.0 V, 70 C, passives wcs |
+| 5. cell 2.8 units and the lift | 1.46 / 2 | not run | 2.93 / 2 | not run | less margin at fast than 4 |
+| 6. as 4 with a 2.5 um plate (about 0.31 mV of lift) | 1.10 / 3 | 0.70 / 2 | 1.55 / 1 | 0.69 / 2, 1.02 / 2, 2.70 / 2, 0.75 / 2, 2.43 / 2 | runs of 3 at typical, as the model predicts for the smaller lift; its plate failed TM1.b in the drawn comparator, and it was not drawn further |
+
+The crossings are, in order: ss, 0.76 V, 70 C; ff, 0.76 V, 70 C; ff, 1.0 V, 0 C; ss, 0.76 V, 0 C,
+passives bcs; ff, 1.0 V, 70 C, passives wcs. Attempt 6 ran with the 50-clock window (Run sizing);
+the window of the earlier attempts' runs was not recorded. The model with a lift that is also lowered after a below
+decision (a symmetric feedback) gave no load range without runs of 3 at typical or fast for a
+total lift of 0.3 to 0.9 mV, so it was not built.
+
+### Before and after
+
+The extracted array, comparator and bank (every block drawn), ripple bench at 200 uA, ripple in
+mV / longest run of equal decisions. Before: the CI pass on dce0fa4 at the corners (100-clock
+window, bank schematic), and doc/crossings.md as written before this step at the crossings (the
+schematic comparator of 83d9947, no run count printed). After: `signoff sim signoff/ldo.toml
+ripple --corner C [--at ...]` and `signoff sim bench/crossings.toml ripple --corner C` on the tree
+of 0948900 (100 clocks, and the first 50 clocks of the same runs, which is the new window):
+
+| case | before | after, 100 clocks | after, 50 clocks |
+|---|---|---|---|
+| tt | 1.24 / 4 | 0.478 / 1 | 0.478 / 1 |
+| slow | 0.54 / 3 | 0.545 / 2 | 0.545 / 2 |
+| fast | 2.33 / 2 | 1.439 / 1 | 1.405 / 1 |
+| ss, 0.76 V, 70 C | 0.70 | 0.669 / 3 | 0.668 / 3 |
+| ff, 0.76 V, 70 C | 1.03 | 0.949 / 2 | 0.944 / 2 |
+| ff, 1.0 V, 0 C | 4.07 | 1.488 / 1 | 1.488 / 1 |
+| ss, 0.76 V, 0 C, passives bcs | 0.76 | 0.665 / 3 | 0.665 / 3 |
+| ff, 1.0 V, 70 C, passives wcs | 2.85 | 2.270 / 2 | 2.270 / 2 |
+
+- The ripple is under 3 mV everywhere, 2.27 mV at worst (ff, 1.0 V, 70 C, passives wcs), and the
+  fast corner's 1.41 mV now sits near the model's orbit. The extracted comparator holds tighter
+  orbits than its schematic (runs of 1 at typical and fast); its merged netlist decides about 2 ns
+  sooner at slow (Layout of the comparator), and the rest of the difference was not traced.
+- Missed: runs of 3 at the two slow crossings at 0.76 V. At ss, 0.76 V, 70 C the orbit is the
+  12-clock pattern 101110100010 (three above, then three below); at ss, 0.76 V, 0 C, passives bcs
+  the 12-clock pattern 000110101011 holds three below decisions. Both are ss devices at 0.76 V, as
+  is the slow corner, which holds runs of 2; the lift after an above decision does not shorten a
+  run of below decisions. The model, which gives runs of 2 on every load at slow, does not predict
+  them. The best figure is 3, after the six attempts above, and the row
+  limit_cycle_crossings stays on signoff/pending. An adaptive step that fires on three equal
+  decisions would fire inside these orbits; the adaptive step's trigger must sit above 3 at slow.
+- At 40 and 400 uA the limit cycle is not held to runs of 2. The regulation runs of the same
+  tree (`signoff run signoff/ldo.toml`, 50 clocks from 1.5 us after the ramp, read from their
+  waveforms) give, at 40 / 400 uA, a longest run of 2 / 2 at typical, 3 / 2 at slow and 4 / 2 at
+  fast, with 0.98 / 0.91, 0.72 / 0.57 and 2.49 / 2.50 mV from peak to peak. The rows judge only
+  the mean there; the adaptive step's trigger must sit above 4 at 40 uA, fast, or the light-load
+  orbit must be mended first.
+- The unit's current at fast stays over the plan's 50 uA budget, but the ripple that it sets is
+  now 1.41 mV at fast and 2.27 mV at its worst crossing, under the project's 3 mV goal; the row
+  unit_fast_current stays on signoff/pending for the budget, with its reason brought up to date.
 
 ## Whole circuit
 
@@ -964,6 +1131,34 @@ it is now.
   SIGNOFF PASS for all four in 30 min 2 s and 160 CPU minutes. What is left to reach 150 from 159,
   none of it run: the shorter windows
   after the supply and load steps of an earlier bullet (some 4 CPU minutes by calculation).
+- The bank's step. With the cell at 2.5 units and the decision feedback the limit cycle turns
+  every one or two clocks, and `make test` on the working tree (8 cores, nothing else running)
+  took 28 min 53 s and 165 CPU minutes (user 9,868 s, system 34 s) with the shorter ripple and
+  supply-step windows below already in, against 159 on dce0fa4: the same whole-circuit runs cost
+  8 to 10% more (regulation x6 31.2 against 28.9 CPU minutes, supply, load steps and quiescent
+  44.0 against 39.9, start-up 15.6 against 14.0). The windows that the shorter limit cycle allows:
+
+  | window | before | now | saved, by calculation |
+  |---|---|---|---|
+  | ripple (and the function_typical fault's ripple run) | 100 clocks | 50 clocks | 20 us simulated, about 7 CPU minutes |
+  | supply step, after the step | 6 us | 3 us | 9 us, about 3 CPU minutes |
+  | regulation, 40 and 400 uA | 50 clocks | 20 clocks | 18 us, about 7 CPU minutes |
+
+  Old and new figures from the same runs (the new window is the start of the old one, and a run
+  is causal, so the shorter run gives the figures of the first part of the longer one):
+  - Ripple, on the tree of 0948900 (`signoff sim signoff/ldo.toml ripple --corner C`, 100
+    clocks): 0.478 / 0.478 mV, 0.545 / 0.545 mV and 1.439 / 1.405 mV of ripple at tt, slow and
+    fast over 100 / 50 clocks, longest runs 1, 2 and 1 in both, means 0.835 / 0.828, 0.687 /
+    0.685 and 0.731 / 0.757 mV. The five crossings moved by at most 0.005 mV (Fast ripple and
+    the limit cycle). The CI pass's 50-clock run gives 0.478, 0.545 and 1.405 mV.
+  - Supply step, same tree (`signoff sim signoff/ldo.toml supply_step --corner C`, 15 us): the
+    largest deviation over 6 us and over 3 us after the step is 1.9352, 0.9911 and 2.1362 mV in
+    both at tt, slow and fast.
+  - Regulation, from the 50-clock runs of `make test` on the working tree: the mean over 20
+    clocks against 50 at 40 / 400 uA is 0.6252 / 0.6726 against 0.6115 / 0.6456 mV at tt,
+    0.7561 / 0.6738 against 0.7067 / 0.6819 mV at slow, and 1.2815 / 0.7963 against 1.3038 /
+    0.8042 mV at fast: within 0.05 mV against a 20 mV limit. The quiescent run keeps its 50
+    clocks, since its row has 0.15 uA to spare.
 
 ## Measurements and benches
 
