@@ -24,74 +24,82 @@ proportional cell follows the latched decision directly and damps the loop.
 
 ## Results
 
-Every figure below comes from one clean-clone pass of .ci/run on commit dce0fa4
+Every figure below comes from one clean-clone pass of .ci/run on commit c4acd2d
 (`signoff run signoff/ldo.toml`, ngspice 45, the controller co-simulated through d_cosim), which
-ended SIGNOFF PASS for the regulator, for the drawn array, for the drawn comparator and for the
-controller's hold rows. Every whole-circuit run starts from its operating point with the output
-network's nodes held at their levels, and its measurement fails if VOUT moves more than 1 mV in
-the first 10 ns. In every bench the switch array and the comparator are their extracted layouts
-(Magic's extraction with parasitic capacitance, the fingers of each transistor merged by
-layout/merge_fingers.py), while the decoupling bank and the buffer stay schematics with junction
-areas; signoff therefore marks the rows "met on the schematic". The offset row uses the extracted
-comparator alone and gives mean minus and plus 3 sigma over the 30 locked mismatch samples at each
-corner; the project's own rows hold the same samples to +-7 mV (offset_goal) and the kick at
-nominal devices to the plan's 1 mV (kick bench). The model row compares the real-number model,
-fitted at each corner inside the ripple bench, with the transistors' run of the same bench.
-doc/datasheet.md holds every row with its margin and plots, written by `make datasheet` from the
-same pass, with the comparator's schematic beside its layout.
+ended SIGNOFF PASS for the regulator, for the drawn array, the drawn comparator and the drawn
+decoupling bank, and for the controller's hold rows. Every whole-circuit run starts from its
+operating point with the output network's nodes held at their levels, and its measurement fails
+if VOUT moves more than 1 mV in the first 10 ns. In every bench the switch array, the comparator
+and the decoupling bank are their extracted layouts (Magic's extraction with parasitic
+capacitance, the fingers of each transistor merged by layout/merge_fingers.py), while the output
+buffer stays the kit's cell netlist; signoff therefore marks most rows "met on the schematic".
+The offset row uses the extracted comparator alone and gives mean minus and plus 3 sigma over the
+30 locked mismatch samples at each corner; the project's own rows hold the same samples to +-7 mV
+(offset_goal), the kick at nominal devices to the plan's 1 mV (kick bench), and the ripple
+bench's runs to 3 mV (ripple_goal) and to at most 2 equal decisions in a row (limit_cycle). The
+model row compares the real-number model, fitted at each corner inside the ripple bench, with
+the transistors' run of the same bench. doc/datasheet.md holds every row with its margin and
+plots, written by `make datasheet` from the same pass, with the comparator's schematic beside
+its layout.
 
 | row | bench | limit | tt (0.80 V, 27 C) | slow (0.76 V, 0 C) | fast (1.0 V, 70 C) |
 |---|---|---|---|---|---|
-| mean output error at 200 uA | ripple | within 20 mV | 0.47 mV | 0.58 mV | 0.37 mV |
-| mean output error at 40 / 400 uA | regulation | within 20 mV | 0.42 / 0.42 mV | 0.61 / 0.61 mV | 0.55 / 0.30 mV |
-| comparator offset, mean -+ 3 sigma | offset | 8 mV (project goal 7 mV) | -4.47 / +5.36 mV | -4.05 / +5.58 mV | -4.55 / +4.62 mV |
-| comparator kick on INN, nominal devices (project row) | kick | 1 mV | 0.33 mV | 0.41 mV | 0.66 mV |
-| ripple at 200 uA | ripple | 6 mV | 1.24 mV | 0.54 mV | 2.33 mV |
-| supply step 0.85 to 0.80 V | supply_step | 25 mV | 1.04 mV | 1.61 mV | 1.70 mV |
-| load step undershoot | load_step | 60 mV | 9.24 mV | 17.85 mV | 5.61 mV |
+| mean output error at 200 uA | ripple | within 20 mV | 0.83 mV | 0.69 mV | 0.76 mV |
+| mean output error at 40 / 400 uA | regulation | within 20 mV | 0.63 / 0.67 mV | 0.76 / 0.67 mV | 1.28 / 0.80 mV |
+| comparator offset, mean -+ 3 sigma | offset | 8 mV (project goal 7 mV) | -3.36 / +6.39 mV | -3.02 / +6.33 mV | -3.67 / +6.51 mV |
+| comparator kick on INN, nominal devices (project row) | kick | 1 mV | 0.62 mV | 0.68 mV | 0.78 mV |
+| ripple at 200 uA | ripple | 6 mV (project goal 3 mV) | 0.48 mV | 0.54 mV | 1.41 mV |
+| longest run of equal decisions at 200 uA (project row) | ripple | 2 | 1 | 2 | 1 |
+| supply step 0.85 to 0.80 V | supply_step | 25 mV | 1.94 mV | 0.99 mV | 2.14 mV |
+| load step undershoot | load_step | 60 mV | 9.77 mV | 14.38 mV | 4.75 mV |
 | load step recovery | load_step | 80 cycles | 0 | 0 | 0 |
-| quiescent current at 40 uA (analog + controller) | quiescent | 20 uA | 17.61 uA (7.35 + 10.27) | | |
-| model minus transistors, mean at 200 uA | ripple | within 5 mV | -0.08 mV | -0.03 mV | -0.30 mV |
+| quiescent current at 40 uA (analog + controller) | quiescent | 20 uA | 19.85 uA (8.13 + 11.73) | | |
+| model minus transistors, mean at 200 uA | ripple | within 5 mV | -0.28 mV | -0.02 mV | -0.31 mV |
 | controller bench failures / unknown bits after reset | controller | 0 | 0 / 0 | | |
 | flow setup / hold slack (slow and fast Liberty, 5% derate), violations | flow | 0 | 9.65 / 0.117 ns, 0 | | |
-| path slack at 0.76 V, 0 C (kit cell netlists): least of flop-to-flop setup, half period, hold | path | 0 | | 2.52 ns (44.05, 11.43, 2.52 ns) | |
-| start-up settling (stretch) | startup | 50 us | 4.96 us | 5.71 us | 7.30 us |
+| path slack at 0.76 V, 0 C (kit cell netlists): least of flop-to-flop setup, half period, hold | path | 0 | | 2.52 ns (44.05, 9.55, 2.52 ns) | |
+| start-up settling (stretch) | startup | 50 us | 4.89 us | 5.64 us | 5.60 us |
 
 The load step never takes the output out of the 20 mV band, so its recovery count is zero. The
 supply step at slow is taken at 0.85 V as the row requires, not at the corner's 0.76 V. The
 controller's share of the quiescent row is OpenSTA's power at the kit's 1.2 V typical Liberty
-divided by 0.80 V, about 2.25 times its switching power at 0.80 V. The step rows depend on where
-in the limit cycle the step falls, and the limit cycle at typical is one of at least two that the
-loop holds (1.24 mV here, 1.68 mV on the schematic comparator). The ripple bench's longest run of
-equal decisions is 4 at typical, 3 at slow and 2 at fast; the fast corner's ripple fell from 3.97
-to 2.33 mV with the drawn comparator, which the design notes record but do not yet explain. The
-path row's figure is the least of three slacks: the flop-to-flop setup path has 44.05 ns, the
-half-period path from the comparator's decision to the register 11.43 ns (18.65 ns on the
-schematic comparator, which decides sooner), and the tightest hold path 2.52 ns, so the row's
-2.52 ns is a hold margin, not a setup margin. The same pass ran the project's own hold rows
-(signoff/ldo_paths.toml, 10 mismatch samples), which ended SIGNOFF PASS. Open items are listed
-in signoff/pending.
+divided by 0.80 V, about 2.25 times its switching power at 0.80 V. The quiescent row is met with
+0.15 uA to spare. Against the pass on dce0fa4 (17.61 uA, 7.35 + 10.27) the controller's share rose
+by 1.46 uA and the analog share by 0.78 uA; the limit cycle at 40 uA, typical, now turns after one
+or two equal decisions, which switches `above`, the register's gated clocks and the proportional
+cell, and the comparator's decision feedback adds its own gate and plate. The split of the rise
+between these was not measured (signoff/pending, quiescent_analog_budget). The ripple at fast fell
+from 2.33 to 1.41 mV and the longest run of equal decisions from 4, 3 and 2 to 1, 2 and 1 at tt,
+slow and fast with the proportional cell at 2.5 units and the comparator's decision feedback (design
+notes, Fast ripple and the limit cycle). The path row's figure is the least of three slacks: the
+flop-to-flop setup path has 44.05 ns, the half-period path from the comparator's decision to the
+register 9.55 ns (11.43 ns before the decision feedback, which slows the slow decision by about 1 ns
+on Magic's netlist), and the tightest hold path 2.52 ns, so the row's 2.52 ns is a hold margin. The
+same pass ran the project's own hold rows (signoff/ldo_paths.toml, 10 mismatch samples), which ended
+SIGNOFF PASS. Open items are listed in signoff/pending.
 
-In the same pass the extracted comparator decided 10 uV beyond its own trip point in 14.5 to
-16.6 ns at typical, 27.9 to 35.6 ns at slow and 7.2 to 7.6 ns at fast over the mismatch samples
-(offset bench, merged netlist), and in 33.53 ns at slow with nominal devices on Magic's netlist
-(the plan allows 35 ns; signoff/ldo_comparator.toml). It kicked INN by 0.30 to 0.39, 0.34 to 0.52
-and 0.59 to 0.74 mV through the 10 kOhm reference source over the samples, and its offset's mean
-and sigma were +0.45 and 1.64, +0.77 and 1.60, and +0.03 and 1.53 mV. Its schematic, run over the
-same samples (`make comparator-schematic`), gives -5.68 / +5.68, -5.40 / +6.25 and -6.18 / +4.86 mV
-at the three corners (design notes, Layout of the comparator). The sign-off run leaves out the two
-benches that no row uses. From their own runs, the comparator's input-referred noise is estimated
-at 139 to 161 uV rms over the three corners from a .noise run (comparator_noise bench, schematic,
-before the comparator was drawn; an estimate, since ngspice has no periodic noise analysis), and
-one unit carries 9.5 uA at 60 mV of headroom at typical and 8.6 uA at slow, and 53.2 uA at 0.3 V
-at fast, over the 50 uA budget (unit_iv bench, schematic, and the design notes).
+The extracted comparator, with its decision feedback, decided 10 uV beyond its own trip point in
+14.6 to 17.2 ns at typical, 28.0 to 36.6 ns at slow and 7.3 to 7.7 ns at fast over the mismatch
+samples (offset bench, merged netlist), and in 34.51 ns at slow with nominal devices on Magic's
+netlist (the plan allows 35 ns; signoff/ldo_comparator.toml). The slowest sample at slow is over the
+plan's 35 ns (signoff/pending, comparator_decision_samples). Its offset's mean and sigma were +1.51
+and 1.63, +1.65 and 1.56, and +1.42 and 1.70 mV, and its kick 0.57 to 0.66, 0.58 to 0.77 and 0.78 to
+0.93 mV over the samples. Its schematic, run over the same samples (`make comparator-schematic`),
+gives -5.45 / +5.91, -5.17 / +6.46 and -5.83 / +5.22 mV at the three corners
+(build/sim/comparator_schematic, on the circuits of c4acd2d). From their own runs, outside the
+sign-off run, the comparator's input-referred noise is estimated at 139 to 161 uV rms over the three
+corners from a .noise run (comparator_noise bench, schematic, before the comparator was drawn; an
+estimate, since ngspice has no periodic noise analysis), and one unit carries 9.5 uA at 60 mV of
+headroom at typical and 8.6 uA at slow, and 53.2 uA at 0.3 V at fast, over the 50 uA budget (unit_iv
+bench, schematic, and the design notes).
 
-The crossings of the specification's ranges outside the three corners (ss at 0.76 V and 70 C,
-ff at 0.76 V and 70 C, ff at 1.0 V and 0 C, and passives against transistors) are recorded in
-doc/crossings.md. They were run on the benches as they were before the runs were sized, and
-have not been run again on the drawn comparator; the offset bench at the crossings gave mean
--+ 3 sigma within -6.44 and +5.88 mV on the schematic comparator of the previous step (design
-notes, Comparator). The unit current at fast stays listed in signoff/pending.
+The crossings of the specification's ranges outside the three corners (ss at 0.76 V and 70 C, ff at
+0.76 V and 70 C, ff at 1.0 V and 0 C, and passives against transistors) are recorded in
+doc/crossings.md, run with every block drawn (`make crossings` on the circuits of c4acd2d). The
+ripple at 200 uA is at most 2.27 mV there, but two slow crossings at 0.76 V hold runs of three equal
+decisions, and the comparator's offset at ff, 0.76 V, 70 C is -4.23 / +7.40 mV over 30 samples,
+within the locked 8 mV and over the project's 7 mV goal; both stay in signoff/pending
+(limit_cycle_crossings, offset_goal_crossing), and the unit current at fast with them.
 
 ## Layout
 
@@ -99,10 +107,11 @@ notes, Comparator). The unit current at fast stays listed in signoff/pending.
 
 The switch array (64 units in an 8 by 8 grid and the proportional cell, with Metal3 straps for VIN,
 VSS and VOUT across every row) is drawn by layout/array.py with klayout.db from the kit's PCells:
-92.96 x 107.75 um, 10,016 um2. `signoff run signoff/ldo_array.toml` finds zero DRC errors and an
-LVS match, and on the extracted netlist the array delivers 1038 uA at typical, 564 uA at slow and
-3478 uA at fast into VOUT held at 0.70 V with every unit on (100, 60 and 300 mV of headroom),
-against at least 400 uA (same CI pass). layout/rules.py measures LU.b (every N+ area within
+95.20 x 107.75 um, 10,258 um2, with the proportional cell at 2.5 units (12 switch fingers, a 4.5 um
+rppd and its own weak driver). `signoff run signoff/ldo_array.toml` finds zero DRC errors and an
+LVS match, and on the extracted netlist the array delivers 1049.53 uA at typical, 569.90 uA at
+slow and 3515.62 uA at fast into VOUT held at 0.70 V with every unit on (100, 60 and 300 mV of
+headroom), against at least 400 uA (same CI pass). layout/rules.py measures LU.b (every N+ area within
 1.35 um of one of 65 substrate ties), the wide-line spacing (no violation) and the gate antenna
 ratio of Ant.b and Ant.e (12.73 on every EN net against 200, since each EN track reaches its
 driver over a Metal4 bridge) on the same GDS.
@@ -115,10 +124,11 @@ pairs have four fingers a side in the order ABBABAAB, common-centroid and the mi
 other, with shorted dummies at the ends of the input row, so that the two drains carry the same
 wiring within 0.1 fF. `signoff run signoff/ldo_comparator.toml` finds zero DRC errors and an LVS
 match, refuses a layout with one input finger on the wrong drain, and times the decision 10 uV
-beyond the trip point at the slow corner on Magic's extraction: 33.53 ns against the plan's
-35 ns (same CI pass). Its gate antenna ratio is at most 82.80 of 200 (CLK), and every N+ area lies
-within 18.72 um of one of 6 substrate ties. Every bench simulates its extraction with the fingers
-of each device merged (61 transistors as 40 devices).
+beyond the trip point at the slow corner on Magic's extraction: 34.51 ns against the plan's
+35 ns (same CI pass). The decision feedback's gate sits in the middle of the logic rows and its
+3 um plate beside the VREF filter. Its gate antenna ratio is at most 84.90 of 200 (CLK), and
+every N+ area lies within 18.72 um of one of 6 substrate ties. Every bench simulates its
+extraction with the fingers of each device merged (67 transistors as 46 devices).
 
 ![decoupling bank](doc/ldo_decap.png)
 
@@ -137,9 +147,13 @@ off-chip part's lead rings:
 | fast | 27.34 pF (at least 27) | 7.56 ohm |
 
 The series resistance must lie within 5 to 12 ohm at every corner. These limits are the project's
-own (signoff/ldo_decap.limits.toml). The bank has no N+ area and no gate, which layout/rules.py
-states. These figures come from runs on the branch that drew the bank, not yet from a CI pass, and
-the whole-circuit benches still simulate the bank's schematic.
+own (signoff/ldo_decap.limits.toml). The capacitance at tt and slow comes from runs of the decap_ac
+bench on the branch that drew the bank; the CI pass's row reads it at fast alone (27.34 pF) and
+the resistance at all three corners (7.56 to 8.90 ohm, same pass). The bank has no N+ area and no
+gate, which layout/rules.py states, so no antenna ratio applies to it. Every whole-circuit bench
+simulates its extraction (four plates, four resistors and their wiring). The analog blocks take
+57,930 um2 in all (array 10,258, comparator 23,887, bank 23,785), before the controller and the
+top-level wiring are placed.
 
 ## Ports
 
@@ -176,7 +190,7 @@ the whole-circuit benches still simulate the bank's schematic.
 | layout/ | the klayout.db scripts that draw the switch array, the comparator and the decoupling bank with their shared drawing helpers, their PNG plot, the finger merge of their extracted netlists, and the project's own rule measures (LU.b, wide-line spacing, gate antenna ratio) |
 | rtl/ldo_controller.sv | the controller in synthesisable SystemVerilog |
 | sim/ | the simulation-only d_cosim wrapper, the script that builds it with Verilator, and the behavioural model of the kit's clock gate |
-| model/ | the real-number SystemVerilog model of the loop, around the controller RTL |
+| model/ | the real-number SystemVerilog model of the loop, around the controller RTL, and the loop's half-clock difference equation for the limit cycle (model/limit_cycle.py) |
 | flow/ | the controller's run through the kit's OpenROAD flow (flow/run.sh) and its constraints |
 | bench/ | ngspice testbenches; bench/board.spice models the board around the macro and its load ramp, bench/regulator.spice places the macro on it and bench/regulated_start.spice gives the nodes that its operating point holds at their regulated levels; bench/crossings.py runs the crossings; the controller's loop, reset and power testbenches in SystemVerilog |
 | paildo/ | waveform measurements (numpy, scipy) that print the benches' figures, the ripple bench with the model's fit, the path bench, the flow report, the power replay, the datasheet writer and the plot that `make sim` draws |
@@ -190,8 +204,8 @@ Two commands do all the set-up on a fresh machine of the project's kind (the chi
 carries ngspice, Verilator, KLayout, Magic, the IHP kit and signoff):
 
 ```
-make sim     # installs the Python packages, builds the controller library, draws and extracts the array and the comparator, runs the ripple bench at typical and plots VOUT
-make test    # pytest, the rule measures on the array, then signoff run on every configuration in signoff/
+make sim     # installs the Python packages, builds the controller library, draws and extracts the array, the comparator and the bank, runs the ripple bench at typical and plots VOUT
+make test    # pytest, the rule measures on the three drawn blocks, then signoff run on every configuration in signoff/
 ```
 
 The Python packages come from requirements.txt; make installs them once, and .ci/run installs
@@ -208,19 +222,19 @@ them with the Debian packages it needs. `make sim` and `make mc` take these argu
 
 An argument out of its range stops make at once, with the range in the message.
 
-One run of a whole-circuit bench takes 3.5 to 7 minutes of one core, measured in that CI pass
+One run of a whole-circuit bench takes 3 to 8.5 minutes of one core, measured in that CI pass
 with up to eight runs at once on 8 cores (the span of each run folder):
 
 | bench | simulated | tt | slow | fast |
 |---|---|---|---|---|
-| ripple | 16.8 us, with the model's block fits and runs beside it | 6.0 min | 6.7 min | 6.6 min |
-| regulation 40 / 400 uA | 10 / 15.2 us | 3.9 / 6.0 min | 3.8 / 5.8 min | 3.7 / 5.8 min |
-| quiescent | 10 us | 3.8 min | | |
-| supply_step | 15 us | 5.3 min | 5.9 min | 5.5 min |
-| load_step | 18.5 us | 6.3 min | 6.5 min | 6.7 min |
-| startup | 15 us | 4.6 min | 4.9 min | 4.6 min |
+| ripple | 11.8 us, with the model's block fits and runs beside it | 5.6 min | 5.9 min | 5.6 min |
+| regulation 40 / 400 uA | 7 / 12.2 us | 3.4 / 5.6 min | 3.4 / 5.6 min | 2.9 / 5.2 min |
+| quiescent | 10 us | 4.7 min | | |
+| supply_step | 12 us | 5.5 min | 5.8 min | 5.3 min |
+| load_step | 18.5 us | 7.8 min | 8.2 min | 8.4 min |
+| startup | 15 us | 5.7 min | 6.2 min | 5.4 min |
 
-The offset bench takes about 14 s a mismatch sample, the path bench 4 minutes on 2 cores, the flow
+The offset bench takes about 17 s a mismatch sample, the path bench 4 minutes on 2 cores, the flow
 1.5 minutes on 2 cores, and the controller bench under a minute. `make sim` plots VOUT - VREF in mV
 over the window that the bench measures (the steady window, the span around a step, or from reset
 release for the start-up), with the load or the rail below it, to build/sim/BENCH_CORNER/vout.png
@@ -237,6 +251,7 @@ Other targets:
 | make comparator-schematic | runs the offset bench's 30 samples and the kick bench on the comparator's schematic at the three corners, into build/sim/comparator_schematic (about 20 CPU minutes, outside CI) |
 | make crossings | runs the crossings once, outside CI, and writes doc/crossings.md |
 | make flow | runs the controller through the kit's OpenROAD flow into build/flow (flow/run.sh) |
+| make limit-cycle | prints the longest run of equal decisions and the peak to peak that the loop's half-clock difference equation gives over the load's place between two unit steps, for several cell weights with and without the decision feedback (a second, outside CI) |
 | make model-compare [CORNER=tt] | runs the ripple bench at one corner and prints the model's and the transistors' figures side by side |
 | make model-load-sweep, model-spectrum, model-load-steps [CORNER=tt] | the records too long for CI, on the model fitted at that corner (doc/model_records.md) |
 | make datasheet [RUN=build/signoff/ldo] | writes doc/datasheet.md and doc/plots/ from the folders of a finished sign-off run and of make comparator-schematic |
@@ -255,17 +270,18 @@ the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every 
 listed in signoff/pending with its reason, which CI prints. `signoff run signoff/ldo_paths.toml`
 holds the controller's own hold rows under mismatch. Beside the specification's rows,
 signoff/ldo.toml holds the project's own: the kick row (kick bench, at most 1 mV at nominal
-devices) and offset_goal (the offset row's 30 samples held to +-7 mV, one set of runs for both
-rows). Its planted faults are the VREF filter plates wired to INP, which the kick row catches
-(22.50 to 56.27 mV), the StrongARM's second hold capacitor on the wrong drain, which moves the
-mean output error to 37.37 mV and the model's fitted offset to 36.85 mV (function_typical), both
-planted in the schematic and in the layout so that the extracted netlist carries them, and a
-gating slip in the controller (controller bench). signoff/ldo_comparator.toml plants an input
-finger wired to the wrong drain, which LVS refuses, and signoff/ldo_decap.toml a bank resistor
-whose head misses its plate's strap, which LVS refuses too. The last clean-clone CI pass (commit dce0fa4)
-ended SIGNOFF PASS for all four and took 29 min 37 s of wall time and 159 CPU minutes on 8 cores.
-A clean-clone pass of bab84e7, the previous step's last commit, run right after it on the same
-machine, ended SIGNOFF PASS for its three in 29 min 53 s and 162 CPU minutes (163 earlier the
-same day). A later pass on 4babc3a, whose path decks are unchanged, gave the same figures in 30 min
-2 s and 160 CPU minutes. A pass is within the 30 minutes, but still over the project's aim of 150 CPU
-minutes on 8 cores (signoff/pending, ci_time; design notes, Run sizing).
+devices), offset_goal (the offset row's 30 samples held to +-7 mV, one set of runs for both
+rows), and ripple_goal (3 mV) and limit_cycle (at most 2 equal decisions in a row), both read
+from the ripple bench's runs. Its planted faults are the VREF filter plates wired to INP, which
+the kick row catches (22.10 to 51.82 mV), the StrongARM's second hold capacitor on the wrong
+drain, which moves the mean output error to 37.6 mV and the model's fitted offset to 36.75 mV
+(function_typical), both planted in the
+schematic and in the layout so that the extracted netlist carries them, and a gating slip in the
+controller (controller bench). signoff/ldo_comparator.toml plants an input finger wired to the
+wrong drain, which LVS refuses, and signoff/ldo_decap.toml a bank resistor whose head misses its
+plate's strap, which LVS refuses too. The last clean-clone CI pass (commit c4acd2d) ended SIGNOFF
+PASS for all five and took 31 min 7 s of wall time and 169 CPU minutes on 8 cores. A clean-clone
+pass of dea47c7, the previous step's last commit, run right after it on the same machine, ended
+SIGNOFF PASS for its four in 31 min 26 s and 168 CPU minutes. A pass is near 30 minutes, but still
+over the project's aim of 150 CPU minutes on 8 cores (signoff/pending, ci_time; design notes, Run
+sizing).

@@ -773,6 +773,9 @@ of 0948900 (100 clocks, and the first 50 clocks of the same runs, which is the n
 | ss, 0.76 V, 0 C, passives bcs | 0.76 | 0.665 / 3 | 0.665 / 3 |
 | ff, 1.0 V, 70 C, passives wcs | 2.85 | 2.270 / 2 | 2.270 / 2 |
 
+- Read in the CI pass's ripple run at typical (the datasheet's ripple plot): the orbit alternates
+  every clock and its triangle spans about 0.2 mV, while spikes of up to 0.2 mV either way at the
+  clock edges set the rest of the 0.48 mV.
 - The ripple is under 3 mV everywhere, 2.27 mV at worst (ff, 1.0 V, 70 C, passives wcs), and the
   fast corner's 1.41 mV now sits near the model's orbit. The extracted comparator holds tighter
   orbits than its schematic (runs of 1 at typical and fast); its merged netlist decides about 2 ns
@@ -1159,6 +1162,35 @@ it is now.
     0.7561 / 0.6738 against 0.7067 / 0.6819 mV at slow, and 1.2815 / 0.7963 against 1.3038 /
     0.8042 mV at fast: within 0.05 mV against a 20 mV limit. The quiescent run keeps its 50
     clocks, since its row has 0.15 uA to spare.
+
+  A clean-clone .ci/run on c4acd2d (8 cores, nothing else running) was green, with SIGNOFF PASS
+  for ldo, ldo_array, ldo_comparator, ldo_decap and ldo_paths, in 31 min 7 s and 169 CPU minutes
+  (user 10,078 s, system 43 s), and gave every figure of the `make test` run above, the
+  regulation means with their 20-clock window included. A clean-clone pass of dea47c7, the drawn
+  comparator's last commit, started as soon as it ended, was green in 31 min 26 s and 168 CPU
+  minutes (user 10,045 s, system 43 s), against 159 to 162 CPU minutes for the same netlists on
+  earlier days, so the machine ran about 5% slower today. Sums of the run folders' spans, in CPU
+  minutes, from the two back-to-back passes:
+
+  | runs | dea47c7 | c4acd2d |
+  |---|---|---|
+  | ripple x3, with the model | 20.5 | 17.1 |
+  | startup x3 | 14.7 | 17.3 |
+  | regulation x6 | 31.1 | 26.1 |
+  | offset, 90 samples | 21.1 | 25.6 |
+  | supply_step x3, load_step x3, quiescent | 43.0 | 45.6 |
+  | controller, flow, path | 6.3 | 6.3 |
+  | kick x3 | 1.2 | 1.3 |
+  | three planted faults | 7.2 | 5.7 |
+
+  The step's own cost is the limit cycle that turns every one or two clocks and the comparator's
+  feedback gate and plate: the start-up and load-step runs, whose windows did not change, cost 16
+  to 18% more, and each offset sample 21% more (46 devices against 40). The shorter windows take
+  back as much, so the pass stays at the previous step's cost within a CPU minute, and still over
+  the 150 CPU minutes aimed at (signoff/pending, ci_time). What is left, none of it run: the fine
+  staircase's lead-in of the offset bench (some 3.5 CPU minutes by calculation), a start-up run
+  that ends 5 us after the slowest settling seen (8.30 us) instead of at 15 us (some 2), and a
+  truncation tolerance that stops no run.
 
 ## Measurements and benches
 
