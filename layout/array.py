@@ -8,14 +8,12 @@ The GDS is generated and not committed.
 """
 import klayout.db as db
 
-from draw import device, fill_cuts, label, layout, rect, snap, write
+from draw import METAL, VIA, device, fill_cuts, label, layout, rect, snap, stack, write
 
 OUTPUT = "build/gds/ldo_array.gds"
 
 # LAYERS
 GATPOLY, CONT, NWELL = (5, 0), (6, 0), (31, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0)}
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0)}
 
 # FLOOR PLAN
 ROWS = COLUMNS = 8
@@ -27,14 +25,6 @@ SPINE_WIDTH = 2.0
 SPINE_SPACE = 0.6
 LEFT_SPINES = ["VIN", "VSS", "VOUT"]
 RIGHT_SPINES = ["VOUT", "VIN"]
-
-
-def stack(cell, x1, y1, x2, y2, bottom, top):
-    """Vias from metal `bottom` to metal `top` over one box, with the metals between drawn to it."""
-    for level in range(bottom, top):
-        if level > bottom:
-            rect(cell, METAL[level], x1, y1, x2, y2)
-        fill_cuts(cell, VIA[level], x1 + 0.05, y1 + 0.05, x2 - 0.05, y2 - 0.05)
 
 
 def slice_cell(name, fingers, driver, resistor_length, tracks, vin_strap=True):

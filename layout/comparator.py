@@ -9,16 +9,12 @@ capacitors sit just outside the channels, one each side, the VREF filter's four 
 left, and the decision feedback's plate between the filter and the left channel. The GDS is
 generated and not committed.
 """
-from draw import device, fill_cuts, label, layout, rect, snap, write
+from draw import METAL, VIA, cuts, device, label, layout, rect, snap, stack, write
 
 OUTPUT = "build/gds/ldo_comparator.gds"
 
 # LAYERS
 GATPOLY, CONT, NWELL, PSD = (5, 0), (6, 0), (31, 0), (14, 0)
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0), 7: (134, 0)}  # 6, 7: TopMetal1, 2
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0), 6: (133, 0)}
-CUT = {1: (0.19, 0.29, 0.05), 2: (0.19, 0.29, 0.05), 3: (0.19, 0.29, 0.05), 4: (0.19, 0.29, 0.05),
-       5: (0.42, 0.42, 0.42), 6: (0.9, 1.06, 0.5)}  # size, space, enclosure
 
 # FLOOR PLAN
 CENTRE = 0.0
@@ -55,20 +51,6 @@ TAP = (None, None, None, "tap", None)
 tracks = {}  # net: [(y, width)] of its Metal2 tracks
 reach = {}  # net: further heights that its columns must reach
 BRIDGE = {}  # net: x of a short column that joins its gate track in a row to its drain track there
-
-
-def cuts(cell, level, x1, y1, x2, y2):
-    size, space, _ = CUT[level]
-    fill_cuts(cell, VIA[level], x1, y1, x2, y2, size, space)
-
-
-def stack(cell, x1, y1, x2, y2, bottom, top):
-    """Vias from metal `bottom` to metal `top` over one box, with the metals between drawn to it."""
-    for level in range(bottom, top):
-        if level > bottom:
-            rect(cell, METAL[level], x1, y1, x2, y2)
-        inset = CUT[level][2]
-        cuts(cell, level, x1 + inset, y1 + inset, x2 - inset, y2 - inset)
 
 
 def via1(cell, x, y):

@@ -4,15 +4,9 @@ The four MIM plates stand in two columns, with their damping resistors and the V
 channel between them. TopMetal2 joins the top plates (VOUT). VOUT and VSS end on the bottom edge
 as the pins. The GDS is generated and not committed.
 """
-from draw import device, fill_cuts, label, layout, rect, write
+from draw import CUT, METAL, cuts, device, label, layout, rect, stack, write
 
 OUTPUT = "build/gds/ldo_decap.gds"
-
-# LAYERS
-METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0), 7: (134, 0)}  # 6, 7: TopMetal1, 2
-VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 6: (133, 0)}
-CUT = {1: (0.19, 0.29, 0.05), 2: (0.19, 0.29, 0.05), 3: (0.19, 0.29, 0.05), 4: (0.19, 0.29, 0.05),
-       6: (0.9, 1.06, 0.5)}  # size, space, enclosure
 
 # FLOOR PLAN
 PLATE = 71.0  # MIM side, 7.57 pF at typical
@@ -45,17 +39,11 @@ SECTIONS = [  # MIM lower left corner, resistor height above the MIM's lower edg
 ]
 
 
-def cuts(cell, level, x1, y1, x2, y2):
-    size, space, inset = CUT[level]
-    fill_cuts(cell, VIA[level], x1 + inset, y1 + inset, x2 - inset, y2 - inset, size, space)
-
-
-def stack(cell, x1, y1, x2, y2, bottom, top):
-    """Vias from metal `bottom` to metal `top` over one box, with every metal between drawn to it."""
-    for level in range(bottom, top + 1):
-        rect(cell, METAL[level], x1, y1, x2, y2)
-        if level < top:
-            cuts(cell, level, x1, y1, x2, y2)
+def pad(cell, x1, y1, x2, y2, bottom, top):
+    """A via stack over one box with its end metals drawn too, from metal `bottom` to `top`."""
+    rect(cell, METAL[bottom], x1, y1, x2, y2)
+    rect(cell, METAL[top], x1, y1, x2, y2)
+    stack(cell, x1, y1, x2, y2, bottom, top)
 
 
 def section(cell, x, y, height):
@@ -66,7 +54,7 @@ def section(cell, x, y, height):
 
     # Upper head to the bottom plate
     head = (RESISTOR_X + 0.02, yr + 1.13, RESISTOR_X + RESISTOR - 0.02, yr + 1.13 + PAD)
-    stack(cell, *head, 1, 5)
+    pad(cell, *head, 1, 5)
     plate_edge = x + PLATE if x == LEFT else x - RIM
     rect(cell, METAL[5], min(plate_edge - 0.5, head[0]), head[1], max(plate_edge + 0.5, head[2]), head[3])
 
@@ -85,7 +73,7 @@ def decap():
 
     # VSS SPINE
     spine_top = max(y + height for _, y, height in SECTIONS) + 2.0
-    stack(top, SPINE_X, 0, SPINE_X + SPINE_WIDTH, spine_top, 1, 3)
+    pad(top, SPINE_X, 0, SPINE_X + SPINE_WIDTH, spine_top, 1, 3)
 
     # VOUT
     # TopMetal2 bars across each row with TopVia2 onto the top plates, and one bar down to the pin.
@@ -95,7 +83,8 @@ def decap():
         low, high = centre - VOUT_WIDTH / 2, centre + VOUT_WIDTH / 2
         rect(top, METAL[7], LEFT + 1.0, low, RIGHT + PLATE - 1.0, high)
         for x in (LEFT, RIGHT):
-            cuts(top, 6, x + 1.0, low, x + PLATE - 1.0, high)
+            inset = CUT[6][2]
+            cuts(top, 6, x + 1.0 + inset, low + inset, x + PLATE - 1.0 - inset, high - inset)
     spine = LEFT + PLATE / 2 - VOUT_WIDTH / 2
     rect(top, METAL[7], spine, 0, spine + VOUT_WIDTH, centres[-1])
 

@@ -1,5 +1,5 @@
-"""Drawing helpers of the layout scripts: the kit's PCell library, the 5 nm grid, boxes, via cuts,
-PCells, pin labels and the GDS file."""
+"""Drawing helpers of the layout scripts: the kit's PCell library, its metal and via layers, the
+5 nm grid, boxes, via cuts and stacks, PCells, pin labels and the GDS file."""
 import os
 import sys
 from pathlib import Path
@@ -12,6 +12,12 @@ import sg13g2_pycell_lib  # noqa: F401, registers the SG13_dev library
 
 layout = db.Layout()
 layout.dbu = 0.001
+
+# LAYERS
+METAL = {1: (8, 0), 2: (10, 0), 3: (30, 0), 4: (50, 0), 5: (67, 0), 6: (126, 0), 7: (134, 0)}  # 6, 7: TopMetal1, 2
+VIA = {1: (19, 0), 2: (29, 0), 3: (49, 0), 4: (66, 0), 5: (125, 0), 6: (133, 0)}  # via k joins metal k to k + 1
+CUT = {1: (0.19, 0.29, 0.05), 2: (0.19, 0.29, 0.05), 3: (0.19, 0.29, 0.05), 4: (0.19, 0.29, 0.05),
+       5: (0.42, 0.42, 0.42), 6: (0.9, 1.06, 0.5)}  # size, space, enclosure
 
 
 def snap(value):
@@ -32,6 +38,21 @@ def fill_cuts(cell, layer, x1, y1, x2, y2, size=0.19, space=0.29):
         for row in range(rows):
             x, y = left + column * (size + space), bottom + row * (size + space)
             rect(cell, layer, x, y, x + size, y + size)
+
+
+def cuts(cell, level, x1, y1, x2, y2):
+    """Via cuts of one level over a box already shrunk by the metal enclosure."""
+    size, space, _ = CUT[level]
+    fill_cuts(cell, VIA[level], x1, y1, x2, y2, size, space)
+
+
+def stack(cell, x1, y1, x2, y2, bottom, top):
+    """Vias from metal `bottom` to metal `top` over one box, with the metals between drawn to it."""
+    for level in range(bottom, top):
+        if level > bottom:
+            rect(cell, METAL[level], x1, y1, x2, y2)
+        inset = CUT[level][2]
+        cuts(cell, level, x1 + inset, y1 + inset, x2 - inset, y2 - inset)
 
 
 def device(cell, name, x, y, mirror=False, **parameters):
