@@ -204,7 +204,7 @@ model-compare: arguments $(PACKAGES) $(COSIM) $(EXTRACTED)
 # The loop's half-clock difference equation over the load's place between two unit steps, for
 # the proportional cell's weight and the comparator's decision feedback (a second, outside CI).
 limit-cycle:
-	$(PYTHON) model/limit_cycle.py
+	$(PYTHON) -m model.limit_cycle
 
 # Records too long for CI, from the model fitted at CORNER by the ripple bench without its
 # whole-circuit run. Each prints a Markdown table for doc/model_records.md.

@@ -1,6 +1,6 @@
 """Half-clock difference equation of the regulator loop, for the limit cycle at a steady load.
 
-    python3 model/limit_cycle.py [--cell 1.78 3.44] [--feedback 0 0.45]
+    python3 -m model.limit_cycle [--cell 1.78 3.44] [--feedback 0 0.45]
 
 Each clock, with VOUT's error v against the comparator's trip point and the register's surplus e
 (units on less the load, in units):
@@ -20,6 +20,8 @@ ringing of the bank and lead comes on top in the transistors.
 import argparse
 
 import numpy as np
+
+from paildo.measure import longest_run
 
 PERIOD = 100e-9
 CAPACITANCE = 10e-9 + 30e-12
@@ -58,12 +60,6 @@ def orbit(unit, delay, headroom, cell, lift, fraction, clocks=1200):
         decisions.append(above)
     keep = clocks // 2
     return np.array(decisions[keep:]), np.array(samples[3 * keep:])
-
-
-def longest_run(decisions):
-    changes = np.flatnonzero(decisions[1:] != decisions[:-1])
-    bounds = np.concatenate(([0], changes + 1, [decisions.size]))
-    return int(np.diff(bounds).max())
 
 
 def worst(corner, cell, lift, points=101):

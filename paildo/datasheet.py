@@ -536,8 +536,8 @@ def build(run, array_run, comparator_run, decap_run, schematic, out, plots):
         "",
         "## Limit cycle",
         "",
-        "The ripple bench reads the limit cycle at 200 uA over 50 clocks from 1.5 us after the load "
-        "ramp. The project holds its longest run of equal decisions to two at these corners (its "
+        f"The ripple bench reads the limit cycle at 200 uA over {post.RIPPLE_WINDOW / post.PERIOD:.0f} clocks "
+        f"from {1e6 * post.SETTLE:g} us after the load ramp. The project holds its longest run of equal decisions to two at these corners (its "
         "limit_cycle row), so that a rule that acts on longer runs stays idle in steady state; the "
         "crossings, with their misses, are in doc/crossings.md.",
         "",
