@@ -282,6 +282,8 @@ wrong drain, which LVS refuses, and signoff/ldo_decap.toml a bank resistor whose
 plate's strap, which LVS refuses too. The last clean-clone CI pass (commit c4acd2d) ended SIGNOFF
 PASS for all five and took 31 min 7 s of wall time and 169 CPU minutes on 8 cores. A clean-clone
 pass of dea47c7, the previous step's last commit, run right after it on the same machine, ended
-SIGNOFF PASS for its four in 31 min 26 s and 168 CPU minutes. A pass is near 30 minutes, but still
+SIGNOFF PASS for its four in 31 min 26 s and 168 CPU minutes. A later clean-clone pass on 76c9716,
+whose layout scripts share their via helpers and draw the same GDS, gave every figure of c4acd2d and
+SIGNOFF PASS for all five in 29 min 43 s and 160 CPU minutes. A pass is near 30 minutes, but still
 over the project's aim of 150 CPU minutes on 8 cores (signoff/pending, ci_time; design notes, Run
 sizing).

@@ -1187,7 +1187,11 @@ it is now.
   feedback gate and plate: the start-up and load-step runs, whose windows did not change, cost 16
   to 18% more, and each offset sample 21% more (46 devices against 40). The shorter windows take
   back as much, so the pass stays at the previous step's cost within a CPU minute, and still over
-  the 150 CPU minutes aimed at (signoff/pending, ci_time). What is left, none of it run: the fine
+  the 150 CPU minutes aimed at (signoff/pending, ci_time). A later clean-clone pass on 76c9716,
+  whose layout scripts share their via helpers and draw the same GDS (every layer's XOR empty),
+  gave every figure of c4acd2d and SIGNOFF PASS for all five in 29 min 43 s and 160 CPU minutes
+  (user 9,527 s, system 43 s): the same netlists spread from 160 to 169 CPU minutes between
+  passes. What is left, none of it run: the fine
   staircase's lead-in of the offset bench (some 3.5 CPU minutes by calculation), a start-up run
   that ends 5 us after the slowest settling seen (8.30 us) instead of at 15 us (some 2), and a
   truncation tolerance that stops no run.
