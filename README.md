@@ -176,8 +176,9 @@ top-level wiring are placed.
   of persisting.
 - RST_N clears the register at once. Its release is synchronised by two flops on the falling edge.
   The first decision of VOUT above VREF after release is registered on the next rising edge, and
-  the register clears once on the falling edge after it and then runs up-down control, which
-  removes the start-up overshoot at the fast corner.
+  the register clears once on the falling edge after it and then runs up-down control. The clear
+  shortens the start-up overshoot at the fast corner, but VOUT still overshoots the 20 mV band
+  there after the first crossing before it settles.
 - The register is clock-gated in 16 groups of four units under four second-level gates, the kit's
   sg13g2_lgcp_1 instantiated by name. A group is clocked wherever two adjacent bits that touch it
   differ, so the boundary and both ends of any split code are always clocked.
