@@ -1,3 +1,5 @@
+import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -98,3 +100,42 @@ def test_missing_netlist_fails(tmp_path):
     done = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "none.spice"), str(tmp_path / "out.spice")],
                           capture_output=True, text=True, timeout=60)
     assert done.returncode == 1
+
+
+def fringe(text, name):
+    return {line.split()[0]: (line.split()[1:3], float(line.split()[3]))
+            for line in text.splitlines() if line.startswith(f"C{name}_fringe_")}
+
+
+def test_merged_device_gets_its_fingers_fringe(tmp_path):
+    # Four 5 um nMOS fingers have 4 x 0.2 fF/um x (5 um - 0.01 um) at each end; one device of ng=4
+    # has a quarter of the fringe of its 4.99 um fingers, so 14.97 um x 0.2 fF/um is restored.
+    latch = [f"X{k} out drain_p src VSS sg13_lv_nmos ad=1.7p pd=10.68u as=1.7p ps=10.68u w=5u l=0.7u"
+             for k in range(4)]
+    done, target = run(tmp_path, latch)
+    assert done.returncode == 0, done.stderr
+    capacitors = fringe(target.read_text(), "X0")
+    assert capacitors["CX0_fringe_source"] == (["drain_p", "src"], pytest.approx(2.994e-15))
+    assert capacitors["CX0_fringe_drain"] == (["drain_p", "out"], pytest.approx(2.994e-15))
+
+
+def test_pmos_fringe_and_single_finger(tmp_path):
+    # Two 5 um pMOS fingers: 0.1 fF/um x (5 um + 0.015 um) is restored at each end.
+    done, target = run(tmp_path, FINGERS)
+    text = target.read_text()
+    capacitors = fringe(text, "X1")
+    assert capacitors["CX1_fringe_source"] == (["gate", "VIN"], pytest.approx(5.015e-16))
+    assert capacitors["CX1_fringe_drain"] == (["gate", "drain"], pytest.approx(5.015e-16))
+    assert not fringe(text, "X3")
+
+
+def test_fringe_values_are_the_kits(tmp_path):
+    # The kit's cards give cfrw as 2e-16/ng and 1e-16/ng and dwq as -1e-8 and 1.5e-8 m.
+    sys.path.insert(0, str(SCRIPT.parent))
+    import merge_fingers
+    cards = (Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_parm.lib").read_text()
+    for model, card in (("sg13_lv_nmos", "sg13g2_lv_nmos_psp "), ("sg13_lv_pmos", "sg13g2_lv_pmos_psp ")):
+        body = cards.split(".model " + card, 1)[1].split(".model", 1)[0]
+        cfrw = re.search(r"cfrw\s*=\s*'([0-9.e+-]+)\s*/\s*ng'", body)
+        dwq = re.search(r"dwq\s*=\s*([-0-9.e+]+)\s", body)
+        assert (float(cfrw.group(1)), float(dwq.group(1))) == merge_fingers.FRINGE[model]
