@@ -3,8 +3,8 @@
 * CLOCK BUFFER
 xclock_n_n clock_n CLK VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small load on the CLK pin
 xclock_n_p clock_n CLK VDD VDD sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS for a mid threshold
-xclock_n clock clock_n VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ drives tail, four reset gates and 50 fF of drawn wiring
-xclock_p clock clock_n VDD VDD sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u $ twice the NMOS for a mid threshold
+xclock_n clock clock_n VSS VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ drives tail, four reset gates and 24 fF of drawn wiring
+xclock_p clock clock_n VDD VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice the NMOS for a mid threshold
 
 * STRONGARM LATCH
 xtail tail clock VSS VSS sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ starves the pair toward weak inversion, so it keeps headroom

@@ -4,7 +4,7 @@ Every transistor finger is one instance of the kit's PCell, placed in rows: the 
 bottom, then the latch and reset pMOS, the latch nMOS and the input pair. Metal1 takes each source
 and drain down and each gate up to a Metal2 track of its net, and Metal3 columns in the channels
 either side of the rows join a net's tracks; the latch outputs' columns stand just beside the latch
-row. The columns of VDD VSS INP INN CLK ABOVE end on the bottom edge as the pins. The hold
+row, and the clock climbs the middle of the core on Metal4. The columns of VDD VSS INP INN CLK ABOVE end on the bottom edge as the pins. The hold
 capacitors sit just outside the channels, one each side, the VREF filter's four plates to the
 left, and the decision feedback's plate between the filter and the left channel. The GDS is
 generated and not committed.
@@ -22,8 +22,8 @@ GAP, TAP_GAP = 0.4, 0.6  # Activ space between fingers, and beside a tap
 TRACK, POWER_TRACK, TRACK_SPACE = 0.32, 0.8, 0.32
 COLUMN, POWER_COLUMN, COLUMN_SPACE = 0.32, 2.0, 1.0
 POWER = ("VDD", "VSS")
-LEFT = ["drain_p", "clock", "VDD", "cancel", "VSS", "INN"]  # inside out
-RIGHT = ["drain_n", "clock", "VDD", "ABOVE", "VSS", "INP"]
+LEFT = ["drain_p", "VDD", "cancel", "VSS", "INN"]  # inside out
+RIGHT = ["drain_n", "VDD", "ABOVE", "VSS", "INP"]
 PINS = ["VDD", "VSS", "INP", "INN", "CLK", "ABOVE"]
 
 # The logic's own nets rise beside their first gate instead of in a channel, on its side toward the
@@ -201,13 +201,28 @@ def row(cell, y, model, fingers, below_order, above_order):
 def draw_columns(cell):
     for net in set(tracks) | set(reach):
         for x, width in columns(net):
-            heights = [y for y, _ in tracks.get(net, [])] + reach.get(net, [])
+            joined = tracks.get(net, [])[:LOGIC_ROWS] if net == "clock" else tracks.get(net, [])
+            heights = [y for y, _ in joined] + reach.get(net, [])
             bottom = 0.0 if net in PINS else min(heights) - 0.45
             rect(cell, METAL[3], x - width / 2, bottom, x + width / 2, max(heights) + 0.45)
-            for y, track in tracks.get(net, []):
+            for y, track in joined:
                 cuts(cell, 2, x - width / 2 + 0.05, y - track / 2 + 0.05, x + width / 2 - 0.05, y + track / 2 - 0.05)
             if net in PINS and x == columns(net)[0][0]:
                 label(cell, METAL[3], net, x - width / 2, 0.0, x + width / 2, 0.5)
+
+
+def clock_riser(cell):
+    """Metal4 from the top of the clock's column in the logic rows to the middle of the core, and
+    up the middle to the clock tracks of the reset and input rows, with a via stack onto each."""
+    logic, upper = tracks["clock"][:LOGIC_ROWS], tracks["clock"][LOGIC_ROWS:]
+    column, top = BRIDGE["clock"], max(y for y, _ in logic)
+    rect(cell, VIA[3], column - 0.095, top - 0.095, column + 0.095, top + 0.095)
+    rect(cell, METAL[4], min(column, CENTRE) - 0.2, top - 0.2, max(column, CENTRE) + 0.2, top + 0.2)
+    rect(cell, METAL[4], CENTRE - 0.2, top - 0.2, CENTRE + 0.2, max(y for y, _ in upper) + 0.3)
+    for y, _ in upper:
+        rect(cell, METAL[3], CENTRE - 0.16, y - 0.3, CENTRE + 0.16, y + 0.3)
+        rect(cell, VIA[2], CENTRE - 0.095, y - 0.095, CENTRE + 0.095, y + 0.095)
+        rect(cell, VIA[3], CENTRE - 0.095, y - 0.095, CENTRE + 0.095, y + 0.095)
 
 
 def strap_to_column(cell, net, x, y):
@@ -313,11 +328,13 @@ def strips(k, count, drain, source):
 
 
 def input_row():
+    """The pair around the tail, with the canceller's two fingers at the left end, next to the
+    cancel column, and two shorted dummies of the same size at the right end."""
     fingers = [(gate, *strips(k, len(PAIR), drain, "tail"), 2.25, 2.0) for k, (gate, drain) in enumerate(PAIR)]
     fingers.insert(len(PAIR) // 2, ("clock", "tail", "VSS", 0.5, 0.13))
     cancel = ("INN", "cancel", "cancel", 4.5, 2.0)
     dummy = ("VSS", "VSS", "VSS", 4.5, 2.0)
-    return [TAP, dummy, cancel, *fingers, cancel, dummy, TAP]
+    return [TAP, cancel, cancel, *fingers, dummy, dummy, TAP]
 
 
 def latch_row():
@@ -341,7 +358,7 @@ LOGIC_N = [  # gate, left, right, w, l; the two halves mirror each other about t
     ("set_n", "q", "q_mid", 0.5, 0.13),  # xq_n1
     ("q_n", "q_mid", "VSS", 0.5, 0.13),  # xq_n2
     ("CLK", "clock_n", "VSS", 0.5, 0.13),  # xclock_n_n
-    ("clock_n", "clock", "VSS", 2.0, 0.13),  # xclock_n
+    ("clock_n", "clock", "VSS", 1.0, 0.13),  # xclock_n
     ("q", "VSS", "feedback_mid", 0.3, 0.13),  # xfeedback_n2
     ("clock", "feedback_mid", "feedback_n", 0.3, 0.13),  # xfeedback_n1
     ("feedback_n", "feedback", "VSS", 0.3, 0.13),  # xfeedback_inv_n
@@ -362,7 +379,7 @@ LOGIC_P = [
     ("set_n", "q", "VDD", 0.5, 0.13),  # xq_p1
     ("q_n", "VDD", "q", 0.5, 0.13),  # xq_p2
     ("CLK", "clock_n", "VDD", 1.0, 0.13),  # xclock_n_p
-    ("clock_n", "clock", "VDD", 4.0, 0.13),  # xclock_p
+    ("clock_n", "clock", "VDD", 2.0, 0.13),  # xclock_p
     ("q", "VDD", "feedback_n", 0.3, 0.13),  # xfeedback_p2
     ("clock", "feedback_n", "VDD", 0.3, 0.13),  # xfeedback_p1
     ("feedback_n", "feedback", "VDD", 0.6, 0.13),  # xfeedback_inv_p
@@ -405,14 +422,20 @@ ROWS = [
      ["clock", "VDD", "out_n", "out_p", "VDD"]),
     ("sg13_lv_nmos", latch_row(), ["VSS", "out_n", "drain_n", "drain_p", "out_p", "VSS"],
      ["VSS", "out_n", "out_p", "VSS"]),
-    ("sg13_lv_nmos", input_row(), ["VSS", "cancel", "VSS", "drain_n", "tail", "drain_p", "VSS"],
+    # The canceller's strips end on the innermost track, so that they cross no drain track.
+    ("sg13_lv_nmos", input_row(), ["cancel", "VSS", "drain_n", "tail", "drain_p", "VSS"],
      ["INP", "INN", "VSS", "clock"]),
 ]
 CORE_HALF = max(span(fingers) for _, fingers, _, _ in ROWS) / 2 + 1.0
+LOGIC_ROWS = 2  # the rows whose clock tracks meet the column at the bridge
 
 # The latch outputs rise just beside the latch row, over the rows below it, rather than in the
-# channels, which keeps their tracks as short as the latch fingers allow.
-INNER = {"out_p": CENTRE - span(latch_row()) / 2 - 0.6, "out_n": CENTRE + span(latch_row()) / 2 + 0.6}
+# channels, which keeps their tracks as short as the latch fingers allow. The clock's column stands
+# at its bridge and joins the logic rows alone; a Metal4 riser up the middle of the core takes the
+# clock on to the reset and input rows (clock_riser). Its tracks then reach no channel, and it
+# crosses both halves of the latch and input rows alike.
+INNER = {"out_p": CENTRE - span(latch_row()) / 2 - 0.6, "out_n": CENTRE + span(latch_row()) / 2 + 0.6,
+         "clock": BRIDGE["clock"]}
 CHANNEL_HALF = max(abs(x) + width / 2 for net in set(LEFT + RIGHT) for x, width in columns(net)) - CENTRE
 
 
@@ -441,6 +464,7 @@ def comparator():
 
     # COLUMNS AND PINS
     draw_columns(top)
+    clock_riser(top)
     return top
 
 
