@@ -4,10 +4,10 @@ Every transistor finger is one instance of the kit's PCell, placed in rows: the 
 bottom, then the latch and reset pMOS, the latch nMOS and the input pair. Metal1 takes each source
 and drain down and each gate up to a Metal2 track of its net, and Metal3 columns in the channels
 either side of the rows join a net's tracks; the latch outputs' columns stand just beside the latch
-row, and the clock climbs the middle of the core on Metal4. The columns of VDD VSS INP INN CLK ABOVE end on the bottom edge as the pins. The hold
-capacitors sit just outside the channels, one each side, the VREF filter's four plates to the
-left, and the decision feedback's plate between the filter and the left channel. The GDS is
-generated and not committed.
+row, and the clock climbs the middle of the core on Metal5. The columns of VDD VSS INP INN CLK
+ABOVE end on the bottom edge as the pins. The hold capacitors sit just outside the channels, one
+each side, the VREF filter's four plates to the left, and the decision feedback's plate between
+the filter and the left channel. The GDS is generated and not committed.
 """
 from draw import METAL, VIA, cuts, device, label, layout, rect, snap, stack, write
 
@@ -212,17 +212,20 @@ def draw_columns(cell):
 
 
 def clock_riser(cell):
-    """Metal4 from the top of the clock's column in the logic rows to the middle of the core, and
-    up the middle to the clock tracks of the reset and input rows, with a via stack onto each."""
+    """Metal5 from the top of the clock's column in the logic rows to the middle of the core, and
+    up the middle to the clock tracks of the reset and input rows, with a via stack onto each.
+
+    Metal4 stays free across the core for straps such as the hold capacitors'.
+    """
     logic, upper = tracks["clock"][:LOGIC_ROWS], tracks["clock"][LOGIC_ROWS:]
     column, top = BRIDGE["clock"], max(y for y, _ in logic)
-    rect(cell, VIA[3], column - 0.095, top - 0.095, column + 0.095, top + 0.095)
-    rect(cell, METAL[4], min(column, CENTRE) - 0.2, top - 0.2, max(column, CENTRE) + 0.2, top + 0.2)
-    rect(cell, METAL[4], CENTRE - 0.2, top - 0.2, CENTRE + 0.2, max(y for y, _ in upper) + 0.3)
-    for y, _ in upper:
-        rect(cell, METAL[3], CENTRE - 0.16, y - 0.3, CENTRE + 0.16, y + 0.3)
-        rect(cell, VIA[2], CENTRE - 0.095, y - 0.095, CENTRE + 0.095, y + 0.095)
-        rect(cell, VIA[3], CENTRE - 0.095, y - 0.095, CENTRE + 0.095, y + 0.095)
+    for x, y, bottom in [(column, top, 3)] + [(CENTRE, y, 2) for y, _ in upper]:
+        for level in range(bottom, 5):
+            rect(cell, VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+            if level > bottom:
+                rect(cell, METAL[level], x - 0.2, y - 0.3, x + 0.2, y + 0.3)
+    rect(cell, METAL[5], min(column, CENTRE) - 0.2, top - 0.2, max(column, CENTRE) + 0.2, top + 0.2)
+    rect(cell, METAL[5], CENTRE - 0.2, top - 0.2, CENTRE + 0.2, max(y for y, _ in upper) + 0.3)
 
 
 def strap_to_column(cell, net, x, y):
@@ -431,7 +434,7 @@ LOGIC_ROWS = 2  # the rows whose clock tracks meet the column at the bridge
 
 # The latch outputs rise just beside the latch row, over the rows below it, rather than in the
 # channels, which keeps their tracks as short as the latch fingers allow. The clock's column stands
-# at its bridge and joins the logic rows alone; a Metal4 riser up the middle of the core takes the
+# at its bridge and joins the logic rows alone; a Metal5 riser up the middle of the core takes the
 # clock on to the reset and input rows (clock_riser). Its tracks then reach no channel, and it
 # crosses both halves of the latch and input rows alike.
 INNER = {"out_p": CENTRE - span(latch_row()) / 2 - 0.6, "out_n": CENTRE + span(latch_row()) / 2 + 0.6,
