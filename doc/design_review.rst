@@ -364,7 +364,7 @@ drawn comparator's own runs, and DB-1 from the drawn bank's.
        added more.
      - serious
      - ABBABAAB in the pair and both latch pairs, whose mirror is the other side's pattern; drain
-       and output tracks with the same neighbours; the canceller's track between VSS tracks;
+       and output tracks with the same neighbours; the canceller's track innermost at its end;
        mirrored hold capacitors, each strapped by one call.
      - the extracted drains within 0.1 fF and the outputs within 0.1 fF (design notes, Layout of
        the comparator); the offset and offset_goal rows on the extracted comparator in CI
@@ -374,8 +374,8 @@ drawn comparator's own runs, and DB-1 from the drawn bank's.
      - serious
      - Output columns beside the latch row, hold capacitors of 12 fF, faster latch devices of the
        same areas, doubled sense inverters and clock buffer stage.
-     - decision_time row of signoff/ldo_comparator.toml (33.53 ns at slow on Magic's netlist; the
-       merged netlist that the whole-circuit benches run decides about 2 ns sooner)
+     - decision_time row of signoff/ldo_comparator.toml (33.77 ns at slow on Magic's netlist; the
+       merged netlist that the whole-circuit benches run decides within 0.1 ns of it)
    * - DB-1
      - The bank's ring. The 2 nH lead of the off-chip capacitor rings against the bank near
        650 MHz, and every switching of the array or the proportional cell excites it; an undamped
@@ -387,3 +387,8 @@ drawn comparator's own runs, and DB-1 from the drawn bank's.
        from 1.29 to 1.10 mV on the schematic.
      - bank_damping row (5 to 12 ohm at three corners) of signoff/ldo_decap.toml in CI; the
        ripple rows on the extracted bank; design notes, Layout of the decoupling bank
+   * - QC-1
+     - Quiescent row on Magic's per-finger netlist: 20.11 uA; merged copies lacked fringe.
+     - minor
+     - Merge restores fringe; comparator clock and cancel wiring cut: 19.48 uA.
+     - quiescent, quiescent_extracted rows

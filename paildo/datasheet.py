@@ -44,7 +44,8 @@ SOURCE = {
     "supply_step": "transistors, extracted array, comparator and bank",
     "load_undershoot": "transistors, extracted array, comparator and bank",
     "load_recovery": "transistors, extracted array, comparator and bank",
-    "quiescent": "transistors, extracted array, comparator and bank, and OpenSTA on the routed controller",
+    "quiescent": "transistors, extracted array, comparator and bank with merged fingers that keep their "
+                 "fringe (within 0.01 uA of Magic's per-finger netlist), and OpenSTA on the routed controller",
     "model_agreement": "model against transistors, extracted array, comparator and bank",
     "controller_bench": "RTL in the model's loop (Icarus)",
     "controller_reset": "RTL and synthesised netlist (Icarus)",
@@ -472,7 +473,9 @@ def build(run, array_run, comparator_run, decap_run, schematic, out, plots):
         f"signoff/ldo_array.toml, signoff/ldo_comparator.toml and signoff/ldo_decap.toml, {label}), "
         "written out by `make datasheet`, except the comparator's schematic rows, which come from `make "
         "comparator-schematic`. In every bench the switch array, the comparator and the decoupling bank "
-        "are their extracted layouts (capacitance only); the controller is the RTL in d_cosim.",
+        "are their extracted layouts (capacitance only), with the fingers of each transistor of the "
+        "array and the comparator merged into one device that keeps their fringe capacitance; the "
+        "controller is the RTL in d_cosim.",
         "",
         "## Ports",
         "",

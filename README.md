@@ -24,15 +24,18 @@ proportional cell follows the latched decision directly and damps the loop.
 
 ## Results
 
-Every figure below comes from one clean-clone pass of .ci/run on commit c4acd2d
+Every figure below comes from one clean-clone pass of .ci/run on commit 8c8433f
 (`signoff run signoff/ldo.toml`, ngspice 45, the controller co-simulated through d_cosim), which
 ended SIGNOFF PASS for the regulator, for the drawn array, the drawn comparator and the drawn
 decoupling bank, and for the controller's hold rows. Every whole-circuit run starts from its
 operating point with the output network's nodes held at their levels, and its measurement fails
 if VOUT moves more than 1 mV in the first 10 ns. In every bench the switch array, the comparator
 and the decoupling bank are their extracted layouts (Magic's extraction with parasitic
-capacitance, the fingers of each transistor merged by layout/merge_fingers.py), while the output
-buffer stays the kit's cell netlist; signoff therefore marks most rows "met on the schematic".
+capacitance). In the array and the comparator the fingers of each transistor are merged into one
+device by layout/merge_fingers.py, which gives each merged device back the fringe capacitance that
+the kit's model takes from a device of several fingers, so that the copy draws the supply current
+of Magic's per-finger netlist. The output buffer stays the kit's cell netlist; signoff therefore
+marks most rows "met on the schematic".
 The offset row uses the extracted comparator alone and gives mean minus and plus 3 sigma over the
 30 locked mismatch samples at each corner; the project's own rows hold the same samples to +-7 mV
 (offset_goal), the kick at nominal devices to the plan's 1 mV (kick bench), and the ripple
@@ -44,62 +47,62 @@ its layout.
 
 | row | bench | limit | tt (0.80 V, 27 C) | slow (0.76 V, 0 C) | fast (1.0 V, 70 C) |
 |---|---|---|---|---|---|
-| mean output error at 200 uA | ripple | within 20 mV | 0.83 mV | 0.69 mV | 0.76 mV |
-| mean output error at 40 / 400 uA | regulation | within 20 mV | 0.63 / 0.67 mV | 0.76 / 0.67 mV | 1.28 / 0.80 mV |
-| comparator offset, mean -+ 3 sigma | offset | 8 mV (project goal 7 mV) | -3.36 / +6.39 mV | -3.02 / +6.33 mV | -3.67 / +6.51 mV |
-| comparator kick on INN, nominal devices (project row) | kick | 1 mV | 0.62 mV | 0.68 mV | 0.78 mV |
-| ripple at 200 uA | ripple | 6 mV (project goal 3 mV) | 0.48 mV | 0.54 mV | 1.41 mV |
+| mean output error at 200 uA | ripple | within 20 mV | 0.88 mV | 0.80 mV | 0.81 mV |
+| mean output error at 40 / 400 uA | regulation | within 20 mV | 0.69 / 0.76 mV | 0.85 / 0.78 mV | 1.43 / 0.85 mV |
+| comparator offset, mean -+ 3 sigma | offset | 8 mV (project goal 7 mV) | -2.66 / +4.59 mV | -2.41 / +4.71 mV | -2.77 / +4.58 mV |
+| comparator kick on INN, nominal devices (project row) | kick | 1 mV | 0.60 mV | 0.67 mV | 0.81 mV |
+| ripple at 200 uA | ripple | 6 mV (project goal 3 mV) | 0.55 mV | 0.55 mV | 1.39 mV |
 | longest run of equal decisions at 200 uA (project row) | ripple | 2 | 1 | 2 | 1 |
-| supply step 0.85 to 0.80 V | supply_step | 25 mV | 1.94 mV | 0.99 mV | 2.14 mV |
-| load step undershoot | load_step | 60 mV | 9.77 mV | 14.38 mV | 4.75 mV |
+| supply step 0.85 to 0.80 V | supply_step | 25 mV | 0.77 mV | 0.70 mV | 1.83 mV |
+| load step undershoot | load_step | 60 mV | 8.39 mV | 15.71 mV | 3.83 mV |
 | load step recovery | load_step | 80 cycles | 0 | 0 | 0 |
-| quiescent current at 40 uA (analog + controller) | quiescent | 20 uA | 19.85 uA (8.13 + 11.73) | | |
-| model minus transistors, mean at 200 uA | ripple | within 5 mV | -0.28 mV | -0.02 mV | -0.31 mV |
+| quiescent current at 40 uA (analog + controller) | quiescent | 20 uA | 19.48 uA (7.76 + 11.73) | | |
+| model minus transistors, mean at 200 uA | ripple | within 5 mV | -0.27 mV | -0.07 mV | -0.34 mV |
 | controller bench failures / unknown bits after reset | controller | 0 | 0 / 0 | | |
 | flow setup / hold slack (slow and fast Liberty, 5% derate), violations | flow | 0 | 9.65 / 0.117 ns, 0 | | |
-| path slack at 0.76 V, 0 C (kit cell netlists): least of flop-to-flop setup, half period, hold | path | 0 | | 2.52 ns (44.05, 9.55, 2.52 ns) | |
+| path slack at 0.76 V, 0 C (kit cell netlists): least of flop-to-flop setup, half period, hold | path | 0 | | 2.52 ns (44.05, 8.21, 2.52 ns) | |
 | start-up settling (stretch) | startup | 50 us | 4.89 us | 5.64 us | 5.60 us |
 
 The load step never takes the output out of the 20 mV band, so its recovery count is zero. The
 supply step at slow is taken at 0.85 V as the row requires, not at the corner's 0.76 V. The
 controller's share of the quiescent row is OpenSTA's power at the kit's 1.2 V typical Liberty
-divided by 0.80 V, about 2.25 times its switching power at 0.80 V. The quiescent row is met with
-0.15 uA to spare. Against the pass on dce0fa4 (17.61 uA, 7.35 + 10.27) the controller's share rose
-by 1.46 uA and the analog share by 0.78 uA; the limit cycle at 40 uA, typical, now turns after one
-or two equal decisions, which switches `above`, the register's gated clocks and the proportional
-cell, and the comparator's decision feedback adds its own gate and plate. The split of the rise
-between these was not measured (signoff/pending, quiescent_analog_budget). The ripple at fast fell
-from 2.33 to 1.41 mV and the longest run of equal decisions from 4, 3 and 2 to 1, 2 and 1 at tt,
-slow and fast with the proportional cell at 2.5 units and the comparator's decision feedback (design
-notes, Fast ripple and the limit cycle). The path row's figure is the least of three slacks: the
-flop-to-flop setup path has 44.05 ns, the half-period path from the comparator's decision to the
-register 9.55 ns (11.43 ns before the decision feedback, which slows the slow decision by about 1 ns
-on Magic's netlist), and the tightest hold path 2.52 ns, so the row's 2.52 ns is a hold margin. The
+divided by 0.80 V, about 2.25 times its switching power at 0.80 V. The quiescent figure is read on
+the merged array and comparator with their fingers' fringe, which a recorded run of the quiescent
+bench shows within 0.01 uA of Magic's per-finger netlist (20.10 against 20.11 uA on the comparator
+as it was before its wiring was cut); the project's row quiescent_extracted reads it beside the
+locked row. The row is met with 0.52 uA to spare after the comparator's clock and cancel wiring were
+cut from 67.8 and 42.0 fF to 21.9 and 28.7 fF and its clock buffer's last stage halved (design
+notes, Comparator power). The path row's figure is the least of three slacks: the flop-to-flop setup
+path has 44.05 ns, the half-period path from the comparator's decision to the register 8.21 ns (9.55
+ns in the previous pass, whose merged comparator lacked its fingers' fringe and decided about 2 ns
+too soon at slow), and the tightest hold path 2.52 ns, so the row's 2.52 ns is a hold margin. The
 same pass ran the project's own hold rows (signoff/ldo_paths.toml, 10 mismatch samples), which ended
 SIGNOFF PASS. Open items are listed in signoff/pending.
 
-The extracted comparator, with its decision feedback, decided 10 uV beyond its own trip point in
-14.6 to 17.2 ns at typical, 28.0 to 36.6 ns at slow and 7.3 to 7.7 ns at fast over the mismatch
-samples (offset bench, merged netlist), and in 34.51 ns at slow with nominal devices on Magic's
-netlist (the plan allows 35 ns; signoff/ldo_comparator.toml). The slowest sample at slow is over the
-plan's 35 ns (signoff/pending, comparator_decision_samples). Its offset's mean and sigma were +1.51
-and 1.63, +1.65 and 1.56, and +1.42 and 1.70 mV, and its kick 0.57 to 0.66, 0.58 to 0.77 and 0.78 to
-0.93 mV over the samples. Its schematic, run over the same samples (`make comparator-schematic`),
-gives -5.45 / +5.91, -5.17 / +6.46 and -5.83 / +5.22 mV at the three corners
-(build/sim/comparator_schematic, on the circuits of c4acd2d). From their own runs, outside the
-sign-off run, the comparator's input-referred noise is estimated at 139 to 161 uV rms over the three
-corners from a .noise run (comparator_noise bench, schematic, before the comparator was drawn; an
-estimate, since ngspice has no periodic noise analysis), and one unit carries 9.5 uA at 60 mV of
-headroom at typical and 8.6 uA at slow, and 53.2 uA at 0.3 V at fast, over the 50 uA budget (unit_iv
-bench, schematic, and the design notes).
+The extracted comparator decided 10 uV beyond its own trip point in 15.8 to 18.0 ns at typical, 31.6
+to 39.1 ns at slow and 7.7 to 8.0 ns at fast over the mismatch samples (offset bench, merged netlist
+with the fringe), and in 33.77 ns at slow with nominal devices on Magic's netlist (the plan allows
+35 ns; signoff/ldo_comparator.toml). The slowest sample at slow is over the plan's 35 ns
+(signoff/pending, comparator_decision_samples). Its offset's mean and sigma were +0.96 and 1.21,
++1.15 and 1.19, and +0.90 and 1.23 mV, and its kick 0.57 to 0.66, 0.59 to 0.80 and 0.81 to 0.91 mV
+over the samples. The redrawn layout reordered the devices, and with them the locked draws: at fast
+another seed gives -3.39 / +6.31 mV (design notes, Comparator power). Its schematic, run over the
+same samples (`make comparator-schematic`), gives -5.43 / +5.94, -5.15 / +6.49 and -5.78 / +5.26 mV
+at the three corners (build/sim/comparator_schematic, on the circuits of 8c8433f). From their own
+runs, outside the sign-off run, the comparator's input-referred noise is estimated at 139 to 161 uV
+rms over the three corners from a .noise run (comparator_noise bench, schematic, before the
+comparator was drawn; an estimate, since ngspice has no periodic noise analysis), and one unit
+carries 9.5 uA at 60 mV of headroom at typical and 8.6 uA at slow, and 53.2 uA at 0.3 V at fast,
+over the 50 uA budget (unit_iv bench, schematic, and the design notes).
 
 The crossings of the specification's ranges outside the three corners (ss at 0.76 V and 70 C, ff at
 0.76 V and 70 C, ff at 1.0 V and 0 C, and passives against transistors) are recorded in
-doc/crossings.md, run with every block drawn (`make crossings` on the circuits of c4acd2d). The
-ripple at 200 uA is at most 2.27 mV there, but two slow crossings at 0.76 V hold runs of three equal
-decisions, and the comparator's offset at ff, 0.76 V, 70 C is -4.23 / +7.40 mV over 30 samples,
-within the locked 8 mV and over the project's 7 mV goal; both stay in signoff/pending
-(limit_cycle_crossings, offset_goal_crossing), and the unit current at fast with them.
+doc/crossings.md, run with every block drawn (`make crossings` on the circuits of 53d43c3, whose
+comparator differs from 8c8433f's only in the clock riser's metal). The ripple at 200 uA is at most
+2.18 mV there, and the comparator's offset at ff, 0.76 V, 70 C is -3.22 / +5.14 mV over 30 samples.
+One slow crossing (ss, 0.76 V, 0 C, passives bcs) holds runs of three equal decisions and decides in
+up to 38.92 ns over 5 samples; both stay in signoff/pending (limit_cycle_crossings,
+comparator_decision_samples), and the unit current at fast with them.
 
 ## Layout
 
@@ -118,17 +121,19 @@ driver over a Metal4 bridge) on the same GDS.
 
 ![comparator](doc/ldo_comparator.png)
 
-The comparator is drawn by layout/comparator.py in the same way: 198.73 x 120.20 um, 23,887 um2,
-most of it the four plates of the 20 pF VREF filter on the left. The input pair and both latch
-pairs have four fingers a side in the order ABBABAAB, common-centroid and the mirror image of each
-other, with shorted dummies at the ends of the input row, so that the two drains carry the same
-wiring within 0.1 fF. `signoff run signoff/ldo_comparator.toml` finds zero DRC errors and an LVS
-match, refuses a layout with one input finger on the wrong drain, and times the decision 10 uV
-beyond the trip point at the slow corner on Magic's extraction: 34.51 ns against the plan's
-35 ns (same CI pass). The decision feedback's gate sits in the middle of the logic rows and its
-3 um plate beside the VREF filter. Its gate antenna ratio is at most 84.90 of 200 (CLK), and
-every N+ area lies within 18.72 um of one of 6 substrate ties. Every bench simulates its
-extraction with the fingers of each device merged (67 transistors as 46 devices).
+The comparator is drawn by layout/comparator.py in the same way: 196.09 x 120.20 um, 23,570 um2,
+most of it the four plates of the 20 pF VREF filter on the left. The input pair and both latch pairs
+have four fingers a side in the order ABBABAAB, common-centroid and the mirror image of each other,
+with the canceller's two fingers at the left end of the input row and two shorted dummies at its
+right end, so that the two drains carry the same wiring within 0.1 fF. The clock leaves the logic
+rows up the middle of the core on Metal5, so that none of its tracks reaches a channel. `signoff run
+signoff/ldo_comparator.toml` finds zero DRC errors and an LVS match, refuses a layout with one input
+finger on the wrong drain, and times the decision 10 uV beyond the trip point at the slow corner on
+Magic's extraction: 33.77 ns against the plan's 35 ns (same CI pass). The decision feedback's gate
+sits in the middle of the logic rows and its 3 um plate beside the VREF filter. Its gate antenna
+ratio is at most 80.57 of 200 (CLK), and every N+ area lies within 18.25 um of one of 6 substrate
+ties. Every bench simulates its extraction with the fingers of each device merged and their fringe
+kept (67 transistors as 46 devices).
 
 ![decoupling bank](doc/ldo_decap.png)
 
@@ -152,7 +157,7 @@ bench on the branch that drew the bank; the CI pass's row reads it at fast alone
 the resistance at all three corners (7.56 to 8.90 ohm, same pass). The bank has no N+ area and no
 gate, which layout/rules.py states, so no antenna ratio applies to it. Every whole-circuit bench
 simulates its extraction (four plates, four resistors and their wiring). The analog blocks take
-57,930 um2 in all (array 10,258, comparator 23,887, bank 23,785), before the controller and the
+57,612 um2 in all (array 10,258, comparator 23,570, bank 23,785), before the controller and the
 top-level wiring are placed.
 
 ## Ports
@@ -223,20 +228,21 @@ them with the Debian packages it needs. `make sim` and `make mc` take these argu
 
 An argument out of its range stops make at once, with the range in the message.
 
-One run of a whole-circuit bench takes 3 to 8.5 minutes of one core, measured in that CI pass
-with up to eight runs at once on 8 cores (the span of each run folder):
+One run of a whole-circuit bench takes 4 to 15 minutes of one core, measured in that CI pass
+with up to eight runs at once on 8 cores (the span of each run folder), on a day when the machine
+ran about 1.9 times slower than on the day of 76c9716's pass (design notes, Run sizing):
 
 | bench | simulated | tt | slow | fast |
 |---|---|---|---|---|
-| ripple | 11.8 us, with the model's block fits and runs beside it | 5.6 min | 5.9 min | 5.6 min |
-| regulation 40 / 400 uA | 7 / 12.2 us | 3.4 / 5.6 min | 3.4 / 5.6 min | 2.9 / 5.2 min |
-| quiescent | 10 us | 4.7 min | | |
-| supply_step | 12 us | 5.5 min | 5.8 min | 5.3 min |
-| load_step | 18.5 us | 7.8 min | 8.2 min | 8.4 min |
-| startup | 15 us | 5.7 min | 6.2 min | 5.4 min |
+| ripple | 11.8 us, with the model's block fits and runs beside it | 9.3 min | 9.9 min | 9.4 min |
+| regulation 40 / 400 uA | 7 / 12.2 us | 5.1 / 9.1 min | 6.5 / 8.7 min | 4.3 / 8.9 min |
+| quiescent | 10 us | 7.8 min | | |
+| supply_step | 12 us | 9.7 min | 10.3 min | 9.2 min |
+| load_step | 18.5 us | 12.6 min | 14.1 min | 14.9 min |
+| startup | 15 us | 9.3 min | 9.9 min | 8.5 min |
 
-The offset bench takes about 17 s a mismatch sample, the path bench 4 minutes on 2 cores, the flow
-1.5 minutes on 2 cores, and the controller bench under a minute. `make sim` plots VOUT - VREF in mV
+The offset bench takes about 22 s a mismatch sample, the path bench 7 minutes on 2 cores, the flow
+2.2 minutes on 2 cores, and the controller bench about a minute, in the same pass. `make sim` plots VOUT - VREF in mV
 over the window that the bench measures (the steady window, the span around a step, or from reset
 release for the start-up), with the load or the rail below it, to build/sim/BENCH_CORNER/vout.png
 and prints its path.
@@ -246,7 +252,7 @@ Other targets:
 | target | does |
 |---|---|
 | make layout | draws the switch array, the comparator and the decoupling bank into build/gds/ (layout/array.py, layout/comparator.py, layout/decap.py) |
-| make extract | extracts all three with Magic (`signoff extract`) and writes the copies of the array and the comparator with merged fingers that the benches simulate |
+| make extract | extracts all three with Magic (`signoff extract`) and writes the copies of the array and the comparator with merged fingers, which keep their fringe capacitance, that the benches simulate |
 | make layout-png | draws doc/ldo_array.png, doc/ldo_comparator.png and doc/ldo_decap.png from the GDS files |
 | make rules | measures LU.b, the wide-line spacing and the gate antenna ratio on the three GDS files (layout/rules.py) |
 | make comparator-schematic | runs the offset bench's 30 samples and the kick bench on the comparator's schematic at the three corners, into build/sim/comparator_schematic (about 20 CPU minutes, outside CI) |
@@ -274,17 +280,16 @@ signoff/ldo.toml holds the project's own: the kick row (kick bench, at most 1 mV
 devices), offset_goal (the offset row's 30 samples held to +-7 mV, one set of runs for both
 rows), and ripple_goal (3 mV) and limit_cycle (at most 2 equal decisions in a row), both read
 from the ripple bench's runs. Its planted faults are the VREF filter plates wired to INP, which
-the kick row catches (22.10 to 51.82 mV), the StrongARM's second hold capacitor on the wrong
-drain, which moves the mean output error to 37.6 mV and the model's fitted offset to 36.75 mV
+the kick row catches (21.41 to 48.18 mV), the StrongARM's second hold capacitor on the wrong
+drain, which moves the mean output error to 37.6 mV and the model's fitted offset to 36.55 mV
 (function_typical), both planted in the
 schematic and in the layout so that the extracted netlist carries them, and a gating slip in the
 controller (controller bench). signoff/ldo_comparator.toml plants an input finger wired to the
 wrong drain, which LVS refuses, and signoff/ldo_decap.toml a bank resistor whose head misses its
-plate's strap, which LVS refuses too. The last clean-clone CI pass (commit c4acd2d) ended SIGNOFF
-PASS for all five and took 31 min 7 s of wall time and 169 CPU minutes on 8 cores. A clean-clone
-pass of dea47c7, the previous step's last commit, run right after it on the same machine, ended
-SIGNOFF PASS for its four in 31 min 26 s and 168 CPU minutes. A later clean-clone pass on 76c9716,
-whose layout scripts share their via helpers and draw the same GDS, gave every figure of c4acd2d and
-SIGNOFF PASS for all five in 29 min 43 s and 160 CPU minutes. A pass is near 30 minutes, but still
-over the project's aim of 150 CPU minutes on 8 cores (signoff/pending, ci_time; design notes, Run
+plate's strap, which LVS refuses too. The last clean-clone CI pass (commit 8c8433f) ended SIGNOFF
+PASS for all five and took 49 min 9 s of wall time and 270 CPU minutes on 8 cores. A clean-clone
+pass of 7d4f363, the previous step's last commit, run right after it on the same machine, ended
+SIGNOFF PASS for all five in 53 min 56 s and 302 CPU minutes; the same netlists took 160 to 169
+CPU minutes on earlier days, so the machine ran about 1.9 times slower. A pass is over the
+project's aim of 150 CPU minutes on 8 cores (signoff/pending, ci_time; design notes, Run
 sizing).

@@ -2,7 +2,7 @@
 
 Paildo is a digital low-dropout regulator hard macro on IHP SG13G2. It holds VOUT at VREF (0.70 V) within 20 mV for a near-threshold logic load of 40 to 400 uA, from a 0.76 to 1.0 V rail at 0 to 70 C. A clocked StrongARM comparator decides once a clock whether VOUT is above VREF, a bidirectional shift register turns one of 64 unit pMOS switches on or off at each falling clock edge, and a proportional cell follows the latched decision to damp the loop.
 
-Every figure here comes from one sign-off run (`signoff run` of signoff/ldo.toml, signoff/ldo_array.toml, signoff/ldo_comparator.toml and signoff/ldo_decap.toml, commit c4acd2d, 2026-12-26 05:59 UTC), written out by `make datasheet`, except the comparator's schematic rows, which come from `make comparator-schematic`. In every bench the switch array, the comparator and the decoupling bank are their extracted layouts (capacitance only); the controller is the RTL in d_cosim.
+Every figure here comes from one sign-off run (`signoff run` of signoff/ldo.toml, signoff/ldo_array.toml, signoff/ldo_comparator.toml and signoff/ldo_decap.toml, commit 8c8433f, 2026-12-26 19:08 UTC), written out by `make datasheet`, except the comparator's schematic rows, which come from `make comparator-schematic`. In every bench the switch array, the comparator and the decoupling bank are their extracted layouts (capacitance only), with the fingers of each transistor of the array and the comparator merged into one device that keeps their fringe capacitance; the controller is the RTL in d_cosim.
 
 ## Ports
 
@@ -31,17 +31,17 @@ Each corner's entry is the value closest to the limit at that corner; the margin
 
 | row | limit | tt | slow | fast | margin | status | from |
 |---|---|---|---|---|---|---|---|
-| mean output minus VREF at 200 uA, typical corner alone | >= -20 and <= 20 mV | 0.8284 |  |  | 19.17 | met | transistors, extracted array, comparator and bank |
-| mean output minus VREF at 200 uA | >= -20 and <= 20 mV | 0.8284 | 0.6855 | 0.7571 | 19.17 | met | transistors, extracted array, comparator and bank |
-| time from reset release at 40 uA until the output stays within VREF +-20 mV | <= 50 us | 4.89 | 5.637 | 5.602 | 44.36 | met | transistors, extracted array, comparator and bank |
-| mean output minus VREF at 40 and 400 uA, VREF 0.70 V, 10 MHz clock | >= -20 and <= 20 mV | 0.6726 | 0.7561 | 1.281 | 18.72 | met | transistors, extracted array, comparator and bank |
-| comparator input offset under mismatch, untrimmed, at the 0.70 V common mode | <= 8 mV | 6.392 | 6.328 | 6.51 | 1.49 | met | extracted comparator, 30 mismatch samples |
-| steady-state output ripple, peak to peak, at 200 uA | <= 6 mV | 0.4778 | 0.5446 | 1.405 | 4.595 | met | transistors, extracted array, comparator and bank |
-| largest output deviation from its mean before the step, for an input step from 0.85 to 0.80 V with 1 ns edges at 200 uA | <= 25 mV | 1.935 | 0.9911 | 2.136 | 22.86 | met | transistors, extracted array, comparator and bank |
-| undershoot below the mean before the step, for a load step from 100 to 300 uA with 1 ns edges | <= 60 mV | 9.771 | 14.38 | 4.749 | 45.62 | met | transistors, extracted array, comparator and bank |
+| mean output minus VREF at 200 uA, typical corner alone | >= -20 and <= 20 mV | 0.8751 |  |  | 19.12 | met | transistors, extracted array, comparator and bank |
+| mean output minus VREF at 200 uA | >= -20 and <= 20 mV | 0.8751 | 0.7984 | 0.8087 | 19.12 | met | transistors, extracted array, comparator and bank |
+| time from reset release at 40 uA until the output stays within VREF +-20 mV | <= 50 us | 4.89 | 5.637 | 5.601 | 44.36 | met | transistors, extracted array, comparator and bank |
+| mean output minus VREF at 40 and 400 uA, VREF 0.70 V, 10 MHz clock | >= -20 and <= 20 mV | 0.7582 | 0.8458 | 1.429 | 18.57 | met | transistors, extracted array, comparator and bank |
+| comparator input offset under mismatch, untrimmed, at the 0.70 V common mode | <= 8 mV | 4.589 | 4.712 | 4.579 | 3.288 | met | extracted comparator, 30 mismatch samples |
+| steady-state output ripple, peak to peak, at 200 uA | <= 6 mV | 0.5477 | 0.5544 | 1.386 | 4.614 | met | transistors, extracted array, comparator and bank |
+| largest output deviation from its mean before the step, for an input step from 0.85 to 0.80 V with 1 ns edges at 200 uA | <= 25 mV | 0.7683 | 0.6966 | 1.828 | 23.17 | met | transistors, extracted array, comparator and bank |
+| undershoot below the mean before the step, for a load step from 100 to 300 uA with 1 ns edges | <= 60 mV | 8.388 | 15.71 | 3.83 | 44.29 | met | transistors, extracted array, comparator and bank |
 | clock cycles from the load edge until the output is back within VREF +-20 mV for good | <= 80 cycles | 0 | 0 | 0 | 80 | met | transistors, extracted array, comparator and bank |
-| input current not delivered to the load (ngspice) plus controller power from OpenSTA divided by 0.80 V, at 0.80 V and 40 uA | <= 20 uA | 19.85 |  |  | 0.1482 | met | transistors, extracted array, comparator and bank, and OpenSTA on the routed controller |
-| real-number model's mean output minus the transistors' mean output at 200 uA, same corner, from the same bench as the ripple rows | >= -5 and <= 5 mV | -0.2758 | -0.01864 | -0.3148 | 4.685 | met | model against transistors, extracted array, comparator and bank |
+| input current not delivered to the load (ngspice) plus controller power from OpenSTA divided by 0.80 V, at 0.80 V and 40 uA | <= 20 uA | 19.48 |  |  | 0.5163 | met | transistors, extracted array, comparator and bank with merged fingers that keep their fringe (within 0.01 uA of Magic's per-finger netlist), and OpenSTA on the routed controller |
+| real-number model's mean output minus the transistors' mean output at 200 uA, same corner, from the same bench as the ripple rows | >= -5 and <= 5 mV | -0.2706 | -0.06564 | -0.3431 | 4.657 | met | model against transistors, extracted array, comparator and bank |
 | failed checks of the controller's self-checking bench around the model | <= 0 | 0 |  |  | 0 | met | RTL in the model's loop (Icarus) |
 | unknown output bits after reset in Icarus | <= 0 | 0 |  |  | 0 | met | RTL and synthesised netlist (Icarus) |
 | worst setup slack of the routed controller at the slow and fast kit corners with 5% derate | >= 0 ns | 9.649 |  |  | 9.649 | met | routed controller (OpenROAD) |
@@ -55,9 +55,9 @@ The real-number model is fitted at each corner from block simulations of that co
 
 | corner | model minus transistors (mV) | model mean (mV) | transistor mean (mV) | model ripple (mV) | transistor ripple (mV) | model undershoot, 100 to 300 uA (mV) |
 |---|---|---|---|---|---|---|
-| tt | -0.2758 | 0.5526 | 0.8284 | 0.8384 | 0.4778 | 9.887 |
-| slow | -0.01864 | 0.6669 | 0.6855 | 0.4763 | 0.5446 | 14.25 |
-| fast | -0.3148 | 0.4423 | 0.7571 | 2.363 | 1.405 | 3.668 |
+| tt | -0.2706 | 0.6044 | 0.8751 | 0.347 | 0.5477 | 9.887 |
+| slow | -0.06564 | 0.7328 | 0.7984 | 0.4881 | 0.5544 | 15.66 |
+| fast | -0.3431 | 0.4655 | 0.8087 | 2.333 | 1.386 | 4.318 |
 
 ## Comparator
 
@@ -65,16 +65,16 @@ Offset bench over the locked mismatch samples, on the extracted comparator (the 
 
 | corner | view | samples | offset mean (mV) | sigma (mV) | mean -+ 3 sigma (mV) | kick, nominal (mV) | kick, samples (mV) | decision, samples (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt | extracted | 30 | 1.51 | 1.63 | -3.36 / +6.39 | 0.62 | 0.57 to 0.66 | 14.6 to 17.2 |
-| tt | schematic | 30 | 0.23 | 1.89 | -5.45 / +5.91 | 0.50 | 0.48 to 0.56 | 11.5 to 13.4 |
-| slow | extracted | 30 | 1.65 | 1.56 | -3.02 / +6.33 | 0.68 | 0.58 to 0.77 | 28.0 to 36.6 |
-| slow | schematic | 30 | 0.64 | 1.94 | -5.17 / +6.46 | 0.62 | 0.50 to 0.81 | 21.4 to 28.6 |
-| fast | extracted | 30 | 1.42 | 1.70 | -3.67 / +6.51 | 0.78 | 0.78 to 0.93 | 7.3 to 7.7 |
-| fast | schematic | 30 | -0.30 | 1.84 | -5.83 / +5.22 | 0.79 | 0.87 to 1.03 | 5.6 to 5.9 |
+| tt | extracted | 30 | 0.96 | 1.21 | -2.66 / +4.59 | 0.60 | 0.57 to 0.66 | 15.8 to 18.0 |
+| tt | schematic | 30 | 0.26 | 1.89 | -5.43 / +5.94 | 0.50 | 0.48 to 0.56 | 11.4 to 13.3 |
+| slow | extracted | 30 | 1.15 | 1.19 | -2.41 / +4.71 | 0.67 | 0.59 to 0.80 | 31.6 to 39.1 |
+| slow | schematic | 30 | 0.67 | 1.94 | -5.15 / +6.49 | 0.65 | 0.52 to 0.84 | 21.4 to 28.5 |
+| fast | extracted | 30 | 0.90 | 1.23 | -2.77 / +4.58 | 0.81 | 0.81 to 0.91 | 7.7 to 8.0 |
+| fast | schematic | 30 | -0.26 | 1.84 | -5.78 / +5.26 | 0.74 | 0.83 to 0.98 | 5.6 to 5.9 |
 
-At nominal devices the extracted comparator decides in 34.51 ns at slow, 10 uV beyond its first edge's trip point (decision_time row of signoff/ldo_comparator.toml, at most 35 ns).
+At nominal devices the extracted comparator decides in 33.77 ns at slow, 10 uV beyond its first edge's trip point (decision_time row of signoff/ldo_comparator.toml, at most 35 ns).
 
-The path row's figure is the least of three slacks at 0.76 V, slow, 0 C (path bench): the worst flop-to-flop setup path 44.05 ns, the half-period path from the comparator's decision to the register 9.55 ns, and the tightest hold path between clock branches 2.52 ns.
+The path row's figure is the least of three slacks at 0.76 V, slow, 0 C (path bench): the worst flop-to-flop setup path 44.05 ns, the half-period path from the comparator's decision to the register 8.21 ns, and the tightest hold path between clock branches 2.52 ns.
 
 ## Limit cycle
 
@@ -82,17 +82,17 @@ The ripple bench reads the limit cycle at 200 uA over 50 clocks from 1.5 us afte
 
 | corner | ripple, peak to peak | longest run of equal decisions |
 |---|---|---|
-| tt | 0.48 mV | 1 |
-| slow | 0.54 mV | 2 |
-| fast | 1.41 mV | 1 |
+| tt | 0.55 mV | 1 |
+| slow | 0.55 mV | 2 |
+| fast | 1.39 mV | 1 |
 
 ## Current budget
 
 | part | current at 0.80 V, 40 uA, tt | budget |
 |---|---|---|
-| analog (comparator, drivers, leakage; ngspice) | 8.126 uA | 3 uA |
+| analog (comparator, drivers, leakage; ngspice) | 7.758 uA | 3 uA |
 | controller (OpenSTA power at the kit's 1.2 V typical Liberty, divided by 0.80 V, about 2.25 times the switching power at 0.80 V) | 11.73 uA | 10 uA |
-| total | 19.85 uA | 20 uA (specification) |
+| total | 19.48 uA | 20 uA (specification) |
 
 ## Layout
 
@@ -100,7 +100,7 @@ The switch array is 10258 um2 (`signoff run signoff/ldo_array.toml`). With every
 
 ![switch array](ldo_array.png)
 
-The comparator is 23887 um2 (`signoff run signoff/ldo_comparator.toml`), most of it the four plates of the 20 pF VREF filter.
+The comparator is 23570 um2 (`signoff run signoff/ldo_comparator.toml`), most of it the four plates of the 20 pF VREF filter.
 
 ![comparator](ldo_comparator.png)
 
@@ -108,7 +108,7 @@ The decoupling bank is 23785 um2 (`signoff run signoff/ldo_decap.toml`): 27.34 p
 
 ![decoupling bank](ldo_decap.png)
 
-The analog blocks take 57930 um2 in all, before the controller and the top-level wiring are placed.
+The analog blocks take 57612 um2 in all, before the controller and the top-level wiring are placed.
 
 ## Plots
 

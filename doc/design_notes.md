@@ -457,21 +457,23 @@ INN, the tail, the drains and the outputs written out. All on the schematic comp
 ## Layout of the comparator
 
 - layout/comparator.py draws ldo_comparator with klayout.db from the kit's PCells (`make layout`),
-  198.73 x 120.20 um (23,887 um2), most of it the four 58 um plates of the VREF filter on the left.
+  196.09 x 120.20 um (23,570 um2), most of it the four 58 um plates of the VREF filter on the left.
   Every finger is a PCell of its own, in five rows from the bottom: the logic nMOS and pMOS (clock
   buffer, sense inverters, gating NANDs, SR latch, output buffer, canceller drivers, decision
   feedback gate), the reset and
   latch pMOS, the latch nMOS and the input pair. Metal1 takes each source and drain down and each
   gate up to a Metal2 track of its net; Metal3 columns join the tracks, in channels either side of
   the rows (drain_p, INN and cancel on the left, drain_n, INP and ABOVE on the right), except the
-  latch outputs, whose columns stand just beside the latch row. The six pins end on Metal3 along
+  latch outputs, whose columns stand just beside the latch row, and the clock, which climbs the
+  middle of the core on Metal5 (Comparator power). The six pins end on Metal3 along
   the bottom edge. doc/ldo_comparator.png comes from layout/plot.py (`make layout-png`).
 - Matching. The input pair, the latch nMOS and the latch pMOS each have four fingers a side in the
   order ABBABAAB (A the p side), which is common-centroid and whose mirror image is the other side's
-  pattern, so each side's tracks, strips and neighbours mirror the other's. The input row ends in
-  the canceller's two fingers and a shorted dummy at each end. The drain and output tracks of each
-  row are stacked so that both nets of a pair have the same neighbours (a supply track either
-  side, or each other); the canceller's track in the input row sits between two VSS tracks. The
+  pattern, so each side's tracks, strips and neighbours mirror the other's. The input row has the
+  canceller's two fingers at its left end and two shorted dummies of their size at its right end
+  (Comparator power). The drain and output tracks of each row are stacked so that both nets of a
+  pair have the same neighbours (a supply track either side, or each other); the canceller's track
+  in the input row is the innermost, so that its strips cross no drain track. The
   hold capacitors are mirrored PCells outside the channels, and the filter plates reach INN over
   TopMetal2 alone, so that the plates join the input gates only once TopMetal2 is etched.
 - Design failures of the first cut, each found on Magic's extraction with the offset bench at
@@ -500,9 +502,10 @@ INN, the tail, the drains and the outputs written out. All on the schematic comp
     the side is 2.7 um, with the contact's TopMetal1 drawn over the whole plate.
 - The merged netlist decides faster than Magic's. At slow, nominal devices, the offset bench gave
   34.65 ns on the merged netlist and 36.78 ns on Magic's (same layout, before the latch pMOS change),
-  with the same offset (1.23 mV). The kit's model takes ng as the PSP's finger count, whose shared
-  diffusion the separate PCells do not have. signoff/ldo_comparator.toml judges Magic's netlist;
-  the whole-circuit benches, whose figures move little with the decision time, run the merged one.
+  with the same offset (1.23 mV). The merged devices lacked most of their fingers' fringe
+  capacitance, which the kit's cards divide by ng; the merged copy now carries it, and the two
+  netlists decide within 0.1 ns of each other (Comparator power). signoff/ldo_comparator.toml
+  judges Magic's netlist; the whole-circuit benches run the merged one.
 - A slip in the layout alone is refused before any bench runs: on the array, a merged netlist with
   one resistor end moved off VOUT made `signoff sim signoff/ldo.toml regulation` stop with 'is not
   an extraction of this cell'. Both circuit faults are therefore slips of the design, in the
@@ -606,6 +609,105 @@ INN, the tail, the drains and the outputs written out. All on the schematic comp
   during each evaluation (0.62, 0.68 and 0.78 mV). With ABOVE low the kick is 0.34, 0.42 and
   0.65 mV, as before. The comparator's supply over the tt samples rose from 6.72 to 7.21 uA.
 - The filter fault still fails the kick row. On its extraction INN swings by 28.76 mV at tt.
+
+## Comparator power
+
+- The quiescent row read the merged netlists, whose devices of several fingers carry less charge
+  than the fingers as drawn. The kit's PSP cards divide the outer fringe capacitance by ng
+  (cfrw = 2e-16/ng for the lv nMOS, 1e-16/ng for the pMOS, per micron of finger width), so a latch
+  nMOS of four 5 um fingers written as one device of ng=4 has a quarter of the fringe of the four
+  one-finger devices that Magic extracts: 6 fF less gate charge and 3 fF less at its drain. The
+  fringe charge is linear in the gate's voltage to each end, so layout/merge_fingers.py now gives
+  each merged device the difference back as a capacitor from its gate to each end
+  (tests/test_merge_fingers.py holds the values to the kit's cards). The quiescent bench at tt,
+  0.80 V, 40 uA on the comparator and array before this step, with the netlist named in a
+  configuration of its own (`signoff sim CONFIG quiescent --corner tt`, run three at once):
+
+  | netlist | iq_ua | analog | controller | CPU time |
+  |---|---|---|---|---|
+  | merged, without the fringe | 19.85 | 8.13 | 11.73 | 372 s |
+  | Magic's, one device a finger | 20.11 | 8.39 | 11.73 | 703 s |
+  | merged, with the fringe | 20.10 | 8.38 | 11.73 | 353 s |
+
+  The merged copies with the fringe draw Magic's supply current within 0.01 uA, at half the CPU
+  time, and every bench now simulates them. The project row quiescent_extracted in
+  signoff/ldo.toml reads the quiescent figure on them beside the locked row. The earlier note in
+  Layout of the comparator that put the merged netlist's faster decision down to shared diffusion
+  was wrong: the missing fringe was the cause, and the two netlists now decide within 0.1 ns of
+  each other at slow (33.69 ns merged, 33.77 ns Magic's, nominal devices).
+- Where the comparator's charge goes. The comparator alone (the kick bench's circuit, with INP
+  stepped 2 mV either side of VREF at every falling clock edge so that the decisions alternate)
+  with a 0 V source in series with each device's VDD terminal, on Magic's netlist at tt, drew
+  7.68 uA: 2.72 uA through the drain resets, 1.37 uA through the canceller's driver, 0.87 uA
+  through the output resets, 0.94 uA through the latch pMOS, 0.89 uA through the clock buffer,
+  0.33 uA through the decision feedback, 0.41 uA through the sense, gating and SR latch gates and
+  0.07 uA through the output buffer (a scratch copy, outside the project's benches). Taking one
+  net's drawn wiring out of the merged netlist at a time saved 0.72 uA (clock, 67.8 fF), 0.61 uA
+  (both outputs), 0.36 uA (cancel, 42.0 fF), 0.36 uA (both drains) and 0.33 uA (q and q_n);
+  halving the input pair saved 0.79 uA and halving the latch nMOS 0.60 uA. The devices set the
+  offset and the drains' and outputs' wiring the decision, so we cut the wiring whose charge buys
+  nothing, the clock's and the canceller's.
+- Steps, each drawn and extracted, on the merged netlist with the fringe. Supply current from the
+  same alternating bench; decision at slow on Magic's netlist with nominal devices
+  (`signoff run signoff/ldo_comparator.toml`); offset and kick at nominal devices from the offset
+  and kick benches (`signoff sim signoff/ldo.toml offset --samples 0`, `... kick`):
+
+  | step | clock wiring | cancel wiring | supply, tt | decision, slow | offset tt / slow / fast (mV) | kick tt / slow / fast (mV) |
+  |---|---|---|---|---|---|---|
+  | before | 67.8 fF | 42.0 fF | 7.67 uA | 34.51 ns | 1.02 / 1.20 / 0.90 | 0.62 / 0.68 / 0.78 |
+  | clock in two columns 2 um outside the output columns, canceller at the input row's left end | 47.3 fF | 29.0 fF | 7.35 uA | 33.94 ns | 1.15 / 1.31 / 1.09 | 0.61 / 0.68 / 0.81 |
+  | clock column at its bridge in the logic rows and a riser up the middle of the core | 23.8 fF | 28.9 fF | 7.15 uA | 33.75 ns | 0.96 / 1.04 / 0.87 | 0.61 / 0.67 / 0.92 |
+  | and the clock buffer's last stage halved to 1/2 um | 22.7 fF | 28.7 fF | 7.06 uA | 33.82 ns | 1.06 / 1.24 / 0.99 | 0.60 / 0.67 / 0.82 |
+  | riser on Metal5 instead of Metal4 (kept) | 21.9 fF | 28.7 fF | 7.04 uA | 33.77 ns | 1.06 / 1.23 / 0.98 | 0.60 / 0.67 / 0.81 |
+
+  The clock rises in the logic rows to the Metal3 column at its bridge, and from the column's top
+  a Metal5 riser runs to the middle of the core and up to the reset row's and the tail's tracks,
+  so no clock track reaches a channel and the latch and input rows see the clock alike on both
+  halves. The canceller's two fingers sit at the left end of the input row beside the cancel
+  column, with two shorted dummies of their size at the right end.
+- Design failures on the way:
+  - With the canceller at the left end its strips first crossed drain_p's track: 0.42 fF from
+    cancel to drain_p and none to drain_n, and cancel's slow edge in evaluation raised the offset
+    by 0.04 to 0.05 mV. Its strips now end on the input row's innermost track (0.25 fF).
+  - The clock's first columns, 1.4 um outside the output columns, coupled 2.36 and 2.33 fF to
+    out_p and out_n and raised the offset by 0.10 to 0.20 mV; at 2 um they coupled 1.63 and
+    1.61 fF. The riser in the middle took both away.
+  - The riser's lighter clock had faster edges, and the kick at fast rose from 0.81 to 0.92 mV:
+    INN's dip at the clock edge comes before the canceller moves. Halving the buffer's last stage
+    gave back 0.82 mV and saved 0.09 uA. The same halving with the clock still in the channels
+    (46 fF) had raised the offset by 0.16 mV.
+  - On Metal4 the riser shorted to the hold capacitor fault's strap, which crosses the core to
+    drain_p's column, so that fault's build stopped in LVS and the clean-clone pass on 53d43c3
+    counted it as no catch. The riser is on Metal5 now, which leaves Metal4 to straps.
+- Run work. The ripple bench's transistors run at fast with `rusage all` added (ngspice's own
+  counts, which do not depend on the machine's load) took 243,861 iterations over 76,761 time
+  points on the netlists before this step, 243,970 over 76,867 with the fringe restored, and
+  242,617 over 75,486 with the fringe and the redrawn comparator, so this step adds no simulation
+  work. The CPU times of the same three runs, 425, 461 and 442 s three at once, and 501, 477 and
+  544 s for the whole bench, spread by 10% on the same machine.
+- Results on the kept comparator, from the clean-clone pass on 8c8433f: the quiescent row reads
+  19.48 uA (7.76 uA analog + 11.73 uA controller) against 20 uA; the offset over the 30 locked
+  samples is -2.66 / +4.59, -2.41 / +4.71 and -2.77 / +4.58 mV at tt, slow and fast (mean 0.96,
+  1.15 and 0.90 mV, sigma 1.21, 1.19 and 1.23 mV), and the kick at nominal devices 0.60, 0.67 and
+  0.81 mV. The layout changed the order of the devices, and with it which device takes which
+  mismatch draw, so part of the narrower spread is the draw: the same 30 samples at fast with
+  `--seed 2` give -3.39 / +6.31 mV (on the layout with the Metal4 riser, the step before the
+  kept one). The schematic over the locked samples (`make comparator-schematic`) gives -5.43 /
+  +5.94, -5.15 / +6.49 and -5.78 / +5.26 mV.
+- The slowest sample at slow decides 10 uV beyond its trip point in 39.13 ns. On the merged
+  netlist with the fringe the comparator before this step gave 39.04 ns over its 30 samples, so
+  the rise from the 36.6 ns of the earlier pass is the fringe the merged copy now carries, not the
+  redrawn comparator. The path bench's half-period slack at slow fell from 9.55 to 8.21 ns with the
+  fringe and the redrawn comparator together (not run apart); the path row's figure is still the
+  2.52 ns hold margin.
+- The redrawn comparator is 196.09 x 120.20 um (23,570 um2). Its gate antenna ratio is at most
+  80.57 of 200 (CLK; INN 21.01, INP 2.30), the clock, which reaches its drivers' drains, is held
+  to 20,000 and stands at 280.52, and every N+ area lies within 18.25 um of one of 6 substrate
+  ties (`make rules`).
+- At the crossings (`make crossings`, doc/crossings.md) the ripple is at most 2.18 mV, ss, 0.76 V,
+  70 C now turns after one decision (3 before), ss, 0.76 V, 0 C, passives bcs still holds runs
+  of 3, and the offset at ff, 0.76 V, 70 C over 30 samples is -3.22 / +5.14 mV against -4.23 /
+  +7.40 mV before, within the project's +-7 mV.
 
 ## Layout of the decoupling bank
 
@@ -778,8 +880,9 @@ of 0948900 (100 clocks, and the first 50 clocks of the same runs, which is the n
   clock edges set the rest of the 0.48 mV.
 - The ripple is under 3 mV everywhere, 2.27 mV at worst (ff, 1.0 V, 70 C, passives wcs), and the
   fast corner's 1.41 mV now sits near the model's orbit. The extracted comparator holds tighter
-  orbits than its schematic (runs of 1 at typical and fast); its merged netlist decides about 2 ns
-  sooner at slow (Layout of the comparator), and the rest of the difference was not traced.
+  orbits than its schematic (runs of 1 at typical and fast); its merged netlist then decided about
+  2 ns sooner at slow, for want of its fingers' fringe (Comparator power), and the rest of the
+  difference was not traced.
 - Missed: runs of 3 at the two slow crossings at 0.76 V. At ss, 0.76 V, 70 C the orbit is the
   12-clock pattern 101110100010 (three above, then three below); at ss, 0.76 V, 0 C, passives bcs
   the 12-clock pattern 000110101011 holds three below decisions. Both are ss devices at 0.76 V, as
@@ -848,8 +951,9 @@ of 0948900 (100 clocks, and the first 50 clocks of the same runs, which is the n
   bench at typical took 24 CPU minutes against 10 on the schematic, and the load step at slow did
   not finish within signoff's 30 minutes. layout/merge_fingers.py writes a copy of Magic's
   netlist with parallel fingers as one device of the kit's model (widths, junction areas and
-  perimeters summed in the first finger's orientation, ng the finger count), every net and
-  capacitor kept, and signoff/ldo.toml simulates that copy. Runs of `signoff sim` on both netlists:
+  perimeters summed in the first finger's orientation, ng the finger count, and now the fringe
+  capacitance that the kit's model takes from it, Comparator power), every net and capacitor
+  kept, and signoff/ldo.toml simulates that copy. Runs of `signoff sim` on both netlists:
 
   | bench, corner | Magic's netlist | merged fingers |
   |---|---|---|
@@ -1195,6 +1299,32 @@ it is now.
   staircase's lead-in of the offset bench (some 3.5 CPU minutes by calculation), a start-up run
   that ends 5 us after the slowest settling seen (8.30 us) instead of at 15 us (some 2), and a
   truncation tolerance that stops no run.
+
+- The comparator power step (the fringe kept by the finger merge, the comparator's clock and cancel
+  wiring cut) adds 144 capacitors and no simulation work: ngspice's own counts on the ripple
+  bench's transistors at fast are in Comparator power. A clean-clone .ci/run on 8c8433f was green,
+  with SIGNOFF PASS for all five configurations, in 49 min 9 s and 270 CPU minutes (user
+  16,052 s, system 128 s). A clean-clone pass of 7d4f363, the previous step's last commit, started
+  as soon as it ended on the same machine, was green in 53 min 56 s and 302 CPU minutes (user
+  17,981 s, system 136 s) and gave every figure of its own earlier passes (quiescent 19.85 uA),
+  against 160 CPU minutes for the same netlists on 76c9716's day: the machine ran about 1.9 times
+  slower. Sums of the run folders' spans, in CPU minutes, from the two passes:
+
+  | runs | 7d4f363 | 8c8433f |
+  |---|---|---|
+  | ripple x3, with the model | 34.2 | 28.6 |
+  | startup x3 | 33.0 | 27.7 |
+  | regulation x6 | 52.0 | 42.5 |
+  | offset, 90 samples | 38.0 | 33.5 |
+  | supply_step x3, load_step x3, quiescent | 87.1 | 78.6 |
+  | controller, flow, path | 10.4 | 10.1 |
+  | kick x3 | 2.0 | 1.8 |
+  | three planted faults | 8.0 | 8.7 |
+
+  The new pass cost 11% less than the old one back to back, within the spread of identical
+  netlists between passes, so the step pays for itself; the pass is still over the 150 CPU minutes
+  aimed at, and on this machine's day 270 CPU minutes on two cores would take at least 135
+  minutes, over CI's 120 (signoff/pending, ci_time).
 
 ## Measurements and benches
 

@@ -16,56 +16,43 @@ staircases of bench/offset.sp with a shorter fine search, and three decision run
 8.25 ohm).
 
 Every figure below is a model figure unless it says transistors. All come from ngspice 45 with the
-kit's PSP models for the block runs, Icarus Verilog 13.0 for the model, and the extracted array.
-The transistors' runs are bench/ripple.sp and bench/load_step.sp on the extracted array, with the
-comparator, bank and buffer as schematics. The model runs the decks' load ramp from reset release
-and starts its output 1.5 mV above VREF, as they do.
+kit's PSP models for the block runs, Icarus Verilog 13.0 for the model, and the extracted array,
+comparator and bank. The transistors' runs are bench/ripple.sp and bench/load_step.sp on the same
+extracted blocks, with the output buffer as the kit's cell netlist. The model runs the decks' load
+ramp from reset release and starts its output 1.5 mV above VREF, as they do.
 
 ## Agreement at the three corners
 
 The ripple bench fits and runs the model at tt, slow and fast in every sign-off run. These figures
-come from the clean-clone sign-off pass on commit 3e79ecb (`signoff run signoff/ldo.toml`), at
+come from the clean-clone sign-off pass on commit 8c8433f (`signoff run signoff/ldo.toml`), at
 200 uA. The model's load step is taken from 100 to 300 uA by the ripple bench, and the
 transistors' undershoot is the load-step bench's in the same pass.
 
 | Corner | Model minus transistors, mean (mV) | Model mean (mV) | Transistor mean (mV) | Model ripple (mV pp) | Transistor ripple (mV pp) | Model undershoot (mV) | Transistor undershoot (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | -0.04 | 1.289 | 1.327 | 0.44 | 1.31 | 9.56 | 9.60 |
-| slow | -0.03 | 0.975 | 1.003 | 0.55 | 0.71 | 15.17 | 15.32 |
-| fast | -0.37 | 1.110 | 1.477 | 1.55 | 3.94 | 3.40 | 3.84 |
+| tt | -0.27 | 0.604 | 0.875 | 0.35 | 0.55 | 9.89 | 8.39 |
+| slow | -0.07 | 0.733 | 0.798 | 0.49 | 0.55 | 15.66 | 15.71 |
+| fast | -0.34 | 0.466 | 0.809 | 2.33 | 1.39 | 4.32 | 3.83 |
 
 The means agree at every corner, as they must for a bang-bang loop, whose mean is its comparator's
-trip point. The ripple and the undershoot agree less well. At fast the model gives 1.55 mV of
-ripple against the transistors' 3.94 mV, so its figures are no stand-in for the transistors' at
-that corner. A single step's undershoot also moves with the step's place in the limit cycle (6.7
-to 11.6 mV at tt in the transistors over eight steps 50 ns apart), so one step of each is no exact
-comparison at any corner: in the pass on c3da8d0, whose decks started from uic, the transistors
-gave 11.62, 14.19 and 5.84 mV against the same model figures but 7.90 mV at tt, and the model
-0.89 mV of ripple at tt, which moves between 0.44 and 0.89 mV with its fitted offset. In the pass
-on d74fb3f, whose decks started from an empty register at full load, the model gave -0.18, -0.04
-and -0.38 mV of mean error against the transistors and 0.89, 0.55 and 1.50 mV of ripple against
-0.79, 0.71 and 3.94 mV.
+trip point. The ripple and the undershoot agree less well: at fast the model gives 2.33 mV of
+ripple against the transistors' 1.39 mV, and at tt 0.35 against 0.55 mV. A single step's
+undershoot also moves with the step's place in the limit cycle, so one step of each is no exact
+comparison at any corner.
 
-The same bench, with the older decks, was also run alone at two corners before the pass on d74fb3f.
-At typical (`signoff sim signoff/ldo.toml model --corner tt`) it gave the same figures as that pass (model.error_mv = -0.183 mV against 5 mV), and the whole bench took 11.5 minutes of
-wall time, nearly all of it in the transistors' run. At slow (`make model-compare CORNER=slow`) it
-gave 0.961 mV and 0.552 mV pp against the transistors' 1.004 mV and 0.712 mV pp, so
-model.error_mv was -0.043 mV.
-
-The fit at typical (`signoff sim signoff/ldo.toml model --corner tt`) gave these values.
+The fit at typical in the same pass (the ripple bench's model_fit_ figures) gave these values.
 
 | Parameter | Value |
 |---|---|
-| Trip point against the 0.70 V source | +1.140 mV |
-| Trip point against INN | -0.632 mV |
-| Decision delay at 1 mV of overdrive | 10.37 ns |
-| Delay growth per factor e less overdrive | 0.726 ns |
+| Trip point against the 0.70 V source | +0.547 mV |
+| Trip point against INN | +0.962 mV |
+| Decision delay at 1 mV of overdrive | 15.01 ns |
+| Delay growth per factor e less overdrive | 0.884 ns |
 | Unit current at 60 mV of headroom | 9.520 uA |
-| Proportional cell at 60 mV, in units | 1.787 |
+| Proportional cell at 60 mV, in units | 2.505 |
 
-Note that the trip point seen from the source sits 1.77 mV above the one seen from INN. The kick of
-each decision lifts INN on its 20 pF behind 10 kOhm, and the loop regulates to that lifted level,
-so the model takes its offset against the source.
+The loop regulates to the trip point seen from the 0.70 V source, through the 10 kOhm and the
+20 pF on INN, so the model takes its offset against the source. The two differ by 0.41 mV.
 
 ## Long records
 
