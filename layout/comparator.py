@@ -220,10 +220,7 @@ def clock_riser(cell):
     logic, upper = tracks["clock"][:LOGIC_ROWS], tracks["clock"][LOGIC_ROWS:]
     column, top = BRIDGE["clock"], max(y for y, _ in logic)
     for x, y, bottom in [(column, top, 3)] + [(CENTRE, y, 2) for y, _ in upper]:
-        for level in range(bottom, 5):
-            rect(cell, VIA[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-            if level > bottom:
-                rect(cell, METAL[level], x - 0.2, y - 0.3, x + 0.2, y + 0.3)
+        stack(cell, x - 0.2, y - 0.3, x + 0.2, y + 0.3, bottom, 5)
     rect(cell, METAL[5], min(column, CENTRE) - 0.2, top - 0.2, max(column, CENTRE) + 0.2, top + 0.2)
     rect(cell, METAL[5], CENTRE - 0.2, top - 0.2, CENTRE + 0.2, max(y for y, _ in upper) + 0.3)
 
