@@ -274,7 +274,8 @@ def vref_filter(cell, right, bottom):
     spine = left + FILTER_PITCH + 29.0
     for line in range(2):
         y = bottom + 0.6 + line * FILTER_PITCH + 29.0
-        rect(cell, METAL[7], left + 29.0, y - 1.5, spine + 1.5, y + 1.5)
+        # The bar covers both plates' cuts with 0.5 um to spare on every side (TV2.d).
+        rect(cell, METAL[7], left + 29.0 - 1.5, y - 1.5, spine + 1.5, y + 1.5)
         for x in (left + 29.0, spine):
             cuts(cell, 6, x - 1.0, y - 1.0, x + 1.0, y + 1.0)
     rect(cell, METAL[7], spine - 1.5, bottom + 29.6, spine + 1.5, bottom + 29.6 + FILTER_PITCH)

@@ -1,7 +1,13 @@
 #!/usr/bin/env python3
 """Measures three of the kit's rules on a GDS: LU.b (every part of an N+ area outside a well within
 20 um of a substrate tie), the wide-line spacing rules of Metal1 to TopMetal2 and the gate antenna
-ratio of Ant.b and Ant.e (make rules).
+ratio of Ant.b and Ant.e, and that every cut, from Cont to TopVia2, lies wholly inside each layer
+that it joins (make rules).
+
+The kit deck measures a via's enclosure on the edges of the via that lie inside the metal, so a
+via that reaches out of its metal is not flagged by it (TV2.d passed a TopVia2 half outside
+TopMetal2), and it has no rule for the upper metal's enclosure of Via1 to Via4. The cut measure
+asks only that the whole cut lie inside; the enclosure distances stay with the kit deck.
 
 Exit 0 when all hold, 1 on a violation, 2 when the GDS is missing or unreadable. A cell with no
 N+ area or no gate holds the rule that needs one, and says so in a note.
@@ -32,6 +38,20 @@ METALS = {
     "Metal5": (67, 0),
     "TopMetal2": (134, 0),
 }
+
+MIM = (36, 0)
+# cut, its layer, and each layer that must hold the whole cut: a name, its layers (the cut may lie
+# in any of them) and the kit deck's rule on that enclosure, where it has one
+CUTS = [
+    ("Cont", CONT, [("Activ or GatPoly", [ACTIV, GATPOLY], "Cnt.c, Cnt.d"), ("Metal1", [(8, 0)], None)]),
+    ("Via1", (19, 0), [("Metal1", [(8, 0)], "V1.c"), ("Metal2", [(10, 0)], None)]),
+    ("Via2", (29, 0), [("Metal2", [(10, 0)], "V2.c"), ("Metal3", [(30, 0)], None)]),
+    ("Via3", (49, 0), [("Metal3", [(30, 0)], "V3.c"), ("Metal4", [(50, 0)], None)]),
+    ("Via4", (66, 0), [("Metal4", [(50, 0)], "V4.c"), ("Metal5", [(67, 0)], None)]),
+    ("TopVia1", (125, 0), [("Metal5", [(67, 0)], "TV1.c"), ("TopMetal1", [(126, 0)], "TV1.d")]),
+    ("TopVia2", (133, 0), [("TopMetal1", [(126, 0)], "TV2.c"), ("TopMetal2", [(134, 0)], "TV2.d")]),
+    ("Vmim", (129, 0), [("MIM", [MIM], None), ("TopMetal1", [(126, 0)], None)]),
+]
 
 # RULE VALUES (um)
 LU_B_REACH = 20.0
@@ -217,6 +237,29 @@ def measure_wide_spacing(layout, cell):
     return figures, [], places
 
 
+# CUTS
+def measure_cuts(layout, cell):
+    dbu = layout.dbu
+    figures, places, total = {}, [], 0
+    for cut_name, cut_layer, holders in CUTS:
+        cut = flat(layout, cell, cut_layer)
+        if cut.is_empty():
+            continue
+        total += cut.count()
+        for holder_name, layers, rule in holders:
+            holder = db.Region()
+            for layer in layers:
+                holder += flat(layout, cell, layer)
+            tag = f" ({rule})" if rule else ""
+            for polygon in cut.overlapping(cut - holder.merged()).each():
+                places.append(f"cut {layer_name(cut_name, cut_layer)} not wholly inside "
+                              f"{holder_name}{tag} {place(polygon.bbox(), dbu)}")
+    figures["cuts"] = str(total)
+    figures["cut_violations"] = str(len(places))
+    notes = [] if total else [f"note: {cell.name} has no cut, so no cut needs a layer to hold it"]
+    return figures, notes, places
+
+
 # ANTENNA
 def antenna_stage(layout, cell, level, named):
     """Nets as they stand once metal `level` of ETCH_ORDER is etched.
@@ -337,15 +380,16 @@ def measure_antenna(layout, cell):
 
 def main():
     parser = argparse.ArgumentParser(
-        description="Measure LU.b, the wide-line spacing rules and the gate antenna ratio "
-                    "of IHP SG13G2 on a GDS.")
+        description="Measure LU.b, the wide-line spacing rules, the gate antenna ratio "
+                    "of IHP SG13G2 and that every cut lies inside the layers it joins, on a GDS.")
     parser.add_argument("gds")
     parser.add_argument("--top", default="ldo_array")
-    parser.add_argument("--rule", choices=["lu_b", "wide_spacing", "antenna"],
+    parser.add_argument("--rule", choices=["lu_b", "wide_spacing", "antenna", "cuts"],
                         help="measure one rule only (all by default)")
     args = parser.parse_args()
 
-    measures = {"lu_b": measure_lu_b, "wide_spacing": measure_wide_spacing, "antenna": measure_antenna}
+    measures = {"lu_b": measure_lu_b, "wide_spacing": measure_wide_spacing, "antenna": measure_antenna,
+                "cuts": measure_cuts}
     if args.rule:
         measures = {args.rule: measures[args.rule]}
 

@@ -489,7 +489,7 @@ def test_cell_without_gate_or_nplus_holds_every_rule(tmp_path):
     assert figures["lu_b_violations"] == figures["wide_spacing_violations"] == figures["antenna_violations"] == "0"
     assert figures["m5_f_space_um"] == "0.600"
     assert places == []
-    assert len(notes_of(result)) == 2
+    assert len(notes_of(result)) == 3
 
 
 @pytest.mark.parametrize("content", [None, b"not a layout\n" * 20])
@@ -501,14 +501,111 @@ def test_antenna_bad_input_fails(tmp_path, content):
     assert_fails_clearly(result, "no such file" if content is None else "not a readable layout")
 
 
+# CUTS
+MIM = (36, 0)
+VMIM = (129, 0)
+HOLDERS = [  # each cut level: the layer below, the layer above, and the rule tag printed for each
+    (CONT, GATPOLY, METAL1, "Cont 6/0", "Activ or GatPoly (Cnt.c, Cnt.d)", "Metal1"),
+    (VIAS[0], METAL1, METAL2, "Via1 19/0", "Metal1 (V1.c)", "Metal2"),
+    (VIAS[1], METAL2, METAL3, "Via2 29/0", "Metal2 (V2.c)", "Metal3"),
+    (VIAS[2], METAL3, METAL4, "Via3 49/0", "Metal3 (V3.c)", "Metal4"),
+    (VIAS[3], METAL4, METAL5, "Via4 66/0", "Metal4 (V4.c)", "Metal5"),
+    (VIAS[4], METAL5, TOPMETAL1, "TopVia1 125/0", "Metal5 (TV1.c)", "TopMetal1 (TV1.d)"),
+    (VIAS[5], TOPMETAL1, TOPMETAL2, "TopVia2 133/0", "TopMetal1 (TV2.c)", "TopMetal2 (TV2.d)"),
+    (VMIM, MIM, TOPMETAL1, "Vmim 129/0", "MIM", "TopMetal1"),
+]
+
+
+def cut_run(tmp_path, shapes, name="cuts.gds"):
+    return run(draw(tmp_path / name, shapes), "--rule", "cuts")
+
+
+@pytest.mark.parametrize("level", range(len(HOLDERS)))
+@pytest.mark.parametrize("side", ["below", "above", "none"])
+def test_cut_outside_one_layer(tmp_path, level, side):
+    # A 0.4 um cut in 2 um boxes of both layers; the one named has its left edge at the cut's middle.
+    cut, below, above, cut_name, below_name, above_name = HOLDERS[level]
+    shapes = [(cut, (0.8, 0.8, 1.2, 1.2))]
+    for layer, own in ((below, "below"), (above, "above")):
+        shapes.append((layer, (1.0 if side == own else 0.0, 0.0, 2.0, 2.0)))
+    result, figures, places = cut_run(tmp_path, shapes)
+    assert figures["cuts"] == "1"
+    if side == "none":
+        assert result.returncode == 0
+        assert figures["cut_violations"] == "0"
+        assert places == []
+        return
+    holder = below_name if side == "below" else above_name
+    assert result.returncode == 1
+    assert figures["cut_violations"] == "1"
+    assert places == [f"cut {cut_name} not wholly inside {holder} box (0.800, 0.800; 1.200, 1.200) um"]
+
+
+def test_topvia2_half_outside_topmetal2(tmp_path):
+    # A TopMetal2 bar that starts at the cut's centre, as a strap drawn from the plate's middle.
+    shapes = [(VIAS[5], (-0.45, -0.45, 0.45, 0.45)), (TOPMETAL1, (-2.0, -2.0, 2.0, 2.0)),
+              (TOPMETAL2, (0.0, -1.5, 60.0, 1.5)), (VIAS[5], (59.05, -0.45, 59.95, 0.45)),
+              (TOPMETAL1, (58.0, -2.0, 62.0, 2.0))]
+    result, figures, places = cut_run(tmp_path, shapes)
+    assert result.returncode == 1
+    assert figures["cuts"] == "2"
+    assert places == ["cut TopVia2 133/0 not wholly inside TopMetal2 (TV2.d) box (-0.450, -0.450; 0.450, 0.450) um"]
+
+
+def test_cut_in_activ_or_gatpoly(tmp_path):
+    # Contacts on Activ, on GatPoly and on field; each under Metal1.
+    shapes = [(ACTIV, (0, 0, 1, 1)), (GATPOLY, (2, 0, 3, 1)), (METAL1, (0, 0, 5, 1))]
+    shapes += [(CONT, (x + 0.4, 0.4, x + 0.6, 0.6)) for x in (0, 2, 4)]
+    result, figures, places = cut_run(tmp_path, shapes)
+    assert figures["cuts"] == "3"
+    assert places == ["cut Cont 6/0 not wholly inside Activ or GatPoly (Cnt.c, Cnt.d) box (4.400, 0.400; 4.600, 0.600) um"]
+
+
+def test_cut_across_joined_boxes(tmp_path):
+    # Two abutting Metal2 boxes hold a Via1 that straddles their seam; a gap between them does not.
+    shapes = [(METAL1, (0, 0, 6, 1)), (METAL2, (0, 0, 1, 1)), (METAL2, (1, 0, 2, 1)),
+              (METAL2, (4, 0, 4.95, 1)), (METAL2, (5.05, 0, 6, 1)),
+              (VIAS[0], (0.9, 0.4, 1.1, 0.6)), (VIAS[0], (4.9, 0.4, 5.1, 0.6))]
+    result, figures, places = cut_run(tmp_path, shapes)
+    assert places == ["cut Via1 19/0 not wholly inside Metal2 box (4.900, 0.400; 5.100, 0.600) um"]
+
+
+def test_cut_reads_through_hierarchy(tmp_path):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("ldo_array")
+    child = layout.create_cell("strap")
+    child.shapes(layout.layer(*VIAS[1])).insert(db.DBox(0.4, 0.4, 0.6, 0.6))
+    for x in (0.0, 10.0):
+        top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(x, 0))))
+    for layer in (METAL2, METAL3):
+        top.shapes(layout.layer(*layer)).insert(db.DBox(0, 0, 1, 1))
+    path = tmp_path / "tree.gds"
+    layout.write(str(path))
+    result, figures, places = run(path, "--rule", "cuts")
+    assert figures["cuts"] == "2"
+    # The copy at x = 10 lies off both metals; the one at the origin is inside them.
+    assert sorted(places) == [f"cut Via2 29/0 not wholly inside {metal} box (10.400, 0.400; 10.600, 0.600) um"
+                              for metal in ("Metal2 (V2.c)", "Metal3")]
+
+
+def test_no_cut_says_so(tmp_path):
+    result, figures, places = cut_run(tmp_path, [(METAL1, (0, 0, 1, 1))])
+    assert result.returncode == 0
+    assert figures == {"cuts": "0", "cut_violations": "0"}
+    assert notes_of(result) == ["note: ldo_array has no cut, so no cut needs a layer to hold it"]
+
+
 # EVERY RULE
 def test_clean_layout_passes_every_rule(tmp_path):
-    shapes = tie(0, 0, 1, 1) + gate(2) + beside(METAL2, 0.4, 1.2, 0.3)
+    shapes = tie(0, 0, 1, 1) + gate(2) + pad(METAL1, 2.5, 1.5) + beside(METAL2, 0.4, 1.2, 0.3)
     result, figures, places = run(draw(tmp_path / "clean.gds", shapes))
     assert result.returncode == 0
     assert figures["lu_b_violations"] == "0"
     assert figures["wide_spacing_violations"] == "0"
     assert figures["antenna_violations"] == "0"
+    assert figures["cuts"] == "1"
+    assert figures["cut_violations"] == "0"
     assert places == []
 
 

@@ -438,6 +438,13 @@ INN, the tail, the drains and the outputs written out. All on the schematic comp
   line violates its spacing, and the nearest space beside a wide Metal2 line is 0.64 um. The kit
   deck's LU.b did not flag a test layout with an N+ area 20.1 um from its tie, which is why this
   measure is the project's own.
+- layout/rules.py also measures that every cut (Cont, Via1 to Via4, TopVia1, TopVia2, Vmim) lies
+  wholly inside each layer that it joins (`make rules`). The kit deck measures a via's enclosure
+  with an enclosed check along the via's edges inside the metal: its topvia2 table, run by hand
+  (run_drc.py --table=topvia2) on a comparator layout with two TopVia2 cuts half outside
+  TopMetal2, reported no violation. The deck has no rule on the upper metal's enclosure of Via1 to
+  Via4. No cut of the array (10,770), the comparator (9,964) or the bank (19,604) lies outside
+  its layers; the enclosure distances stay with the kit deck.
 
 - layout/rules.py also measures the gate antenna ratio of Ant.b and Ant.e (SG13G2 layout rules,
   section 7.1) on the GDS (`make rules`). Each metal from Metal1 to TopMetal2 counts over the gate
@@ -701,7 +708,7 @@ INN, the tail, the drains and the outputs written out. All on the schematic comp
   fringe and the redrawn comparator together (not run apart); the path row's figure is still the
   2.52 ns hold margin.
 - The redrawn comparator is 196.09 x 120.20 um (23,570 um2). Its gate antenna ratio is at most
-  80.57 of 200 (CLK; INN 21.01, INP 2.30), the clock, which reaches its drivers' drains, is held
+  80.57 of 200 (CLK; INN 21.26, INP 2.30), the clock, which reaches its drivers' drains, is held
   to 20,000 and stands at 280.52, and every N+ area lies within 18.25 um of one of 6 substrate
   ties (`make rules`).
 - At the crossings (`make crossings`, doc/crossings.md) the ripple is at most 2.18 mV, ss, 0.76 V,
