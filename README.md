@@ -24,7 +24,7 @@ proportional cell follows the latched decision directly and damps the loop.
 
 ## Results
 
-Every figure below comes from one clean-clone pass of .ci/run on commit 8c8433f
+Every figure below comes from one clean-clone pass of .ci/run on commit 69e8166
 (`signoff run signoff/ldo.toml`, ngspice 45, the controller co-simulated through d_cosim), which
 ended SIGNOFF PASS for the regulator, for the drawn array, the drawn comparator and the drawn
 decoupling bank, and for the controller's hold rows. Every whole-circuit run starts from its
@@ -49,7 +49,7 @@ its layout.
 |---|---|---|---|---|---|
 | mean output error at 200 uA | ripple | within 20 mV | 0.88 mV | 0.80 mV | 0.81 mV |
 | mean output error at 40 / 400 uA | regulation | within 20 mV | 0.69 / 0.76 mV | 0.85 / 0.78 mV | 1.43 / 0.85 mV |
-| comparator offset, mean -+ 3 sigma | offset | 8 mV (project goal 7 mV) | -2.66 / +4.59 mV | -2.41 / +4.71 mV | -2.77 / +4.58 mV |
+| comparator offset, mean -+ 3 sigma | offset | 8 mV (project goal 7 mV) | -2.65 / +4.58 mV | -2.41 / +4.70 mV | -2.77 / +4.58 mV |
 | comparator kick on INN, nominal devices (project row) | kick | 1 mV | 0.60 mV | 0.67 mV | 0.81 mV |
 | ripple at 200 uA | ripple | 6 mV (project goal 3 mV) | 0.55 mV | 0.55 mV | 1.39 mV |
 | longest run of equal decisions at 200 uA (project row) | ripple | 2 | 1 | 2 | 1 |
@@ -83,12 +83,12 @@ The extracted comparator decided 10 uV beyond its own trip point in 15.8 to 18.0
 to 39.1 ns at slow and 7.7 to 8.0 ns at fast over the mismatch samples (offset bench, merged netlist
 with the fringe), and in 33.77 ns at slow with nominal devices on Magic's netlist (the plan allows
 35 ns; signoff/ldo_comparator.toml). The slowest sample at slow is over the plan's 35 ns
-(signoff/pending, comparator_decision_samples). Its offset's mean and sigma were +0.96 and 1.21,
+(signoff/pending, comparator_decision_samples). Its offset's mean and sigma were +0.97 and 1.21,
 +1.15 and 1.19, and +0.90 and 1.23 mV, and its kick 0.57 to 0.66, 0.59 to 0.80 and 0.81 to 0.91 mV
 over the samples. The redrawn layout reordered the devices, and with them the locked draws: at fast
 another seed gives -3.39 / +6.31 mV (design notes, Comparator power). Its schematic, run over the
 same samples (`make comparator-schematic`), gives -5.43 / +5.94, -5.15 / +6.49 and -5.78 / +5.26 mV
-at the three corners (build/sim/comparator_schematic, on the circuits of 8c8433f). From their own
+at the three corners (build/sim/comparator_schematic, on the circuits of 69e8166). From their own
 runs, outside the sign-off run, the comparator's input-referred noise is estimated at 139 to 161 uV
 rms over the three corners from a .noise run (comparator_noise bench, schematic, before the
 comparator was drawn; an estimate, since ngspice has no periodic noise analysis), and one unit
@@ -98,7 +98,8 @@ over the 50 uA budget (unit_iv bench, schematic, and the design notes).
 The crossings of the specification's ranges outside the three corners (ss at 0.76 V and 70 C, ff at
 0.76 V and 70 C, ff at 1.0 V and 0 C, and passives against transistors) are recorded in
 doc/crossings.md, run with every block drawn (`make crossings` on the circuits of 53d43c3, whose
-comparator differs from 8c8433f's only in the clock riser's metal). The ripple at 200 uA is at most
+comparator differs from 69e8166's in the clock riser's metal and in the VREF filter's TopMetal2
+bars; the crossings were not rerun on 69e8166). The ripple at 200 uA is at most
 2.18 mV there, and the comparator's offset at ff, 0.76 V, 70 C is -3.22 / +5.14 mV over 30 samples.
 One slow crossing (ss, 0.76 V, 0 C, passives bcs) holds runs of three equal decisions and decides in
 up to 38.92 ns over 5 samples; both stay in signoff/pending (limit_cycle_crossings,
@@ -291,10 +292,11 @@ drain, which moves the mean output error to 37.6 mV and the model's fitted offse
 schematic and in the layout so that the extracted netlist carries them, and a gating slip in the
 controller (controller bench). signoff/ldo_comparator.toml plants an input finger wired to the
 wrong drain, which LVS refuses, and signoff/ldo_decap.toml a bank resistor whose head misses its
-plate's strap, which LVS refuses too. The last clean-clone CI pass (commit 8c8433f) ended SIGNOFF
-PASS for all five and took 49 min 9 s of wall time and 270 CPU minutes on 8 cores. A clean-clone
-pass of 7d4f363, the previous step's last commit, run right after it on the same machine, ended
-SIGNOFF PASS for all five in 53 min 56 s and 302 CPU minutes; the same netlists took 160 to 169
-CPU minutes on earlier days, so the machine ran about 1.9 times slower. A pass is over the
+plate's strap, which LVS refuses too. The last clean-clone CI pass (commit 69e8166) ended SIGNOFF
+PASS for all five and took 67 min 28 s of wall time and 373 CPU minutes on 8 cores. A clean-clone
+pass of 59c9874, whose extracted netlists differ from it in one capacitor (INN to VSS, by 0.11 fF),
+run right after it on the same machine, ended SIGNOFF PASS for all five in 59 min 5 s and 328 CPU
+minutes. 7d4f363's netlists took 160 to 169 CPU minutes on earlier days, so the machine ran about
+2 times slower. A pass is over the
 project's aim of 150 CPU minutes on 8 cores (signoff/pending, ci_time; design notes, Run
 sizing).

@@ -2,7 +2,7 @@
 
 Paildo is a digital low-dropout regulator hard macro on IHP SG13G2. It holds VOUT at VREF (0.70 V) within 20 mV for a near-threshold logic load of 40 to 400 uA, from a 0.76 to 1.0 V rail at 0 to 70 C. A clocked StrongARM comparator decides once a clock whether VOUT is above VREF, a bidirectional shift register turns one of 64 unit pMOS switches on or off at each falling clock edge, and a proportional cell follows the latched decision to damp the loop.
 
-Every figure here comes from one sign-off run (`signoff run` of signoff/ldo.toml, signoff/ldo_array.toml, signoff/ldo_comparator.toml and signoff/ldo_decap.toml, commit 8c8433f, 2026-12-26 19:08 UTC), written out by `make datasheet`, except the comparator's schematic rows, which come from `make comparator-schematic`. In every bench the switch array, the comparator and the decoupling bank are their extracted layouts (capacitance only), with the fingers of each transistor of the array and the comparator merged into one device that keeps their fringe capacitance; the controller is the RTL in d_cosim.
+Every figure here comes from one sign-off run (`signoff run` of signoff/ldo.toml, signoff/ldo_array.toml, signoff/ldo_comparator.toml and signoff/ldo_decap.toml, commit 69e8166, 2026-12-27 06:35 UTC), written out by `make datasheet`, except the comparator's schematic rows, which come from `make comparator-schematic`. In every bench the switch array, the comparator and the decoupling bank are their extracted layouts (capacitance only), with the fingers of each transistor of the array and the comparator merged into one device that keeps their fringe capacitance; the controller is the RTL in d_cosim.
 
 ## Ports
 
@@ -32,16 +32,16 @@ Each corner's entry is the value closest to the limit at that corner; the margin
 | row | limit | tt | slow | fast | margin | status | from |
 |---|---|---|---|---|---|---|---|
 | mean output minus VREF at 200 uA, typical corner alone | >= -20 and <= 20 mV | 0.8751 |  |  | 19.12 | met | transistors, extracted array, comparator and bank |
-| mean output minus VREF at 200 uA | >= -20 and <= 20 mV | 0.8751 | 0.7984 | 0.8087 | 19.12 | met | transistors, extracted array, comparator and bank |
+| mean output minus VREF at 200 uA | >= -20 and <= 20 mV | 0.8751 | 0.7985 | 0.8089 | 19.12 | met | transistors, extracted array, comparator and bank |
 | time from reset release at 40 uA until the output stays within VREF +-20 mV | <= 50 us | 4.89 | 5.637 | 5.601 | 44.36 | met | transistors, extracted array, comparator and bank |
-| mean output minus VREF at 40 and 400 uA, VREF 0.70 V, 10 MHz clock | >= -20 and <= 20 mV | 0.7582 | 0.8458 | 1.429 | 18.57 | met | transistors, extracted array, comparator and bank |
-| comparator input offset under mismatch, untrimmed, at the 0.70 V common mode | <= 8 mV | 4.589 | 4.712 | 4.579 | 3.288 | met | extracted comparator, 30 mismatch samples |
-| steady-state output ripple, peak to peak, at 200 uA | <= 6 mV | 0.5477 | 0.5544 | 1.386 | 4.614 | met | transistors, extracted array, comparator and bank |
-| largest output deviation from its mean before the step, for an input step from 0.85 to 0.80 V with 1 ns edges at 200 uA | <= 25 mV | 0.7683 | 0.6966 | 1.828 | 23.17 | met | transistors, extracted array, comparator and bank |
+| mean output minus VREF at 40 and 400 uA, VREF 0.70 V, 10 MHz clock | >= -20 and <= 20 mV | 0.7582 | 0.8457 | 1.429 | 18.57 | met | transistors, extracted array, comparator and bank |
+| comparator input offset under mismatch, untrimmed, at the 0.70 V common mode | <= 8 mV | 4.584 | 4.702 | 4.579 | 3.298 | met | extracted comparator, 30 mismatch samples |
+| steady-state output ripple, peak to peak, at 200 uA | <= 6 mV | 0.5481 | 0.5542 | 1.386 | 4.614 | met | transistors, extracted array, comparator and bank |
+| largest output deviation from its mean before the step, for an input step from 0.85 to 0.80 V with 1 ns edges at 200 uA | <= 25 mV | 0.7677 | 0.6965 | 1.828 | 23.17 | met | transistors, extracted array, comparator and bank |
 | undershoot below the mean before the step, for a load step from 100 to 300 uA with 1 ns edges | <= 60 mV | 8.388 | 15.71 | 3.83 | 44.29 | met | transistors, extracted array, comparator and bank |
 | clock cycles from the load edge until the output is back within VREF +-20 mV for good | <= 80 cycles | 0 | 0 | 0 | 80 | met | transistors, extracted array, comparator and bank |
-| input current not delivered to the load (ngspice) plus controller power from OpenSTA divided by 0.80 V, at 0.80 V and 40 uA | <= 20 uA | 19.48 |  |  | 0.5163 | met | transistors, extracted array, comparator and bank with merged fingers that keep their fringe (within 0.01 uA of Magic's per-finger netlist), and OpenSTA on the routed controller |
-| real-number model's mean output minus the transistors' mean output at 200 uA, same corner, from the same bench as the ripple rows | >= -5 and <= 5 mV | -0.2706 | -0.06564 | -0.3431 | 4.657 | met | model against transistors, extracted array, comparator and bank |
+| input current not delivered to the load (ngspice) plus controller power from OpenSTA divided by 0.80 V, at 0.80 V and 40 uA | <= 20 uA | 19.48 |  |  | 0.5164 | met | transistors, extracted array, comparator and bank with merged fingers that keep their fringe (within 0.01 uA of Magic's per-finger netlist), and OpenSTA on the routed controller |
+| real-number model's mean output minus the transistors' mean output at 200 uA, same corner, from the same bench as the ripple rows | >= -5 and <= 5 mV | -0.2714 | -0.06575 | -0.3434 | 4.657 | met | model against transistors, extracted array, comparator and bank |
 | failed checks of the controller's self-checking bench around the model | <= 0 | 0 |  |  | 0 | met | RTL in the model's loop (Icarus) |
 | unknown output bits after reset in Icarus | <= 0 | 0 |  |  | 0 | met | RTL and synthesised netlist (Icarus) |
 | worst setup slack of the routed controller at the slow and fast kit corners with 5% derate | >= 0 ns | 9.649 |  |  | 9.649 | met | routed controller (OpenROAD) |
@@ -55,9 +55,9 @@ The real-number model is fitted at each corner from block simulations of that co
 
 | corner | model minus transistors (mV) | model mean (mV) | transistor mean (mV) | model ripple (mV) | transistor ripple (mV) | model undershoot, 100 to 300 uA (mV) |
 |---|---|---|---|---|---|---|
-| tt | -0.2706 | 0.6044 | 0.8751 | 0.347 | 0.5477 | 9.887 |
-| slow | -0.06564 | 0.7328 | 0.7984 | 0.4881 | 0.5544 | 15.66 |
-| fast | -0.3431 | 0.4655 | 0.8087 | 2.333 | 1.386 | 4.318 |
+| tt | -0.2714 | 0.6037 | 0.8751 | 0.3467 | 0.5481 | 9.887 |
+| slow | -0.06575 | 0.7327 | 0.7985 | 0.4881 | 0.5542 | 15.66 |
+| fast | -0.3434 | 0.4655 | 0.8089 | 2.333 | 1.386 | 4.318 |
 
 ## Comparator
 
@@ -65,9 +65,9 @@ Offset bench over the locked mismatch samples, on the extracted comparator (the 
 
 | corner | view | samples | offset mean (mV) | sigma (mV) | mean -+ 3 sigma (mV) | kick, nominal (mV) | kick, samples (mV) | decision, samples (ns) |
 |---|---|---|---|---|---|---|---|---|
-| tt | extracted | 30 | 0.96 | 1.21 | -2.66 / +4.59 | 0.60 | 0.57 to 0.66 | 15.8 to 18.0 |
+| tt | extracted | 30 | 0.97 | 1.21 | -2.65 / +4.58 | 0.60 | 0.57 to 0.66 | 15.8 to 18.0 |
 | tt | schematic | 30 | 0.26 | 1.89 | -5.43 / +5.94 | 0.50 | 0.48 to 0.56 | 11.4 to 13.3 |
-| slow | extracted | 30 | 1.15 | 1.19 | -2.41 / +4.71 | 0.67 | 0.59 to 0.80 | 31.6 to 39.1 |
+| slow | extracted | 30 | 1.15 | 1.19 | -2.41 / +4.70 | 0.67 | 0.59 to 0.80 | 31.6 to 39.1 |
 | slow | schematic | 30 | 0.67 | 1.94 | -5.15 / +6.49 | 0.65 | 0.52 to 0.84 | 21.4 to 28.5 |
 | fast | extracted | 30 | 0.90 | 1.23 | -2.77 / +4.58 | 0.81 | 0.81 to 0.91 | 7.7 to 8.0 |
 | fast | schematic | 30 | -0.26 | 1.84 | -5.78 / +5.26 | 0.74 | 0.83 to 0.98 | 5.6 to 5.9 |

@@ -1333,6 +1333,16 @@ it is now.
   aimed at, and on this machine's day 270 CPU minutes on two cores would take at least 135
   minutes, over CI's 120 (signoff/pending, ci_time).
 
+- The VREF filter's TopMetal2 bars over both left plates' cuts (69e8166) change one capacitor of
+  the extracted comparator, INN to VSS, from 79.78 to 79.67 fF, and no figure by more than 0.012
+  mV (the offset at tt and slow; every other row within 0.001 of its unit). A clean-clone .ci/run on
+  69e8166 was green, with SIGNOFF PASS for all five configurations, in 67 min 28 s and 373 CPU
+  minutes (user 22,215 s, system 170 s); a clean-clone pass of 59c9874 started as soon as it ended
+  on the same machine was green in 59 min 5 s and 328 CPU minutes (user 19,523 s, system 152 s).
+  The array's own DRC and fault runs, which neither commit touches, took 10% longer in the first,
+  so the gap is the machine's spread; at 328 CPU minutes a pass on two cores would take at least
+  164 minutes (signoff/pending, ci_time).
+
 ## Measurements and benches
 
 Slips found when the measurements and benches were read against the decks, each with the test or

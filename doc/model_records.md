@@ -24,7 +24,7 @@ ramp from reset release and starts its output 1.5 mV above VREF, as they do.
 ## Agreement at the three corners
 
 The ripple bench fits and runs the model at tt, slow and fast in every sign-off run. These figures
-come from the clean-clone sign-off pass on commit 8c8433f (`signoff run signoff/ldo.toml`), at
+come from the clean-clone sign-off pass on commit 69e8166 (`signoff run signoff/ldo.toml`), at
 200 uA. The model's load step is taken from 100 to 300 uA by the ripple bench, and the
 transistors' undershoot is the load-step bench's in the same pass.
 
@@ -44,10 +44,10 @@ The fit at typical in the same pass (the ripple bench's model_fit_ figures) gave
 
 | Parameter | Value |
 |---|---|
-| Trip point against the 0.70 V source | +0.547 mV |
-| Trip point against INN | +0.962 mV |
+| Trip point against the 0.70 V source | +0.546 mV |
+| Trip point against INN | +0.9605 mV |
 | Decision delay at 1 mV of overdrive | 15.01 ns |
-| Delay growth per factor e less overdrive | 0.884 ns |
+| Delay growth per factor e less overdrive | 0.882 ns |
 | Unit current at 60 mV of headroom | 9.520 uA |
 | Proportional cell at 60 mV, in units | 2.505 |
 
