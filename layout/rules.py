@@ -10,7 +10,7 @@ TopMetal2), and it has no rule for the upper metal's enclosure of Via1 to Via4. 
 asks only that the whole cut lie inside; the enclosure distances stay with the kit deck.
 
 Exit 0 when all hold, 1 on a violation, 2 when the GDS is missing or unreadable. A cell with no
-N+ area or no gate holds the rule that needs one, and says so in a note.
+N+ area, no gate or no cut holds the rule that needs one, and says so in a note.
 """
 import argparse
 import math
@@ -40,18 +40,7 @@ METALS = {
 }
 
 MIM = (36, 0)
-# cut, its layer, and each layer that must hold the whole cut: a name, its layers (the cut may lie
-# in any of them) and the kit deck's rule on that enclosure, where it has one
-CUTS = [
-    ("Cont", CONT, [("Activ or GatPoly", [ACTIV, GATPOLY], "Cnt.c, Cnt.d"), ("Metal1", [(8, 0)], None)]),
-    ("Via1", (19, 0), [("Metal1", [(8, 0)], "V1.c"), ("Metal2", [(10, 0)], None)]),
-    ("Via2", (29, 0), [("Metal2", [(10, 0)], "V2.c"), ("Metal3", [(30, 0)], None)]),
-    ("Via3", (49, 0), [("Metal3", [(30, 0)], "V3.c"), ("Metal4", [(50, 0)], None)]),
-    ("Via4", (66, 0), [("Metal4", [(50, 0)], "V4.c"), ("Metal5", [(67, 0)], None)]),
-    ("TopVia1", (125, 0), [("Metal5", [(67, 0)], "TV1.c"), ("TopMetal1", [(126, 0)], "TV1.d")]),
-    ("TopVia2", (133, 0), [("TopMetal1", [(126, 0)], "TV2.c"), ("TopMetal2", [(134, 0)], "TV2.d")]),
-    ("Vmim", (129, 0), [("MIM", [MIM], None), ("TopMetal1", [(126, 0)], None)]),
-]
+VMIM = (129, 0)
 
 # RULE VALUES (um)
 LU_B_REACH = 20.0
@@ -82,6 +71,19 @@ ETCH_ORDER = [  # metal, via below it
     ("TopMetal2", (134, 0), (133, 0)),
 ]
 LABEL_DATATYPE = 25
+
+# Each cut and each layer that must hold the whole cut: a name, its layers (the cut may lie in any
+# of them) and the kit deck's rule on that enclosure, where it has one. The vias between metals
+# follow ETCH_ORDER; their names and the rules on the metal below and above them:
+VIA_RULES = [("Via1", "V1.c", None), ("Via2", "V2.c", None), ("Via3", "V3.c", None),
+             ("Via4", "V4.c", None), ("TopVia1", "TV1.c", "TV1.d"), ("TopVia2", "TV2.c", "TV2.d")]
+METAL_LAYERS = {name: layer for name, layer, _ in ETCH_ORDER}
+CUTS = [("Cont", CONT, [("Activ or GatPoly", [ACTIV, GATPOLY], "Cnt.c, Cnt.d"),
+                        ("Metal1", [METAL_LAYERS["Metal1"]], None)])]
+CUTS += [(name, via, [(lower, [lower_layer], lower_rule), (upper, [upper_layer], upper_rule)])
+         for (name, lower_rule, upper_rule), (lower, lower_layer, _), (upper, upper_layer, via)
+         in zip(VIA_RULES, ETCH_ORDER, ETCH_ORDER[1:])]
+CUTS += [("Vmim", VMIM, [("MIM", [MIM], None), ("TopMetal1", [METAL_LAYERS["TopMetal1"]], None)])]
 
 # The disk is inscribed, so a grown tie reaches at most 1 nm short of the true
 # distance off the axes and diagonals. A part that close to 20 um is flagged.
@@ -241,17 +243,20 @@ def measure_wide_spacing(layout, cell):
 def measure_cuts(layout, cell):
     dbu = layout.dbu
     figures, places, total = {}, [], 0
+    merged = {}  # each metal holds the cuts below and above it, so it is flattened once
     for cut_name, cut_layer, holders in CUTS:
         cut = flat(layout, cell, cut_layer)
         if cut.is_empty():
             continue
         total += cut.count()
         for holder_name, layers, rule in holders:
-            holder = db.Region()
-            for layer in layers:
-                holder += flat(layout, cell, layer)
+            if holder_name not in merged:
+                holder = db.Region()
+                for layer in layers:
+                    holder += flat(layout, cell, layer)
+                merged[holder_name] = holder.merged()
             tag = f" ({rule})" if rule else ""
-            for polygon in cut.overlapping(cut - holder.merged()).each():
+            for polygon in cut.overlapping(cut - merged[holder_name]).each():
                 places.append(f"cut {layer_name(cut_name, cut_layer)} not wholly inside "
                               f"{holder_name}{tag} {place(polygon.bbox(), dbu)}")
     figures["cuts"] = str(total)

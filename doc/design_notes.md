@@ -564,6 +564,11 @@ INN, the tail, the drains and the outputs written out. All on the schematic comp
   of 200 (Metal3 56.07), INN 21.09 (TopMetal2 19.03), INP 2.39; every other gate net reaches a
   diode and is held to 20,000, the highest VSS's dummies at 828.22. LU.b: 6 substrate ties, every
   N+ area within 18.72 um of one (20 um). No wide-spacing violation.
+- VREF filter straps. Cause: the TopMetal2 bar from each left plate to the spine started at the
+  plate's centre, so the plate's TopVia2 lay half outside TopMetal2 (TV2.d), which neither
+  signoff's DRC nor the kit deck's topvia2 table flagged. Fix: the bar starts 1.5 um beyond the
+  cut, covering it by 0.5 um on every side, and layout/rules.py measures every cut inside its
+  layers (Layout of the switch array). One attempt; met.
 
 ### Decision feedback
 
