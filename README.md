@@ -296,7 +296,8 @@ plate's strap, which LVS refuses too. The last clean-clone CI pass (commit 69e81
 PASS for all five and took 67 min 28 s of wall time and 373 CPU minutes on 8 cores. A clean-clone
 pass of 59c9874, whose extracted netlists differ from it in one capacitor (INN to VSS, by 0.11 fF),
 run right after it on the same machine, ended SIGNOFF PASS for all five in 59 min 5 s and 328 CPU
-minutes. 7d4f363's netlists took 160 to 169 CPU minutes on earlier days, so the machine ran about
-2 times slower. A pass is over the
+minutes. A later clean-clone pass on 2d496c2, whose circuits are 69e8166's, gave the same figures
+and SIGNOFF PASS for all five in 44 min 26 s and 238 CPU minutes. 7d4f363's netlists took 160 to
+169 CPU minutes on earlier days, so the machine ran 1.5 to 2 times slower. A pass is over the
 project's aim of 150 CPU minutes on 8 cores (signoff/pending, ci_time; design notes, Run
 sizing).

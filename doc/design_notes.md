@@ -1346,7 +1346,9 @@ it is now.
   on the same machine was green in 59 min 5 s and 328 CPU minutes (user 19,523 s, system 152 s).
   The array's own DRC and fault runs, which neither commit touches, took 10% longer in the first,
   so the gap is the machine's spread; at 328 CPU minutes a pass on two cores would take at least
-  164 minutes (signoff/pending, ci_time).
+  164 minutes (signoff/pending, ci_time). A later clean-clone pass on 2d496c2 (69e8166's circuits;
+  the cut measure's table derived from the etch order) gave the same figures and SIGNOFF PASS for
+  all five in 44 min 26 s and 238 CPU minutes (user 14,165 s, system 118 s).
 
 ## Measurements and benches
 
